@@ -1,0 +1,51 @@
+.subckt att_bt4 INP INN OUTP OUTN GSER GSH VSS
+* the series switch bypasses a T of two arms and the shunt arm runs across the halves
+* every ratio-setting resistor is built from one 28.6 ohm rppd unit (w=7u l=0.5u)
+
+* series switches, 228 um (4.4 ohm)
+xm1p INP gp OUTP VSS sg13_lv_nmos w=228u l=0.13u ng=114 as=43.92p ad=43.32p ps=275.9u pd=271.3u
+xm1n INN gn OUTN VSS sg13_lv_nmos w=228u l=0.13u ng=114 as=43.92p ad=43.32p ps=275.9u pd=271.3u
+* gate resistors, 10 kohm so that the gates float at RF
+xrgp GSER gp VSS rppd w=0.5u l=19u
+xrgn GSER gn VSS rppd w=0.5u l=19u
+
+* series arms, 3 units in parallel (9.5 ohm)
+xr1p1 INP midp VSS rppd w=7u l=0.5u
+xr1p2 INP midp VSS rppd w=7u l=0.5u
+xr1p3 INP midp VSS rppd w=7u l=0.5u
+xr2p1 midp OUTP VSS rppd w=7u l=0.5u
+xr2p2 midp OUTP VSS rppd w=7u l=0.5u
+xr2p3 midp OUTP VSS rppd w=7u l=0.5u
+xr1n1 INN midn VSS rppd w=7u l=0.5u
+xr1n2 INN midn VSS rppd w=7u l=0.5u
+xr1n3 INN midn VSS rppd w=7u l=0.5u
+xr2n1 midn OUTN VSS rppd w=7u l=0.5u
+xr2n2 midn OUTN VSS rppd w=7u l=0.5u
+xr2n3 midn OUTN VSS rppd w=7u l=0.5u
+
+* shunt arm, 2 units in series (57 ohm) a side with 31 ohm of switch across the halves
+xr3p1 midp shp1 VSS rppd w=7u l=0.5u
+xr3p2 shp1 shp VSS rppd w=7u l=0.5u
+xr3n1 midn shn1 VSS rppd w=7u l=0.5u
+xr3n2 shn1 shn VSS rppd w=7u l=0.5u
+xm2 shp gs shn VSS sg13_lv_nmos w=32.6u l=0.13u ng=16 as=6.805p ad=6.194p ps=43.36u pd=38.68u
+xrgs GSH gs VSS rppd w=0.5u l=19u
+
+* phase compensation, 53 fF across each shunt resistor
+xc1p midp shp cap_cmim w=5.88u l=5.88u
+xc1n midn shn cap_cmim w=5.88u l=5.88u
+
+* dc hold, 10 kohm
+xrhp INP VSS VSS rppd w=0.5u l=19u
+xrhn INN VSS VSS rppd w=0.5u l=19u
+
+* wire load estimate
+cw1 INP VSS 3f
+cw2 INN VSS 3f
+cw3 OUTP VSS 3f
+cw4 OUTN VSS 3f
+cw5 midp VSS 3f
+cw6 midn VSS 3f
+cw7 shp VSS 3f
+cw8 shn VSS 3f
+.ends att_bt4

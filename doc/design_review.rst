@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and hand arithmetic. Each finding below is
+kept with its failing case, its severity, the fix taken and the test or run that covers it. Rows marked
+*pending* are covered by a part that is not built yet and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Slow corner at -45 C needs 110 to 130 mV more gate drive than typical; a trim span of 20 mV
+       leaves Ron 26 to 37 % high.
+     - high
+     - Trim span set from the measured need of the slow and fast corners, with the nominal code near
+       mid-span. The slow die left short is carried in the error budget.
+     - ``rms_atten_error`` and ``function_corners`` at the slow corner; ``make trim CORNER=ss``.
+   * - R2
+     - Op-amp offset times R_L/R0 moves RAIL past 1.2 V at the fast corner, 3.6 V, 85 C, code 15,
+       and ``rail_max`` had no samples.
+     - high
+     - Op-amp input pair and load of about 200 um² each; mismatch carried in the rail budget;
+       ``rail_max`` and ``collector_max`` sampled.
+     - ``rail_max`` and ``collector_max`` with 10 samples at every corner.
+   * - R3
+     - A Banba core resting at zero current passes settling, peak, rail and current rows.
+     - high
+     - Generator benches start from a VDDA ramp, print the settled RAIL and give a failing figure when
+       RAIL never enters 0.7 to 1.2 V. Settling is judged against RAIL at 100 us.
+     - ``tests/test_settle.py`` (a waveform that never rises fails); planted start-up fault *pending*.
+   * - R4
+     - A Metal1 spacing error in the core GDS is not caught, because kind models runs no DRC or LVS.
+     - high
+     - The drawn core gets its own configuration of kind analog with DRC, LVS and extraction.
+     - *pending* (core layout and its planted fault).
+   * - R5
+     - Same-signed deterministic errors (Ron, rsil, off-capacitance, wiring) were added as if
+       independent.
+     - medium
+     - Deterministic terms added directly at the worst point, random ones as a root sum of squares.
+     - ``make sweep``, recorded in ``doc/sweep.md`` with every state's error.
+   * - R6
+     - The rail budget had the npn13G2 V_BE shift at the fast corner in the wrong direction.
+     - medium
+     - hbt_bcs lowers V_BE (rail about -7 mV), hbt_wcs raises it (about +9 mV).
+     - ``rail`` bench at every corner.
+   * - R7
+     - The model omitted wiring capacitance, worth 0.20 dB against a 0.15 dB agreement limit.
+     - medium
+     - The model reads each core node's capacitance from the simulated netlist.
+     - *pending* (model and its unit test).
+   * - R8
+     - rppd ends of a 4 um wide 8 dB Pi cell follow -950 ppm/K and move the 8 dB bit by 0.14 dB.
+     - low
+     - Each cell's ratio resistors are built from identical unit segments.
+     - ``make size`` ratio report in ``doc/sizing.md``; ``rms_atten_error`` at the fast corner, -45 C.
+   * - R9
+     - A die beyond the trim span is silently trimmed to code 15.
+     - medium
+     - The trim prints its code and a trim-at-limit figure for codes 0 and 15.
+     - ``tests/test_trim.py``; ``trim_at_limit`` printed by the atten bench.
+   * - R10
+     - During power-up RAIL is 0 V, every switch is off and the core gives about 7 dB, not 15.5 dB.
+     - medium
+     - The datasheet states the power-up sequence and the unpowered attenuation.
+     - ``unpowered_atten_db`` printed by the atten bench.
+   * - R11
+     - Chained elements race on SDO under clock skew.
+     - medium
+     - SDO is retimed on the SCLK falling edge.
+     - *pending* (control logic and its bench).
+   * - R12
+     - An LE with no SCLK edges counts as a good frame and loads ATT = 0.
+     - low
+     - A good frame has 8 or a larger multiple of 8 bits, and the shift register resets to all ones.
+     - *pending* (control logic and its bench).
+   * - S1
+     - Fast MOS with slow HBT at 85 C, code 15: the plan's budget reaches 1208 to 1225 mV once the
+       HBT spreads apart from the MOS, the steeper slope and the mirror and DAC mismatch are counted,
+       while ``rail_max`` ties the HBT corner to the MOS corner.
+     - high
+     - Held for the plan. The measured rail slope for flat Ron is far below the plan's, which lowers
+       the 85 C rail; the generator is sized with every mismatch term, and the crossing is kept as a row.
+     - ``rail_max_hbt_crossing``: fast MOS, slow HBT, 3.6 V, 85 C, 10 samples, mean plus 3 sigma.

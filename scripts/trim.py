@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import atten  # noqa: E402
+from verta import args, trim  # noqa: E402
+
+
+def main():
+    options = args.parse("The trim search at 27 C and 3.3 V on the replica.")
+    folder = ROOT / "build" / "trim" / options.corner
+    try:
+        point = atten.point_from_kit(options.corner, folder)
+        record = atten.simulate(point, states=(), unpowered=False)
+    except atten.BenchError as error:
+        sys.stderr.write(f"trim: {error}\n")
+        return 1
+
+    choice = record.choice
+    print(f"corner {options.corner}, trim at {atten.TRIM_TEMP:g} C and {atten.TRIM_VDD:g} V, "
+          f"{atten.FORCE_VOLTS:g} V forced through {atten.FORCE_OHMS:g} ohm, target {choice.target:g} ohm")
+    for line in trim.table(record.rons, record.trim_rails, choice):
+        print(line)
+    limit = ", a trim at its limit" if choice.at_limit else ""
+    print(f"chosen code {choice.code}, {choice.ron:.2f} ohm{limit}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import atten
+from verta import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+STAND_IN = CASES / "standin"
+BENCH = ROOT / "benches" / "atten.py"
+
+
+def stand_in(tmp_path, temp=27.0, edit=None):
+    """A project folder with the stand-in top, and the environment that signoff would give the bench."""
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    for name in ("rail_gen", "atten_core", "verta_top"):
+        text = (STAND_IN / f"{name}.sp").read_text()
+        if edit and name in edit:
+            text = text.replace(*edit[name])
+        (circuits / f"{name}.sp").write_text(text)
+    (tmp_path / "header.spice").write_text(kit.header("tt", temp=temp))
+    shutil.copy(STAND_IN / "cells.sp", tmp_path / "cells.spice")
+    (tmp_path / "run").mkdir()
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.pop("SPICE_USERINIT_DIR", None)
+    return environment | {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2", "SIGNOFF_TEMP": f"{temp:g}",
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "",
+    }
+
+
+def run_bench(tmp_path, environment):
+    done = subprocess.run([sys.executable, str(BENCH)], cwd=tmp_path, env=environment, capture_output=True, text=True,
+                          timeout=300)
+    values = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name.strip()] = float(value)
+    return done, values
+
+
+def with_fake_ngspice(tmp_path, environment, mode):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    (folder / "ngspice").chmod(0o755)
+    return environment | {"PATH": f"{folder}:{environment['PATH']}", "FAKE_NGSPICE": mode}
+
+
+def test_exact_pads_give_no_error(tmp_path):
+    done, values = run_bench(tmp_path, stand_in(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert values["rms_error_db"] < 0.01
+    assert values["rms_phase_deg"] < 0.1
+    assert values["return_loss_db"] > 40
+    assert values["ref_il_32g_db"] < 0.01
+    # the stand-in rail is 0.82 V plus 14 mV a code through 10 ohm into 100 kohm and 10 kohm,
+    # and its replica 27.2 ohm·V over (RAIL - 0.45 V)
+    load = 1 / (1 / 1e5 + 1 / 1e4)
+    rails = (0.82 + 0.014 * np.arange(16)) * load / (load + 10)
+    expected = int(np.argmin(np.abs(27.2 / (rails - 0.45) - atten.TARGET_RON)))
+    assert 0 < expected < 15
+    assert values["trim_code"] == expected and values["trim_at_limit"] == 0
+    assert values["replica_ron_ohm"] == pytest.approx(27.2 / (rails[expected] - 0.45), rel=1e-4)
+    assert values["rail_v"] == pytest.approx(rails[expected], abs=1e-4)
+    assert values["unpowered_atten_db"] == pytest.approx(15.5, abs=0.01)
+
+
+def test_known_error_in_one_bit(tmp_path):
+    # the 8 dB pad made 8.5 dB puts 0.5 dB on the 16 states that use it: 0.5 * sqrt(16 / 31)
+    environment = stand_in(tmp_path, edit={"atten_core": ("standin_pad db = 8\n", "standin_pad db = 8.5\n")})
+    done, values = run_bench(tmp_path, environment)
+    assert done.returncode == 0, done.stderr
+    assert values["rms_error_db"] == pytest.approx(0.5 * (16 / 31) ** 0.5, abs=0.002)
+
+
+def test_temperature_change_acts(tmp_path):
+    done, values = run_bench(tmp_path, stand_in(tmp_path, temp=85.0))
+    assert done.returncode == 0, done.stderr
+    assert values["rsil_ratio"] == pytest.approx(1 + 3100e-6 * 58 + 0.3e-6 * 58 ** 2, rel=1e-3)
+    assert values["rsil_ratio"] == pytest.approx(values["rsil_ratio_kit"], rel=1e-3)
+
+
+def test_target_beyond_the_span_is_at_its_limit(tmp_path):
+    environment = stand_in(tmp_path, edit={"rail_gen": ("(0.82 + 0.014", "(0.62 + 0.014")})
+    done, values = run_bench(tmp_path, environment)
+    assert done.returncode == 0, done.stderr
+    assert values["trim_code"] == 15 and values["trim_at_limit"] == 1
+
+
+def test_rail_out_of_range_fails(tmp_path):
+    environment = stand_in(tmp_path, edit={"rail_gen": ("(0.82 + 0.014", "(0.32 + 0.014")})
+    done, _ = run_bench(tmp_path, environment)
+    assert done.returncode != 0
+    assert "RAIL" in done.stderr and len(done.stderr.strip().splitlines()) == 1
+
+
+def test_missing_parent_fails(tmp_path):
+    environment = stand_in(tmp_path)
+    (tmp_path / "circuits" / "verta_top.sp").unlink()
+    done, _ = run_bench(tmp_path, environment)
+    assert done.returncode != 0 and "verta_top.sp" in done.stderr
+
+
+def test_ngspice_error_fails(tmp_path):
+    environment = stand_in(tmp_path, edit={"verta_top": ("atten_core\n", "atten_kernel\n")})
+    done, _ = run_bench(tmp_path, environment)
+    assert done.returncode != 0
+
+
+def test_outside_signoff_fails(tmp_path):
+    environment = stand_in(tmp_path)
+    del environment["SIGNOFF_HEADER"]
+    done, _ = run_bench(tmp_path, environment)
+    assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_fake_ngspice_without_damage_passes(tmp_path):
+    # the control for the damaged outputs below: the fake itself reduces
+    done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), ""))
+    assert done.returncode == 0, done.stderr
+    assert values["trim_code"] == 0
+
+
+@pytest.mark.parametrize("mode", ["exit", "silent", "word", "error", "empty", "garbled", "short", "nofile"])
+def test_missing_or_garbled_output_fails(tmp_path, mode):
+    done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), mode))
+    assert done.returncode != 0
+    assert "rms_error_db" not in values
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("script, arguments", [
+    ("sim.py", ["--corner", "xx", "--state", "3"]),
+    ("sim.py", ["--corner", "ss", "--temp", "90", "--state", "3"]),
+    ("sim.py", ["--corner", "ff", "--temp", "-46", "--state", "3"]),
+    ("sim.py", ["--corner", "tt", "--state", "32"]),
+    ("sim.py", ["--corner", "tt", "--state", "-1"]),
+    ("trim.py", ["--corner", "nokit"]),
+])
+def test_scripts_refuse_bad_arguments(tmp_path, script, arguments):
+    outputs = [ROOT / "build" / "sim", ROOT / "build" / "trim"]
+
+    def listing():
+        return sorted(path for folder in outputs if folder.exists() for path in folder.rglob("*"))
+
+    before = listing()
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / script), *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2 and done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert ("0 to 31" in done.stderr) or ("-45 to 85" in done.stderr) or ("tt, slow, fast" in done.stderr)
+    assert listing() == before
