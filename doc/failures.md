@@ -1,0 +1,65 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix.
+
+## Attenuator
+
+**Textbook pad values left every bit 0.4 to 2 dB short.** A 10 ohm switch barely bypasses a 3 ohm bridge, so the
+reference state kept much of the cell's loss. Each cell is now sized with the reference-state Ron included, from a
+cascade of switch Y-parameters taken from ngspice, then tuned in ngspice.
+
+**Phase error of 4 to 5 deg.** In the attenuation state the shunt arm loads the cell with the switch's junction
+capacitance, so that state leads. An inductor in the shunt arm would need a port of the core for each cell, so a
+MIM capacitor across each shunt resistor compensates instead.
+
+**The phase compensation spread with process.** rppd and MIM move together, and a 10 % larger capacitor pushed
+the slow corner at -45 C to 4 deg. The capacitors are centred so that the typical corner sits between slow and
+fast.
+
+**High sensitivity to wiring capacitance.** The first cell values went from 0.09 to 0.32 dB RMS error with 2 fF
+more a node. The cells were re-optimised for robustness, and the series inductors in verta_top are the knob to
+retune after extraction.
+
+## Gate-rail generator
+
+**RAIL peaked at 1.29 V during the supply ramp.** The 0.86 MHz loop lagged the ramp by about 35 mV, which the DAC
+multiplied about ten times and the decoupling capacitor held. The crossover was raised to 2 to 5 MHz with a
+shorter load, a weak-inversion input pair and a short, wide output device, and Cc was retuned.
+
+**Phase margin of 47 deg.** The mirror pole of the long-channel load (L = 20 um) sat near 5 MHz. The load is now
+W = 40 um, L = 5 um.
+
+**A resting state at -45 C.** With both npn13G2 branches off, the two op-amp inputs sat at 0.571 V with the
+start-up already released, and the sign of the offset decided the outcome. The input pair is now unequal
+(24 fingers against 20), which gives a 9 mV offset that drives the core on, and R1 and the DAC load were refitted.
+
+**The operating point did not converge when hot.** The npn13G2 self-heating nodes blocked gmin and source
+stepping. Self-heating is off (selft = 0): at about 1 uW a unit it moves a junction by less than 0.01 K and RAIL
+by about 0.1 mV.
+
+**The loop bench's ac point landed at VDDA = 0.** When the dc solution fails, ngspice's transient fallback starts
+each PWL source from its value at time 0. The ramps are made flat after the transient, and the figure fails when
+RAIL at the ac point differs from the transient's by more than 10 mV.
+
+**Mismatch moved the rail too far.** The kit draws an area error for every npn13G2 instance, and the op-amp
+offset reaches RAIL about ten times larger. The HBT count and the input pair area were doubled, and Cc raised from
+1.9 to 2.9 pF to keep the phase margin at the fast corner, -45 C.
+
+## Benches
+
+**An attenuator run took 47 to 198 s of CPU.** Every operating point of the whole top fell through Newton, gmin
+and source stepping (a fold in the generator loop) to ngspice's transient fallback. Newton needs more than the
+default 100 iterations here, so itl1 = 300, and the attenuator bench gives starting guesses for the generator
+nodes at the point's temperature and supply. A run now takes 4 to 10 s.
+
+**The trim failed with NaN at the slow corner.** An ideal 1 mA source into REP_F drove the replica drain far
+above the rail while Newton started with the switch off. The force is now a 1 V source behind 1 kohm, a source
+with compliance as on a tester, and its current is read.
+
+**Newton failed after a temperature change inside the run.** After `option temp` moved the circuit back from the
+27 C trim to the point's temperature, Newton missed at -45 C even from good guesses. The bench now uses `reset`
+after the trim, which returns the circuit to the deck at the point's own temperature and supply (the mismatch draw
+is kept), and re-applies the chosen code.
+
+**wrdata output was unreadable at first.** Without `wr_vecnames` and `wr_singlescale` the columns had no names
+and repeated the frequency, and the reduction refused them. Both are now set at the start of each run.
