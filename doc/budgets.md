@@ -6,7 +6,7 @@ the schematic; none from an extracted layout.
 ## Gate rail
 
 The kit's sg13_lv_nmos needs far less temperature slope than the plan assumed. `make size` fits the gate drive
-that holds Ron·W flat at its typical value, and finds a slope near 0.36 mV/K instead of the plan's 1.7 to
+that holds Ron·W flat at its typical value, and finds a slope about five times below the plan's 1.7 to
 2.0 mV/K (the fit and its residuals are in `doc/sizing.md`). The generator was fitted to +0.30 mV/K at the
 nominal code. At the typical corner and 3.3 V the rail reads 0.932, 0.950 and 0.971 V at -45, 27 and 85 C
 (`rail_settled_v` of the startup and idle benches in `signoff run signoff/verta.toml`).
