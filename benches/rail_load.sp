@@ -1,5 +1,3 @@
-* the ten switch drivers on RAIL, half of them driving their gate to RAIL, for the generator benches
-
 * one switch driver: lv inverter on RAIL, 10 kohm gate resistor, switch gate of about 300 fF
 .subckt drv_load IN RAIL VSS
 xmp OUT IN RAIL RAIL sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
