@@ -1,7 +1,8 @@
 import math
 import os
 import sys
-from dataclasses import dataclass, field
+import time
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,7 @@ TARGET_RON = 54.7
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 RAIL_RANGE = (0.7, 1.25)
+UNPOWERED_SHUNT_OHMS = 1e10
 FREQUENCIES = np.linspace(25e9, 32e9, 15)
 SWEEP = "sp lin 15 25G 32G"
 OP_PLOT = "op1."
@@ -112,7 +114,7 @@ def guesses(temp, vdda):
             for node, volts, per_kelvin, per_volt in GENERATOR_GUESSES}
 
 
-def deck(point):
+def deck(point, powered=True):
     lines = ["* verta attenuator bench"]
     for path in (point.header, point.netlist):
         if not path.is_file():
@@ -133,22 +135,24 @@ def deck(point):
     ]
     lines += [f"vport{number} {node} 0 dc 0 ac 1 portnum {number} z0 50"
               for number, node in enumerate(["rfin_p", "rfin_n", "rfout_p", "rfout_n"], 1)]
-    lines += ["", "* supplies", "vvdda vdda 0 dc {vdd}", "vvddd vddd 0 dc {vddd}", "", "* control pins"]
+    lines += ["", "* supplies", f"vvdda vdda 0 dc {'{vdd}' if powered else 0}", "vvddd vddd 0 dc {vddd}", "",
+              "* control pins"]
     for name, count in (("att", ATT_BITS), ("trim", TRIM_BITS)):
         for bit in range(count):
             level = "{vddd}" if name == "att" else "0"
             lines += [f"v{name}{bit} {name}{bit}_logic 0 dc {level}", f"r{name}{bit} {name}{bit}_logic {name}{bit} 1k"]
+    lines += ["", "* replica force", "vforce force 0 dc 0", f"rforce force rep_f {FORCE_OHMS:g}"]
+    if powered:
+        lines += [
+            "",
+            "* starting guesses for the generator loop",
+            "* Its dc path has a fold that defeats gmin and source stepping, so without them each operating point",
+            "* comes from a slow transient. They only start Newton, and RAIL is still checked in every state.",
+            *(f".param {name}={volts:.4f}" for name, volts in guesses(TRIM_TEMP, TRIM_VDD).items()),
+            ".nodeset " + " ".join(f"v({node_path(node)})={{guess_{guess_name(node)}}}"
+                                   for node, *_ in GENERATOR_GUESSES),
+        ]
     lines += [
-        "",
-        "* replica force",
-        "vforce force 0 dc 0",
-        f"rforce force rep_f {FORCE_OHMS:g}",
-        "",
-        "* starting guesses for the generator loop",
-        "* Its dc path has a fold that defeats gmin and source stepping, so without them each operating point",
-        "* comes from a slow transient. They only start Newton, and RAIL is still checked in every state.",
-        *(f".param {name}={volts:.4f}" for name, volts in guesses(TRIM_TEMP, TRIM_VDD).items()),
-        ".nodeset " + " ".join(f"v({node_path(node)})={{guess_{guess_name(node)}}}" for node, *_ in GENERATOR_GUESSES),
         "",
         "* rsil alone, to show that a temperature change acts",
         "vrsil rsil_a 0 dc 0.01",
@@ -160,9 +164,9 @@ def deck(point):
     return "\n".join(lines) + "\n"
 
 
-def open_run(point, minutes=10):
+def open_run(point, minutes=10, powered=True):
     try:
-        session = kit.Session(deck(point), point.folder, minutes)
+        session = kit.Session(deck(point, powered), point.folder, minutes)
         session.send("set wr_vecnames", "set wr_singlescale")
     except kit.KitError as error:
         raise BenchError(str(error)) from None
@@ -243,27 +247,42 @@ def measure_states(session, point, record, states):
             check_temperature(record, point.temp)
 
 
-def measure_unpowered(session, point, record, state=metrics.STATES - 1):
-    session.send("alter vvdda dc = 0")
-    set_pins(session, "att", ATT_BITS, state, point.vddd)
-    record.unpowered, _ = sweep_state(session, point, record, state, f"unpowered{state:02d}.data")
+def measure_unpowered(point, record, minutes, state=metrics.STATES - 1):
+    """The state with VDDA at 0 V, in a run of its own that starts from 0 V."""
+    # Newton from the powered solution, and from the generator's starting guesses set to 0 V, each ended in NaN
+    # inside an npn13G2 at some crossings and mismatch draws. Without VDDA the generator's inner nodes have no dc
+    # path, and a fresh deck still failed at the slow corner, -45 C, so 10 Gohm from every node to ground holds
+    # them; 0.1 nS is far below any conductance in the rf path.
+    point = replace(point, folder=point.folder / "unpowered")
+    session = open_run(point, minutes, powered=False)
+    try:
+        session.send(f"option rshunt={UNPOWERED_SHUNT_OHMS:g}")
+        set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
+        set_pins(session, "att", ATT_BITS, state, point.vddd)
+        record.unpowered, _ = sweep_state(session, point, record, state, f"unpowered{state:02d}.data")
+        return session.close()
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
+    finally:
+        session.abort()
 
 
 def simulate(point, states=range(metrics.STATES), unpowered=True, minutes=9):
     """One ngspice run: the trim search, then the point's supply and temperature, then the states."""
     record = Record()
+    start = time.monotonic()
     session = open_run(point, minutes)
     try:
         search_trim(session, point, record)
         if states:
             measure_states(session, point, record, states)
-        if unpowered:
-            measure_unpowered(session, point, record)
         record.cpu_seconds = session.close()
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     finally:
         session.abort()
+    if unpowered:
+        record.cpu_seconds += measure_unpowered(point, record, minutes - (time.monotonic() - start) / 60)
     return record
 
 

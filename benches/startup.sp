@@ -24,6 +24,6 @@ tran 10n 100u
 meas tran rail_settled_v find v(rail) at=100u
 set wr_singlescale
 set wr_vecnames
-wrdata rail_startup.txt v(rail)
+wrdata rail_startup.txt v(rail) v(vdda)
 .endc
 .end

@@ -14,27 +14,18 @@ xr2p midp OUTP VSS rsil w=5u l=0.57u
 xr1n INN midn VSS rsil w=5u l=0.57u
 xr2n midn OUTN VSS rsil w=5u l=0.57u
 
-* shunt arm, 457 ohm a side with 80 ohm of switch across the halves
-xr3p midp shp VSS rppd w=2u l=3.26u
-xr3n midn shn VSS rppd w=2u l=3.26u
+* shunt arm, 471 ohm a side with 80 ohm of switch across the halves
+xr3p midp shp VSS rppd w=2u l=3.365u
+xr3n midn shn VSS rppd w=2u l=3.365u
 xm2 shp gs shn VSS sg13_lv_nmos w=12.6u l=0.13u ng=6 as=3.024p ad=2.394p ps=19.68u pd=14.88u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 10 fF across each shunt resistor
-xc1p midp shp cap_cmim w=2.59u l=2.59u
-xc1n midn shn cap_cmim w=2.59u l=2.59u
+* phase compensation, 8.6 fF across each shunt resistor
+xc1p midp shp cap_cmim w=2.4u l=2.4u
+xc1n midn shn cap_cmim w=2.4u l=2.4u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u
 xrhn INN VSS VSS rppd w=0.5u l=19u
 
-* wire load estimate
-cw1 INP VSS 3f
-cw2 INN VSS 3f
-cw3 OUTP VSS 3f
-cw4 OUTN VSS 3f
-cw5 midp VSS 3f
-cw6 midn VSS 3f
-cw7 shp VSS 3f
-cw8 shn VSS 3f
 .ends att_bt05

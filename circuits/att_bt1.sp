@@ -29,13 +29,4 @@ xc1n midn shn cap_cmim w=2.96u l=2.96u
 xrhp INP VSS VSS rppd w=0.5u l=19u
 xrhn INN VSS VSS rppd w=0.5u l=19u
 
-* wire load estimate
-cw1 INP VSS 3f
-cw2 INN VSS 3f
-cw3 OUTP VSS 3f
-cw4 OUTN VSS 3f
-cw5 midp VSS 3f
-cw6 midn VSS 3f
-cw7 shp VSS 3f
-cw8 shn VSS 3f
 .ends att_bt1

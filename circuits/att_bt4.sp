@@ -23,29 +23,20 @@ xr2n1 midn OUTN VSS rppd w=7u l=0.5u
 xr2n2 midn OUTN VSS rppd w=7u l=0.5u
 xr2n3 midn OUTN VSS rppd w=7u l=0.5u
 
-* shunt arm, 2 units in series (57 ohm) a side with 31 ohm of switch across the halves
+* shunt arm, 2 units in series (57 ohm) a side with 58 ohm of switch across the halves
 xr3p1 midp shp1 VSS rppd w=7u l=0.5u
 xr3p2 shp1 shp VSS rppd w=7u l=0.5u
 xr3n1 midn shn1 VSS rppd w=7u l=0.5u
 xr3n2 shn1 shn VSS rppd w=7u l=0.5u
-xm2 shp gs shn VSS sg13_lv_nmos w=32.6u l=0.13u ng=16 as=6.805p ad=6.194p ps=43.36u pd=38.68u
+xm2 shp gs shn VSS sg13_lv_nmos w=17.4u l=0.13u ng=9 as=3.596p ad=3.596p ps=23.05u pd=23.05u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 53 fF across each shunt resistor
-xc1p midp shp cap_cmim w=5.88u l=5.88u
-xc1n midn shn cap_cmim w=5.88u l=5.88u
+* phase compensation, 118 fF across each shunt resistor
+xc1p midp shp cap_cmim w=8.86u l=8.86u
+xc1n midn shn cap_cmim w=8.86u l=8.86u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u
 xrhn INN VSS VSS rppd w=0.5u l=19u
 
-* wire load estimate
-cw1 INP VSS 3f
-cw2 INN VSS 3f
-cw3 OUTP VSS 3f
-cw4 OUTN VSS 3f
-cw5 midp VSS 3f
-cw6 midn VSS 3f
-cw7 shp VSS 3f
-cw8 shn VSS 3f
 .ends att_bt4

@@ -9,8 +9,4 @@ xmn1 GSER ATT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * shunt gate, high when ATT is high
 xmp2 GSH GSER RAIL RAIL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn2 GSH GSER VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire load estimate
-c1 GSER VSS 2f
-c2 GSH VSS 2f
 .ends att_drv

@@ -33,12 +33,14 @@ kept with its failing case, its severity, the fix taken and the test or run that
      - high
      - Generator benches start from a VDDA ramp, print the settled RAIL and give a failing figure when
        RAIL never enters 0.7 to 1.2 V. Settling is judged against RAIL at 100 us.
-     - ``tests/test_settle.py`` (a waveform that never rises fails); planted start-up fault *pending*.
+     - ``tests/test_settle.py`` (a waveform that never rises fails); planted fault ``fault_startup``, which
+       removes the start-up injector and must fail ``startup_settling``.
    * - R4
      - A Metal1 spacing error in the core GDS is not caught, because kind models runs no DRC or LVS.
      - high
      - The drawn core gets its own configuration of kind analog with DRC, LVS and extraction.
-     - *pending* (core layout and its planted fault).
+     - ``signoff/atten_core.toml`` (drc and lvs on every drawn cell); planted fault ``fault_layout``,
+       which drops a via in the layout script and must fail ``lvs``.
    * - R5
      - Same-signed deterministic errors (Ron, rsil, off-capacitance, wiring) were added as if
        independent.
@@ -88,3 +90,63 @@ kept with its failing case, its severity, the fix taken and the test or run that
      - Held for the plan. The measured rail slope for flat Ron is far below the plan's, which lowers
        the 85 C rail; the generator is sized with every mismatch term, and the crossing is kept as a row.
      - ``rail_max_hbt_crossing``: fast MOS, slow HBT, 3.6 V, 85 C, 10 samples, mean plus 3 sigma.
+
+The first landing was reviewed the same way, from its netlists and decks, a CI run on a clean clone and runs
+outside CI. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R13
+     - Slow MOS with bcs resistors, capacitors and HBT, 3.6 V, 27 C: with VDDA at 0 V the unpowered
+       sp analysis ends in NaN inside an npn13G2, the atten bench exits 1 and every row at that point
+       fails.
+     - high
+     - The unpowered state runs in an ngspice process of its own, from a deck with VDDA at 0 V and
+       no starting guesses, after the powered run, whose figures are unchanged.
+     - ``make crossings``, with this point among the crossings; the corner ``slow_passives_fast`` in
+       ``signoff/verta.toml``, where ``function_corners`` runs the atten bench at 27 C; ``make mismatch``.
+   * - R14
+     - On the 10 us supply ramp RAIL enters its range at a VDDA of 2.62 to 2.67 V at 85 C, against
+       1.68 to 1.77 V at -45 C, only 0.33 V below the lowest supply.
+     - medium
+     - The hot start was held off in the op-amp, whose input tail sits too low to pull GP down while
+       both inputs are near 0 V, until the start-up injector lifted VA through R1. The injector was
+       widened from W/L = 0.1 to 1. The startup bench prints the start supply, ``start_vdda_v``.
+     - ``startup_supply`` (at most 2.7 V at every corner, -45 and 85 C); the 1 ms ramp runs in
+       ``doc/crossings.md``.
+   * - R15
+     - tt, all five bits from 1 to 0 at once: the series gates draw their charge from RAIL, which dips
+       121 mV and recovers within 1 % after 149 ns.
+     - medium
+     - The datasheet gives the state-switching time at the three corners from a transient bench. A
+       larger decoupling capacitor or a stronger follower follows only if that time is poor.
+     - *pending* (switching-time bench).
+   * - R16
+     - The start-up releases on the whole branch current, which R1 carries with the npn13G2 off. The
+       9 mV designed op-amp offset drives the core on, and without the start-up branch RAIL stays near
+       0 V.
+     - low
+     - None while every start-up row holds. The offset is part of the fitted line and is kept in
+       ``doc/budgets.md``.
+     - ``fault_startup``; ``make crossings``.
+   * - R17
+     - Nothing shows what the rail and trim buy. At tt a fixed code 0 gives 0.78 dB RMS error at 27 C
+       and 1.13 dB at -45 C, code 15 gives 0.53 to 0.56 dB, the trimmed rail 0.10 to 0.11 dB, and the
+       slope for flat Ron is 0.36 mV/K, not 2 mV/K.
+     - medium
+     - One make target runs the whole circuit with its gates on a fixed supply, on the untrimmed rail
+       and on the trimmed rail over corners and temperatures, and the datasheet plots the three.
+     - *pending* (comparison target).
+   * - R18
+     - ff, 3.0 V, 85 C, wcs passives: one attenuator run takes 89 to 95 s of ngspice CPU against 4 to
+       10 s elsewhere.
+     - low
+     - None. CI time is to be watched once the extracted core adds nodes.
+     - ``ngspice_cpu_s`` printed by the atten bench, recorded in ``doc/crossings.md``.

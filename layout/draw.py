@@ -1,0 +1,688 @@
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+GRID = 0.005
+
+# kit layers
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+
+# via rules: size, space, enclosure by the metal below and above
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}
+VIA_ENCLOSURE = {1: (0.06, 0.06), 2: (0.06, 0.06), 3: (0.06, 0.06), 4: (0.06, 0.06), 5: (0.1, 0.42)}
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Box:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0, self.x1, self.y1 = snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def mirrored(self):
+        return Box(self.x0, -self.y1, self.x1, -self.y0)
+
+
+class Drawing:
+    """One gdstk cell and the few drawing steps that the core needs."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, box):
+        self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer[0], datatype=layer[1]))
+        return box
+
+    def metal(self, level, box):
+        return self.box(METAL[level], box)
+
+    def vias(self, level, box):
+        """An array of vias joining metal level and level + 1 inside box, each metal enclosing it."""
+        size, space = VIA_SIZE[level], VIA_SPACE[level]
+        inset = max(VIA_ENCLOSURE[level])
+        count_x = max(int((box.width - 2 * inset - size) // (size + space)) + 1, 1)
+        count_y = max(int((box.height - 2 * inset - size) // (size + space)) + 1, 1)
+        span_x, span_y = count_x * size + (count_x - 1) * space, count_y * size + (count_y - 1) * space
+        x = snap(box.cx - span_x / 2)
+        y = snap(box.cy - span_y / 2)
+        for column in range(count_x):
+            for row in range(count_y):
+                left, bottom = x + column * (size + space), y + row * (size + space)
+                self.box(VIA[level], Box(left, bottom, left + size, bottom + size))
+
+    def stack(self, box, low, high):
+        """Metals low to high over box, with vias between them."""
+        for level in range(low, high + 1):
+            self.metal(level, box)
+        for level in range(low, high):
+            self.vias(level, box)
+        return box
+
+    def place(self, cell, x=0.0, y=0.0, mirror=False, turned=False, flipped=False):
+        """A subcell, mirrored about the x axis, turned a quarter left, or flipped about the y axis."""
+        if flipped:
+            self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi, x_reflection=True))
+        else:
+            self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi / 2 if turned else 0, x_reflection=mirror))
+        return Placed(snap(x), snap(y), mirror, turned, flipped)
+
+    def label(self, text, level, x, y):
+        layer = TEXT[level]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+class Kit:
+    """Static copies of the kit's PCells, made once by batch KLayout and read back by gdstk."""
+
+    def __init__(self, requests):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        request, out = BUILD / "devices.json", BUILD / "devices.gds"
+        request.write_text(json.dumps([[name, pcell, params] for name, (pcell, params) in sorted(requests.items())]))
+        paths = f"{KLAYOUT_TECH / 'tech'}:{KLAYOUT_TECH}"
+        done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"request={request}",
+                               "-rd", f"out={out}"], env=dict(os.environ, KLAYOUT_PATH=paths), capture_output=True, text=True)
+        if done.returncode != 0 or not out.is_file():
+            raise SystemExit(f"layout: KLayout could not make the kit's devices:\n{done.stdout}{done.stderr}")
+        self.cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells if cell.name in requests}
+        missing = set(requests) - set(self.cells)
+        if missing:
+            raise SystemExit(f"layout: the kit's devices {sorted(missing)} were not made")
+
+    def __getitem__(self, name):
+        return self.cells[name]
+
+
+def shapes(cell, layer):
+    """Bounding boxes of a device cell's shapes on one layer, left to right, then bottom to top."""
+    found = [Box(*polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == layer]
+    return sorted(found, key=lambda box: (box.x0, box.y0))
+
+
+class Placed:
+    """Where a subcell went: its own boxes are mirrored, turned a quarter left, then moved, as gdstk places it."""
+
+    def __init__(self, x=0.0, y=0.0, mirror=False, turned=False, flipped=False):
+        self.x, self.y, self.mirror, self.turned, self.flipped = x, y, mirror, turned, flipped
+
+    def at(self, box):
+        box = box.mirrored() if self.mirror else box
+        box = Box(-box.y1, box.x0, -box.y0, box.x1) if self.turned else box
+        box = Box(-box.x1, box.y0, -box.x0, box.y1) if self.flipped else box
+        return box.moved(self.x, self.y)
+
+
+# switch: bus reach beyond the fingers, and the substrate taps under the source bus
+BUS = 1.5
+REACH = 1.25
+TAP_GAP = 0.8
+TAP_UNIT = 2.0
+TAP_PITCH = 6.0
+
+
+def tap_row(drawing, kit, x0, x1, y):
+    """ptap units from x0 to x1 with their tops at y, joined by one Metal1 strap; returns the strap."""
+    count = max(int((x1 - x0 - TAP_UNIT) // TAP_PITCH) + 1, 1)
+    step = (x1 - x0 - TAP_UNIT) / max(count - 1, 1)
+    for n in range(count):
+        drawing.place(kit["ptap"], x0 + n * step, y - 0.78)
+    return drawing.metal(1, Box(x0 + 0.07, y - 0.64, x0 + (count - 1) * step + TAP_UNIT - 0.07, y - 0.14))
+
+
+class Switch:
+    """An nmos of many fingers: sources down to a Metal2 bus below it, drains up to one above, gates joined below.
+
+    The buses stay off the fingers and the gate bar is contacted only at its end, which keeps the source to drain
+    wiring capacitance near that of the fingers' own Metal1.
+    """
+
+    def __init__(self, kit, name, device, exit_right=False):
+        self.drawing = Drawing(name)
+        self.cell = self.drawing.cell
+        draw = self.drawing
+        cell = kit[device]
+        draw.place(cell)
+        active = max(shapes(cell, ACTIV), key=lambda box: box.width * box.height)
+        strips = sorted({box.x0: box for box in shapes(cell, METAL[1]) if box.height > 0.5}.values(), key=lambda box: box.x0)
+        gates = sorted({box.x0: box for box in shapes(cell, GATPOLY)}.values(), key=lambda box: box.x0)
+        finger = self.finger = active.height
+
+        # sources down, drains up, each to a via beyond the gate ends
+        for index, strip in enumerate(strips):
+            if index % 2 == 0:
+                draw.metal(1, Box(strip.x0, -0.7, strip.x1, 0))
+                draw.vias(1, draw.metal(1, Box(strip.cx - 0.13, -REACH, strip.cx + 0.13, -0.7)))
+            else:
+                draw.metal(1, Box(strip.x0, finger, strip.x1, finger + 0.4))
+                draw.vias(1, draw.metal(1, Box(strip.cx - 0.13, finger + 0.4, strip.cx + 0.13, finger + REACH)))
+        left, right = strips[0].cx - 0.3, strips[-1].cx + 0.3
+        self.source = draw.metal(2, Box(left, -REACH - BUS, right, -0.65))
+        self.drain = draw.metal(2, Box(left, finger + 0.35, right, finger + REACH + BUS))
+
+        # gate bar under the sources, contacted at one end
+        end = strips[-1].cx + 0.6 if exit_right else strips[0].cx - 0.6
+        draw.box(GATPOLY, Box(min(gates[0].x0, end - 0.15), -0.54, max(gates[-1].x1, end + 0.15), -0.18))
+        draw.box(CONT, Box(end - 0.08, -0.44, end + 0.08, -0.28))
+        if exit_right:
+            self.gate = draw.metal(1, Box(end - 0.13, -0.49, end + 0.73, -0.23))
+        else:
+            self.gate = draw.metal(1, Box(end - 0.73, -0.49, end + 0.13, -0.23))
+
+        # substrate taps
+        self.tap = tap_row(draw, kit, active.x0, max(active.x1, active.x0 + TAP_UNIT), -REACH - BUS - TAP_GAP)
+        self.left, self.width = left, right - left
+        self.below = REACH + BUS + TAP_GAP + 0.78
+        self.above = finger + REACH + BUS
+
+
+class Resistor:
+    """A resistor device: its body and its two Metal1 ends, low (y < 0) and high."""
+
+    def __init__(self, kit, device):
+        self.cell = kit[device]
+        ends = sorted({(box.x0, box.y0): box for box in shapes(self.cell, METAL[1])}.values(), key=lambda box: box.y0)
+        self.low, self.high = ends[0], ends[-1]
+        body = shapes(self.cell, (52, 0))[0]
+        self.width, self.length = body.width, body.height
+
+    def place(self, drawing, x, y, turned=False):
+        placed = drawing.place(self.cell, x, y, turned=turned)
+        return placed.at(self.low), placed.at(self.high)
+
+
+def mim_top_drop(drawing, pad):
+    """TopMetal1 pad to Metal2 through TopVia1 and a Metal5 to Metal2 stack."""
+    drawing.metal(6, pad)
+    island = Box(pad.cx - 0.5, pad.cy - 0.5, pad.cx + 0.5, pad.cy + 0.5)
+    drawing.vias(5, island.grown(0.32))
+    return drawing.stack(island, 2, 5)
+
+
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+
+
+def schematic(name):
+    """The instances of a cell's schematic in circuits/: {name: (model, {parameter: value in um or a count})}."""
+    found = {}
+    for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        model = next(word for word in words if word in MODELS)
+        found[words[0].lower()] = (model, {key: float(values[key].rstrip("u")) for key in ("w", "l", "ng") if key in values})
+    return found
+
+
+def sizes(name):
+    """Series switch (w, fingers), the units of the arms with their counts, the switch across the halves, the MIM side."""
+    found = schematic(name)
+
+    def switch(instance):
+        return found[instance][1]["w"], int(found[instance][1]["ng"])
+
+    def units(prefix):
+        names = sorted(key for key in found if key.rstrip("0123456789") == prefix)
+        model, values = found[names[0]]
+        return model, values["w"], values["l"], len(names)
+
+    if name == "att_pi8":
+        arm, shunt = units("xr1p"), units("xr2p")
+    else:
+        arm, shunt = units("xr1p"), units("xr3p")
+    return dict(series=switch("xm1p"), arm=arm, shunt=shunt, across=switch("xm2"), cap=found["xc1p"][1]["w"])
+
+
+GATE_RESISTOR = ("rppd", 0.5, 19)
+UNIT_GAP = 1.0
+EDGE = 2.5
+BRIDGED_T = ["att_bt05", "att_bt1", "att_bt2", "att_bt4"]
+PI = ["att_pi8"]
+
+
+def nmos_name(width, fingers):
+    return f"nmos_{width:g}x{fingers}".replace(".", "p")
+
+
+def resistor_name(kind, width, length):
+    return f"{kind}_{width:g}x{length:g}".replace(".", "p")
+
+
+def cap_name(side):
+    return f"cmim_{side:g}".replace(".", "p")
+
+
+def requests():
+    """Every kit device that the core places."""
+    wanted = {"ptap": ("ptap1", {"w": "2u", "l": "0.78u"})} | DRIVER_DEVICES
+    resistors = {GATE_RESISTOR}
+    for spec in map(sizes, BRIDGED_T + PI):
+        for width, fingers in (spec["series"], spec["across"]):
+            wanted[nmos_name(width, fingers)] = ("nmos", {"w": f"{width:g}u", "l": "0.13u", "ng": fingers})
+        resistors |= {spec["arm"][:3], spec["shunt"][:3]}
+        wanted[cap_name(spec["cap"])] = ("cmim", {"w": f"{spec['cap']:g}u", "l": f"{spec['cap']:g}u"})
+    for kind, width, length in resistors:
+        wanted[resistor_name(kind, width, length)] = (kind, {"w": f"{width:g}u", "l": f"{length:g}u"})
+    return wanted
+
+
+def row(drawing, kit, groups, x, y):
+    """Resistor units side by side with their low ends on y, a dummy at each end; returns each group's ends.
+
+    Each dummy is shorted on itself and returned under the key None, so that the caller ties it to a net: a
+    floating dummy leaves a node with no dc path, and every operating point of the extracted core then fails.
+    """
+    units = [(None, groups[0][0])] + [(key, device) for device, key, count in groups for _ in range(count)]
+    units.append((None, groups[-1][0]))
+    found = {key: [] for _, key, _ in groups} | {None: []}
+    for key, device in units:
+        resistor = Resistor(kit, device)
+        low, high = resistor.place(drawing, x, y)
+        if key is None:
+            drawing.metal(1, Box(low.x0, low.y0, low.x0 + 0.3, high.y1))
+        found[key].append((low, high))
+        x += resistor.width + UNIT_GAP
+    return found, x - UNIT_GAP
+
+
+def series_chain(drawing, units, first_join=1):
+    """Join units end to end, the first two at their high ends (first_join 1) or low ends (0); returns the free ends."""
+    for index in range(len(units) - 1):
+        side = first_join if index % 2 == 0 else 1 - first_join
+        first, second = units[index][side], units[index + 1][side]
+        drawing.metal(1, Box(first.x0, first.y0, second.x1, first.y1))
+    last = 1 - first_join if len(units) % 2 == 0 else first_join
+    return units[0][1 - first_join], units[-1][last]
+
+
+def strap(drawing, ends, box):
+    """A Metal2 strap over the given Metal1 ends, with vias where it covers them."""
+    for end in ends:
+        drawing.vias(1, Box(max(end.x0, box.x0), end.y0, min(end.x1, box.x1), end.y1))
+    return drawing.metal(2, box)
+
+
+def drop(drawing, end, y0):
+    """A shunt end down to the switch across the halves, on Metal2."""
+    return strap(drawing, [end], Box(end.cx - 0.4, y0 - 0.1, end.cx + 0.4, end.y1 + 0.05))
+
+
+def mim(drawing, kit, side, bottom, top_strap, y0):
+    """The MIM beside a shunt drop: bottom plate on the drop, top plate up to a Metal2 strap above the row."""
+    cap_x, cap_y = bottom.cx + 2.5, y0 + 1.1
+    drawing.place(kit[cap_name(side)], cap_x, cap_y)
+    tab = drawing.stack(Box(bottom.cx - 0.4, cap_y - 0.6, bottom.cx + 0.6, cap_y + 0.4), 2, 5)
+    drawing.metal(5, Box(tab.x0, tab.y0, cap_x, tab.y1))
+    top_x = cap_x + 0.82
+    drawing.metal(6, Box(top_x - 0.82, cap_y, top_x + 0.82, top_strap.y1))
+    drawing.metal(6, Box(cap_x, cap_y, cap_x + side, cap_y + side))
+    mim_top_drop(drawing, Box(top_x - 0.82, top_strap.y1 - 1.64, top_x + 0.82, top_strap.y1))
+
+
+def upper(half, kit, name, spec, row_top, row_end, strap_in, strap_out):
+    """Series switch above the resistor row, the RF spines, and the hold and gate resistors on top."""
+    series_switch = Switch(kit, f"{name}_series", nmos_name(*spec["series"]))
+    switch_x = EDGE + 1.5 - series_switch.left
+    width = max(row_end, switch_x + series_switch.left + series_switch.width) + EDGE + 1.0
+    half.metal(2, Box(strap_out.x0, strap_out.y0, width - 1.5, strap_out.y1))
+    gate = Resistor(kit, resistor_name(*GATE_RESISTOR))
+
+    # series switch
+    y_switch = row_top + 0.5 + series_switch.below
+    placed = half.place(series_switch.cell, switch_x, y_switch)
+    source, drain, gate_bar = placed.at(series_switch.source), placed.at(series_switch.drain), placed.at(series_switch.gate)
+    y_top = drain.y1 + 1.5
+
+    # spines: RF in and out of this half, GSER for both halves
+    spine_in = half.metal(2, Box(0, strap_in.y0, 1.0, y_top + 0.5))
+    half.metal(2, Box(0, strap_in.y0, strap_in.x0 + 0.1, strap_in.y1))
+    half.metal(2, Box(0, source.y0, source.x0, source.y1))
+    spine_out = half.metal(2, Box(width - 2.5, strap_out.y0, width - 1.5, drain.y1))
+    half.metal(2, Box(drain.x1, drain.y0, width - 1.5, drain.y1))
+    spine_gate = half.metal(3, Box(width - 1.0, -0.5, width, y_top + 0.5))
+
+    # dc hold and gate resistor on top, away from the rf path
+    hold_low, hold_high = gate.place(half, 2.0 + gate.length + 0.43, y_top, turned=True)
+    half.metal(2, Box(0, hold_high.y0, hold_high.x1, hold_high.y1))
+    half.vias(1, hold_high)
+    tap_x = hold_low.x1 + 1.0
+    half.place(kit["ptap"], tap_x, y_top - 0.15)
+    half.metal(1, Box(hold_low.x0, hold_low.y0, tap_x + 1.0, hold_low.y1))
+    hold_tap = half.stack(Box(tap_x + 0.7, y_top - 0.02, tap_x + 1.3, y_top + 0.54), 1, 3)
+
+    # substrate ties joined in metal: the switch's taps, the hold's tap and the VSS spine on the left edge
+    tap = placed.at(series_switch.tap)
+    half.metal(1, Box(-1.5, tap.y0, tap.x1, tap.y1))
+    half.stack(Box(-1.5, tap.y0 - 0.05, -0.5, tap.y1 + 0.05), 1, 3)
+    half.stack(Box(hold_tap.x0, tap.y0 - 0.05, hold_tap.x1, tap.y1 + 0.05), 1, 3)
+    half.metal(3, Box(hold_tap.x0, tap.y0, hold_tap.x1, hold_tap.y1))
+    spine_ground = half.metal(3, Box(-1.5, -0.5, -0.5, tap.y1 + 0.05))
+    gate_low, gate_high = gate.place(half, tap_x + 3.0 + gate.length + 0.43, y_top, turned=True)
+    half.metal(1, Box(gate_bar.x0, gate_bar.y0, gate_bar.x0 + 0.3, y_top - 0.3))
+    run = Box(gate_bar.x0, y_top - 0.9, gate_high.x1, y_top - 0.3)
+    half.vias(1, Box(gate_bar.x0 - 0.05, run.y0, gate_bar.x0 + 0.35, run.y1))
+    half.metal(2, run)
+    half.metal(2, Box(gate_high.x0, run.y0, gate_high.x1, gate_high.y1))
+    half.vias(1, gate_high)
+    gser = half.stack(Box(gate_low.x0 - 0.05, gate_low.y0 - 0.05, gate_low.x1 + 0.35, gate_low.y1 + 0.05), 1, 3)
+    half.metal(3, Box(gser.x0, gser.y0, width, gser.y1))
+    return dict(spine_in=spine_in, spine_out=spine_out, spine_gate=spine_gate, spine_ground=spine_ground)
+
+
+def bridged_t_half(kit, name, spec, y0):
+    """The P half: series arm in, shunt arm, series arm out in one row; the MIM below it, the series switch above."""
+    half = Drawing(f"{name}_half")
+    arm = resistor_name(*spec["arm"][:3])
+    shunt = resistor_name(*spec["shunt"][:3])
+    y_row = y0 + spec["cap"] + 3.5
+    groups, row_end = row(half, kit, [(arm, "in", spec["arm"][3]), (shunt, "shunt", spec["shunt"][3]),
+                                      (arm, "out", spec["arm"][3])], EDGE, y_row)
+    ins, outs, shunts = groups["in"], groups["out"], groups["shunt"]
+    shunt_end, middle_end = series_chain(half, shunts)
+
+    # middle node: every series arm's high end and the shunt arm's far end
+    tops = [high for _, high in ins + outs]
+    bridge = Box(ins[0][1].x0, min(top.y0 for top in tops) - 0.05, outs[-1][1].x1,
+                 max(high.y1 for _, high in ins + outs + shunts) + 0.6)
+    strap(half, tops, bridge)
+    if middle_end.y0 > y_row:
+        strap(half, [middle_end], bridge)
+    else:
+        strap(half, [middle_end], Box(middle_end.cx - 0.4, middle_end.y0 - 0.05, middle_end.cx + 0.4, bridge.y0 + 0.1))
+
+    low_y = ins[0][0].y0
+    strap_in = strap(half, [low for low, _ in ins], Box(ins[0][0].x0, low_y - 0.5, ins[-1][0].x1, low_y + 0.35))
+    strap_out = strap(half, [low for low, _ in outs], Box(outs[0][0].x0, low_y - 0.5, outs[-1][0].x1, low_y + 0.35))
+    mim(half, kit, spec["cap"], drop(half, shunt_end, y0), bridge, y0)
+    ports = upper(half, kit, name, spec, bridge.y1, row_end, strap_in, strap_out)
+    for low, _ in groups[None]:
+        half.vias(1, low)
+    return half, ports | dict(across=[shunt_end.cx])
+
+
+def pi_half(kit, name, spec, y0):
+    """The P half: shunt arm at the input, series arm, shunt arm at the output in one row; MIMs below, switch above."""
+    half = Drawing(f"{name}_half")
+    arm = resistor_name(*spec["arm"][:3])
+    shunt = resistor_name(*spec["shunt"][:3])
+    y_row = y0 + spec["cap"] + 3.5
+    groups, row_end = row(half, kit, [(shunt, "first", spec["shunt"][3]), (arm, "series", spec["arm"][3]),
+                                      (shunt, "last", spec["shunt"][3])], EDGE, y_row)
+    first_shunt, first_in = series_chain(half, groups["first"])
+    series_in, series_out = series_chain(half, groups["series"], first_join=0)
+    last_shunt, last_out = series_chain(half, groups["last"])
+
+    # rf nodes on the high ends
+    top_y0 = series_in.y0 - 0.05
+    top_y1 = max(high.y1 for units in groups.values() for _, high in units) + 0.6
+    strap_in = strap(half, [first_in, series_in], Box(groups["first"][0][1].x0, top_y0, series_in.x1, top_y1))
+    strap_out = strap(half, [series_out, last_out], Box(series_out.x0, top_y0, last_out.x1, top_y1))
+    for shunt_end, rf in ((first_shunt, strap_in), (last_shunt, strap_out)):
+        mim(half, kit, spec["cap"], drop(half, shunt_end, y0), rf, y0)
+    ports = upper(half, kit, name, spec, top_y1, row_end, strap_in, strap_out)
+    for _, high in groups[None]:
+        half.vias(1, high)
+    return half, ports | dict(across=[first_shunt.cx, last_shunt.cx])
+
+
+def differential(kit, name, build, spec):
+    """Both halves mirrored about the centre line, the switches across them on it, and the port labels."""
+    cell = Drawing(name)
+    across = Switch(kit, f"{name}_across", nmos_name(*spec["across"]), exit_right=True)
+    finger = across.finger
+    y0 = max(finger / 2 + across.below, across.above - finger / 2) + 0.6
+    half, ports = build(kit, name, spec, y0)
+    cell.place(half.cell)
+    cell.place(half.cell, mirror=True)
+
+    # each switch across the halves: drain up to the P shunt end, source down to the N one, gate resistor beside it
+    gate = Resistor(kit, resistor_name(*GATE_RESISTOR))
+    controls = []
+    for shunt_x in ports["across"]:
+        placed = cell.place(across.cell, shunt_x - across.width / 2 - across.left, -finger / 2)
+        drain, source, gate_bar = placed.at(across.drain), placed.at(across.source), placed.at(across.gate)
+        cell.metal(2, Box(shunt_x - 0.4, drain.y1 - 0.1, shunt_x + 0.4, y0))
+        cell.metal(2, Box(shunt_x - 0.4, -y0, shunt_x + 0.4, source.y0 + 0.1))
+        low, high = gate.place(cell, gate_bar.x1 + 1.5 + gate.length + 0.43, -0.25, turned=True)
+        cell.metal(1, Box(gate_bar.x1 - 0.3, high.y0, gate_bar.x1, gate_bar.y1))
+        cell.metal(1, Box(gate_bar.x1 - 0.3, high.y0, high.x1, high.y1))
+        controls.append(low)
+        tap = placed.at(across.tap)
+        cell.metal(1, Box(-1.5, tap.y0, tap.x1, tap.y1))
+        cell.stack(Box(-1.5, tap.y0 - 0.05, -0.5, tap.y1 + 0.05), 1, 3)
+    if len(controls) > 1:
+        ends = [cell.stack(Box(low.x0 - 0.05, low.y0 - 0.05, low.x1 + 0.35, low.y1 + 0.05), 1, 3) for low in controls]
+        cell.metal(3, Box(ends[0].x0, ends[0].y0, ends[-1].x1, ends[0].y1))
+
+    # port labels
+    for text, box in (("INP", ports["spine_in"]), ("OUTP", ports["spine_out"])):
+        cell.label(text, 2, box.cx, box.cy)
+        cell.label(text.replace("P", "N"), 2, box.cx, -box.cy)
+    cell.label("GSER", 3, ports["spine_gate"].cx, ports["spine_gate"].cy)
+    cell.label("GSH", 1, controls[0].cx, controls[0].cy)
+    cell.label("VSS", 3, ports["spine_ground"].cx, ports["spine_ground"].cy)
+    cell.pins = dict(INP=ports["spine_in"], INN=ports["spine_in"].mirrored(), OUTP=ports["spine_out"],
+                     OUTN=ports["spine_out"].mirrored(), GSER=ports["spine_gate"], GSH=controls[0], VSS=ports["spine_ground"])
+    return cell
+
+
+# switch driver
+NWELL = (31, 0)
+DRIVER_NMOS, DRIVER_PMOS, DRIVER_PTAP, DRIVER_NTAP = nmos_name(0.5, 1), "pmos_1x1", "ptap1_2x0p78", "ntap1_2x1"
+
+DRIVER_DEVICES = {
+    DRIVER_NMOS: ("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
+    DRIVER_PMOS: ("pmos", {"w": "1u", "l": "0.13u", "ng": 1}),
+    DRIVER_PTAP: ("ptap1", {"w": "2u", "l": "0.78u"}),
+    # NBL.a: the ntap1 draws a buried layer that must be 1 um wide
+    DRIVER_NTAP: ("ntap1", {"w": "2u", "l": "1u"}),
+}
+
+# rule spaces: Metal1, Activ, the ptap1's pSD to the nmos channel (pSD.j), the pmos pSD to the ntap1
+M1_SPACE = 0.18
+ACTIV_SPACE = 0.21
+CHANNEL_SPACE = 0.35
+PSD_SPACE = 0.48
+DRIVER_EDGE = 0.45
+# Metal1 over a gate contact, tall enough for the 0.09 um2 of M1.d
+PAD = (0.26, 0.36)
+
+
+def outline(cell, layer):
+    found = shapes(cell, layer)
+    return Box(min(box.x0 for box in found), min(box.y0 for box in found),
+               max(box.x1 for box in found), max(box.y1 for box in found))
+
+
+def att_drv(kit):
+    """Two inverters side by side: nmos over a VSS rail, pmos in one NWell under a RAIL rail, gates contacted between."""
+    cell = Drawing("att_drv")
+    nmos, pmos, ptap, ntap = kit[DRIVER_NMOS], kit[DRIVER_PMOS], kit[DRIVER_PTAP], kit[DRIVER_NTAP]
+    n_active, p_active = outline(nmos, ACTIV), outline(pmos, ACTIV)
+    gate = shapes(nmos, GATPOLY)[0]
+    source, drain = sorted({box.x0: box for box in shapes(nmos, METAL[1])}.values(), key=lambda box: box.x0)
+    pitch = n_active.width + ACTIV_SPACE
+    width = 2 * DRIVER_EDGE + pitch + n_active.width
+
+    # rows from the bottom: ptap1, nmos, gate pads, pmos, ntap1
+    y_n = outline(ptap, ACTIV).height + CHANNEL_SPACE
+    y_pad = y_n + n_active.height + M1_SPACE
+    y_p = y_pad + PAD[1] + M1_SPACE
+    y_tap = y_p + p_active.height + PSD_SPACE
+
+    # rails
+    x_ptap = (width - outline(ptap, ACTIV).width) / 2
+    cell.place(ptap, x_ptap, 0)
+    tap = outline(ptap, METAL[1])
+    vss = cell.metal(1, Box(0, tap.y0, width, tap.y1))
+    x_ntap = (width - outline(ntap, ACTIV).width) / 2
+    cell.place(ntap, x_ntap, y_tap)
+    tap = outline(ntap, METAL[1]).moved(x_ntap, y_tap)
+    rail = cell.metal(1, Box(0, tap.y0, width, tap.y1))
+
+    # inverters
+    pads, drains = [], []
+    for index in range(2):
+        x = DRIVER_EDGE + index * pitch
+        cell.place(nmos, x, y_n)
+        cell.place(pmos, x, y_p)
+        cell.box(GATPOLY, Box(x + gate.x0, y_n + n_active.height, x + gate.x1, y_p))
+        right = x + drain.x0 - M1_SPACE
+        pad = cell.metal(1, Box(right - PAD[0], y_pad, right, y_pad + PAD[1]))
+        cell.box(CONT, Box(pad.cx - 0.08, pad.cy - 0.08, pad.cx + 0.08, pad.cy + 0.08))
+        cell.box(GATPOLY, Box(pad.cx - 0.15, pad.cy - 0.15, x + gate.x1, pad.cy + 0.15))
+        cell.metal(1, Box(x + source.x0, vss.y1 - 0.1, x + source.x1, y_n + n_active.height))
+        cell.metal(1, Box(x + source.x0, y_p, x + source.x1, rail.y0 + 0.1))
+        drains.append(cell.metal(1, Box(x + drain.x0, y_n, x + drain.x1, y_p + p_active.height)))
+        pads.append(pad)
+    gser = cell.metal(1, Box(drains[0].x0, y_pad, pads[1].x1, y_pad + PAD[1]))
+
+    # one NWell over both pmos and the ntap1
+    wells = [outline(pmos, NWELL).moved(DRIVER_EDGE + index * pitch, y_p) for index in range(2)]
+    wells.append(outline(ntap, NWELL).moved(x_ntap, y_tap))
+    cell.box(NWELL, Box(min(box.x0 for box in wells), min(box.y0 for box in wells),
+                        max(box.x1 for box in wells), max(box.y1 for box in wells)))
+
+    # port labels
+    cell.pins = dict(ATT=pads[0], GSER=gser, GSH=drains[1], RAIL=rail, VSS=vss)
+    cell.label("ATT", 1, pads[0].cx, pads[0].cy)
+    cell.label("GSER", 1, (drains[0].x1 + pads[1].x0) / 2, gser.cy)
+    cell.label("GSH", 1, drains[1].cx, y_p + p_active.height / 2)
+    cell.label("RAIL", 1, rail.cx, rail.cy)
+    cell.label("VSS", 1, vss.cx, vss.cy)
+    return cell
+
+
+# core: cells in signal order, each with the bit that drives it
+ORDER = [("att_bt05", 0), ("att_bt4", 3), ("att_pi8", 4), ("att_bt2", 2), ("att_bt1", 1)]
+DRIVER_GAP = 2.0
+STAGE_GAP = 6.0
+
+
+def atten_core(cells, driver):
+    """The cells side by side on one centre line, a driver right of each, RAIL and VSS buses above and below."""
+    core = Drawing("atten_core")
+    bounds = [cells[name].cell.bounding_box() for name, _ in ORDER]
+    top, bottom = max(box[1][1] for box in bounds) + 3.0, min(box[0][1] for box in bounds) - 3.0
+    (_, _), (driver_width, driver_height) = driver.cell.bounding_box()
+    x = 0.0
+    rails, grounds = [], []
+    for stage, ((name, bit), bound) in enumerate(zip(ORDER, bounds)):
+        cell = cells[name]
+        offset = x - bound[0][0]
+        core.place(cell.cell, offset)
+        pins = {key: box.moved(offset, 0) for key, box in cell.pins.items()}
+        for port, key in (("A", "INP"), ("A", "INN"), ("B", "OUTP"), ("B", "OUTN")):
+            core.label(f"{port}{stage}{key[-1]}", 2, pins[key].cx, pins[key].cy)
+        right = offset + bound[1][0]
+
+        # driver, flipped so that its outputs face the cell
+        placed = core.place(driver.cell, right + DRIVER_GAP + driver_width, -driver_height / 2, flipped=True)
+        drive = {key: placed.at(box) for key, box in driver.pins.items()}
+        gsh, strip = pins["GSH"], drive["GSH"]
+        column = strip.x0 - 0.6
+        level = drive["GSER"].cy
+        core.metal(1, Box(gsh.x0, gsh.y0, column + 0.3, gsh.y1))
+        core.metal(1, Box(column, min(gsh.y0, level - 0.13), column + 0.3, max(gsh.y1, level + 0.13)))
+        core.metal(1, Box(column, level - 0.13, strip.x1, level + 0.13))
+        gser = drive["GSER"]
+        core.vias(1, gser)
+        core.metal(2, Box(pins["GSER"].x0, gser.y0, gser.x1, gser.y1))
+        core.vias(2, Box(pins["GSER"].x0, gser.y0 - 0.1, pins["GSER"].x1, gser.y1 + 0.1))
+        core.metal(2, Box(pins["GSER"].x0, gser.y0 - 0.1, pins["GSER"].x1, gser.y1 + 0.1))
+
+        # control input down to the lower edge
+        att = drive["ATT"]
+        core.vias(1, att)
+        core.metal(2, Box(att.x0 - 0.05, bottom - 3.0, att.x1 + 0.05, att.y1))
+        core.label(f"ATT{bit}", 2, att.cx, bottom - 2.5)
+
+        # supplies: the driver's RAIL up, its VSS and the cell's VSS spine down
+        rail = drive["RAIL"]
+        landing = core.stack(Box(rail.x1 - 0.6, rail.y0, rail.x1, rail.y1 + 0.1), 1, 3)
+        core.metal(3, Box(landing.x0, landing.y0, landing.x1, top + 1.0))
+        ground = drive["VSS"]
+        landing = core.stack(Box(ground.x0, ground.y0 - 0.1, ground.x0 + 0.6, ground.y1), 1, 3)
+        core.metal(3, Box(landing.x0, bottom - 1.0, landing.x1, landing.y1))
+        spine = pins["VSS"]
+        core.metal(3, Box(spine.x0, bottom - 1.0, spine.x1, spine.y0 + 0.1))
+        x = right + DRIVER_GAP + driver_width + STAGE_GAP
+
+    rail_bus = core.metal(3, Box(-2.0, top, x, top + 1.0))
+    ground_bus = core.metal(3, Box(-2.0, bottom - 1.0, x, bottom))
+    core.label("RAIL", 3, rail_bus.cx, rail_bus.cy)
+    core.label("VSS", 3, ground_bus.cx, ground_bus.cy)
+    return core
+
+
+def library(cells):
+    found = gdstk.Library(unit=1e-6, precision=1e-9)
+    for cell in cells:
+        for each in [cell, *cell.dependencies(True)]:
+            if each not in found.cells:
+                found.add(each)
+    return found
+
+
+def picture(name, out):
+    paths = f"{KLAYOUT_TECH / 'tech'}:{KLAYOUT_TECH}"
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "picture.py"), "-rd", f"gds={BUILD / name}.gds",
+                           "-rd", f"lyp={KLAYOUT_TECH / 'tech' / 'sg13g2.lyp'}", "-rd", f"out={out}"],
+                          env=dict(os.environ, KLAYOUT_PATH=paths), capture_output=True, text=True)
+    if done.returncode != 0 or not Path(out).is_file():
+        raise SystemExit(f"layout: KLayout could not draw {out}:\n{done.stdout}{done.stderr}")
+
+
+def main(arguments):
+    kit = Kit(requests())
+    cells = {name: differential(kit, name, bridged_t_half if name in BRIDGED_T else pi_half, sizes(name))
+             for name in BRIDGED_T + PI}
+    cells["att_drv"] = att_drv(kit)
+    for name, cell in cells.items():
+        library([cell.cell]).write_gds(str(BUILD / f"{name}.gds"))
+    library([atten_core(cells, cells["att_drv"]).cell]).write_gds(str(BUILD / "atten_core.gds"))
+    print(f"layout: {len(cells)} cells and atten_core in {BUILD}")
+    if arguments[:1] == ["--picture"]:
+        picture("atten_core", arguments[1])
+        print(f"layout: {arguments[1]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -31,3 +31,24 @@ corner (`ngspice_cpu_s` printed by `signoff sim signoff/verta.toml atten --corne
 plan's 20 s. Runs at other corners took 4 to 15 s, and four of the slow, 85 C mismatch samples took up to 150 s,
 where Newton missed and ngspice fell back to gmin stepping. The spec check of `signoff run signoff/verta.toml`
 took 304 s on 8 cores.
+
+## Op-amp offset
+
+The op-amp's input pair is unequal by design, 24 fingers on INP against 20 on INN, so the loop settles with VB
+about 9 mV above VA. This offset adds to ΔV_BE across R0, and it reaches RAIL multiplied by R_L/R0 (about 19)
+times the DAC's share of the branch current (about a half), so about ten times. It grows with temperature
+as ΔV_BE does, and it makes most of the line's slope. R1 and the DAC load were fitted with it in place, so it is
+part of the line and no error term, and only its spread moves the rail off the fit. With tt, ss and ff models at
+3.3 V and 27 C (passives at the matching corner) it stays within 9.17 to 9.29 mV, or about 1 mV of RAIL.
+
+The table gives the offset and RAIL with a voltage source in series with INP that cancels it, at tt, 3.3 V and
+code 8. Each figure comes from a 40 us transient of the generator, started by the 10 us supply ramp, with the
+startup bench's load, on the schematic. RAIL with the offset in place is given above.
+
+| Temperature (C) | Offset (mV) | RAIL, offset cancelled (V) | Offset's share of RAIL (mV) |
+|---|---|---|---|
+| -45 | 7.35 | 0.8588 | 73.0 |
+| 27 | 9.22 | 0.8598 | 90.3 |
+| 85 | 10.83 | 0.8662 | 104.7 |
+
+The offset thus gives 0.24 mV/K of the line's slope, and without it the slope would be 0.06 mV/K at this code.

@@ -63,3 +63,41 @@ is kept), and re-applies the chosen code.
 
 **wrdata output was unreadable at first.** Without `wr_vecnames` and `wr_singlescale` the columns had no names
 and repeated the frequency, and the reduction refused them. Both are now set at the start of each run.
+
+## After the first landing
+
+**The generator started late when hot.** On the 10 us ramp RAIL entered its range at a VDDA of 2.62 to 2.66 V at 85
+C at every CI corner, and at 2.86 V (3.0 V) and 2.88 V (3.6 V) with slow MOS and bcs passives, against about 1.7 V
+at -45 C. On a 1 ms ramp at 85 C it came at 2.31 V (slow), 2.36 V (tt) and 2.59 V (slow MOS with bcs passives).
+These figures are from the startup bench on the schematic with the previous start-up branch. The sense was not at
+fault, since K stayed at 0 V and the injector stayed on. With both op-amp inputs near 0 V, the tail of the PMOS
+input pair sits one weak-inversion V_SG above them, which is smallest when hot, and it stayed below the gate
+voltage that the second stage needs to pull GP down. The injector, at W/L = 0.1, lifted VA through R1 only to about
+0.1 V until VDDA passed 2.4 V. It is now W/L = 1, and the start comes below 1.8 V at every CI corner and crossing
+(`make crossings`, and the row `startup_supply`). The loop now runs through the middle of the ramp, where its
+tracking lag is largest, so the rail peak is about 8 mV higher (1.152 V against 1.144 V at fast MOS with slow HBT,
+85 C, from `signoff sim signoff/verta.toml startup --samples 0`). The injector is off during the peak.
+
+**The unpowered state diverged at one crossing.** At slow MOS with bcs passives, 3.6 V and 27 C, the atten bench
+stepped VDDA from its powered value to 0 V and let Newton start from the powered solution. The sp analysis ended in
+NaN with 'timestep too small' inside an npn13G2 of the Banba core, and the bench exited 1. Resetting the circuit
+with every starting guess at 0 V before setting VDDA to 0 mended that point, but the same NaN came back in the
+second mismatch sample at the slow corner, 27 C, with the drawn core extracted (`make mismatch SAMPLES=2`). There
+the nodeset itself was at fault, since the same deck with no nodeset converged by plain Newton in about 2 s. The
+unpowered state now runs in an ngspice process of its own, from a deck with VDDA at 0 V and no nodeset, after the
+powered run has ended. The powered figures are unchanged, and at tt, 27 C the unpowered figure is the same as
+before to five digits (atten bench through `signoff sim`, schematic).
+
+## Core layout
+
+**The first drawn core gave 1.02 dB RMS error and 10.5 deg RMS phase error at tt.** The switches' source and
+drain buses ran over the fingers on Metal2 and every finger strap was widened, which put 0.2 fF per um of width
+between source and drain, and the extracted node capacitance left the reference state 1.5 dB lossier and the
+8 dB bit 0.77 dB short (`signoff sim signoff/verta.toml atten --corner tt`). The buses now sit beyond the gate
+ends and the gate bar is contacted at one end, which halves that coupling, and the cells and series inductors
+were retuned on the extracted core (`doc/layout.md`).
+
+**Every operating point of the extracted core fell back to a transient.** The shorted dummy at each end of a
+resistor row was left floating, so its node had no dc path and ngspice reported a singular matrix. One
+attenuator run took 65 to 118 s of CPU, and one at the slow corner, 85 C, passed its 9 minute limit. Each dummy
+is now tied to the RF net whose strap runs over it, and a run at tt takes about 30 s.
