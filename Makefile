@@ -9,13 +9,13 @@ SAMPLES ?= 100
 size:
 	$(PYTHON) scripts/size.py
 
-sim:
+sim: extract
 	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --state "$(STATE)"
 
-sweep:
+sweep: extract
 	$(PYTHON) scripts/sweep.py
 
-trim:
+trim: extract
 	$(PYTHON) scripts/trim.py --corner "$(CORNER)"
 
 test:
@@ -27,10 +27,13 @@ crossings:
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)"
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture extract
 
 layout:
 	$(PYTHON) layout/draw.py
+
+extract: layout
+	signoff extract signoff/atten_core.toml
 
 layout-picture:
 	$(PYTHON) layout/draw.py --picture doc/core_layout.png

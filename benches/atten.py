@@ -97,6 +97,8 @@ def point_from_kit(corner, folder, temp=None, vdd=None):
         (folder / "cells.spice").write_text(kit.netlist())
     except OSError as error:
         raise BenchError(f"a leaf cell is missing: {error.filename}") from None
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     return Point(folder / "header.spice", folder / "cells.spice", folder, vdd,
                  float(entry.get("params", {}).get("vddd", 1.2)), temp, ROOT / "circuits")
 

@@ -108,8 +108,9 @@ outside CI. Its findings follow.
        sp analysis ends in NaN inside an npn13G2, the atten bench exits 1 and every row at that point
        fails.
      - high
-     - The unpowered state runs in an ngspice process of its own, from a deck with VDDA at 0 V and
-       no starting guesses, after the powered run, whose figures are unchanged.
+     - The unpowered state runs in an ngspice process of its own, from a deck with VDDA at 0 V, no
+       starting guesses and 10 Gohm from every node to ground, after the powered run, whose figures
+       are unchanged.
      - ``make crossings``, with this point among the crossings; the corner ``slow_passives_fast`` in
        ``signoff/verta.toml``, where ``function_corners`` runs the atten bench at 27 C; ``make mismatch``.
    * - R14

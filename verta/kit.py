@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "verta.limits.toml"
 CONFIG = ROOT / "signoff" / "verta.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 TEMP_RANGE = (-45.0, 85.0)
 PROCESS_NAMES = {"ss": "slow", "ff": "fast"}
@@ -71,8 +72,23 @@ def header(name, temp=None, vdd=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def drawn():
+    """The cells that signoff/verta.toml simulates from their layout."""
+    return {entry["name"] for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("layout")}
+
+
 def netlist(cells=LEAF_CELLS):
-    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+    """Leaf cells as signoff gives them: drawn ones from their extraction, the rest from circuits/."""
+    text = []
+    for cell in cells:
+        if cell in drawn():
+            path = EXTRACTED / f"{cell}.spice"
+            if not path.is_file():
+                raise KitError(f"{path} is missing; run make extract")
+        else:
+            path = ROOT / "circuits" / f"{cell}.sp"
+        text.append(path.read_text() + "\n")
+    return "".join(text)
 
 
 def spiceinit(folder):

@@ -17,20 +17,23 @@ The shallow slope leaves the 85 C rail near 0.97 V instead of the plan's 1.05 V,
 | Trim | Value | Run |
 |---|---|---|
 | step | 14.8 mV a code | `make trim CORNER=ff` |
-| nominal code at the typical corner | 8 | `signoff run signoff/verta.toml`, bench atten |
-| codes chosen at the slow corner, with mismatch | 12 to 14 | same run |
+| codes chosen at the typical corner, with mismatch | 7 to 9 | CI run of `signoff run signoff/verta.toml`, commit 9d3a300, bench atten, extracted core |
+| codes chosen at the slow corner, with mismatch | 12 to 15 | same run |
 | codes chosen at the fast corner, with mismatch | 1 to 3 | same run |
 | codes chosen at fast MOS with slow HBT | 1 | same run |
 
-No run chose code 0 or 15, so no die in these runs was trimmed at its limit.
+One slow die of the ten in that run was trimmed at code 15, its limit, and it gave the worst RMS error of the
+run (0.529 dB at 27 C). It is the slow die left short that the plan foresaw; the ceiling clamp is still not
+needed, since the row holds. `doc/mismatch.md` counts such dies over 100 samples.
 
 ## Simulation time
 
-One attenuator run (trim search, 32 states and the unpowered state) takes 4.4 s of ngspice CPU at the typical
-corner (`ngspice_cpu_s` printed by `signoff sim signoff/verta.toml atten --corner tt --samples 0`), against the
-plan's 20 s. Runs at other corners took 4 to 15 s, and four of the slow, 85 C mismatch samples took up to 150 s,
-where Newton missed and ngspice fell back to gmin stepping. The spec check of `signoff run signoff/verta.toml`
-took 304 s on 8 cores.
+With the drawn cells extracted, one attenuator run (trim search, 32 states and the unpowered state in its own
+run) takes 24 to 270 s of ngspice CPU, 43 s at the median of the 106 runs of the CI run of `signoff run
+signoff/verta.toml` on commit 9d3a300 (`ngspice_cpu_s`), against 4 to 15 s on the schematic before the core was
+drawn. The extracted switches are simulated finger by finger. The slowest runs are at the slow corner, where
+Newton misses more often and ngspice falls back to gmin stepping. The spec check of that run took 938 s on
+8 cores, and the whole of `.ci/run` about 18 minutes.
 
 ## Op-amp offset
 

@@ -86,7 +86,10 @@ second mismatch sample at the slow corner, 27 C, with the drawn core extracted (
 the nodeset itself was at fault, since the same deck with no nodeset converged by plain Newton in about 2 s. The
 unpowered state now runs in an ngspice process of its own, from a deck with VDDA at 0 V and no nodeset, after the
 powered run has ended. The powered figures are unchanged, and at tt, 27 C the unpowered figure is the same as
-before to five digits (atten bench through `signoff sim`, schematic).
+before to five digits (atten bench through `signoff sim`, schematic). That run still failed at the slow corner,
+-45 C, where the generator's inner nodes have no dc path without VDDA, so it now also sets ngspice's rshunt to
+10 Gohm from every node to ground. At slow, 27 C, sample 2 the unpowered figure moved by less than 0.002 dB
+against the same run without the shunt.
 
 ## Core layout
 
