@@ -22,7 +22,6 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}
 VIA_ENCLOSURE = {1: (0.06, 0.06), 2: (0.06, 0.06), 3: (0.06, 0.06), 4: (0.06, 0.06), 5: (0.1, 0.42)}
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
 
 
 def snap(value):
@@ -114,6 +113,7 @@ class Kit:
     def __init__(self, requests):
         BUILD.mkdir(parents=True, exist_ok=True)
         request, out = BUILD / "devices.json", BUILD / "devices.gds"
+        out.unlink(missing_ok=True)
         request.write_text(json.dumps([[name, pcell, params] for name, (pcell, params) in sorted(requests.items())]))
         paths = f"{KLAYOUT_TECH / 'tech'}:{KLAYOUT_TECH}"
         done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"request={request}",
@@ -270,6 +270,7 @@ def sizes(name):
     return dict(series=switch("xm1p"), arm=arm, shunt=shunt, across=switch("xm2"), cap=found["xc1p"][1]["w"])
 
 
+# cells: gate and hold resistors, resistor unit spacing, margin inside each half
 GATE_RESISTOR = ("rppd", 0.5, 19)
 UNIT_GAP = 1.0
 EDGE = 2.5
@@ -394,6 +395,8 @@ def upper(half, kit, name, spec, row_top, row_end, strap_in, strap_out):
     half.stack(Box(hold_tap.x0, tap.y0 - 0.05, hold_tap.x1, tap.y1 + 0.05), 1, 3)
     half.metal(3, Box(hold_tap.x0, tap.y0, hold_tap.x1, hold_tap.y1))
     spine_ground = half.metal(3, Box(-1.5, -0.5, -0.5, tap.y1 + 0.05))
+
+    # series gate resistor, fed from the gate bar on Metal2
     gate_low, gate_high = gate.place(half, tap_x + 3.0 + gate.length + 0.43, y_top, turned=True)
     half.metal(1, Box(gate_bar.x0, gate_bar.y0, gate_bar.x0 + 0.3, y_top - 0.3))
     run = Box(gate_bar.x0, y_top - 0.9, gate_high.x1, y_top - 0.3)
@@ -505,12 +508,11 @@ def differential(kit, name, build, spec):
 
 # switch driver
 NWELL = (31, 0)
-DRIVER_NMOS, DRIVER_PMOS, DRIVER_PTAP, DRIVER_NTAP = nmos_name(0.5, 1), "pmos_1x1", "ptap1_2x0p78", "ntap1_2x1"
+DRIVER_NMOS, DRIVER_PMOS, DRIVER_NTAP = nmos_name(0.5, 1), "pmos_1x1", "ntap1_2x1"
 
 DRIVER_DEVICES = {
     DRIVER_NMOS: ("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
     DRIVER_PMOS: ("pmos", {"w": "1u", "l": "0.13u", "ng": 1}),
-    DRIVER_PTAP: ("ptap1", {"w": "2u", "l": "0.78u"}),
     # NBL.a: the ntap1 draws a buried layer that must be 1 um wide
     DRIVER_NTAP: ("ntap1", {"w": "2u", "l": "1u"}),
 }
@@ -534,7 +536,7 @@ def outline(cell, layer):
 def att_drv(kit):
     """Two inverters side by side: nmos over a VSS rail, pmos in one NWell under a RAIL rail, gates contacted between."""
     cell = Drawing("att_drv")
-    nmos, pmos, ptap, ntap = kit[DRIVER_NMOS], kit[DRIVER_PMOS], kit[DRIVER_PTAP], kit[DRIVER_NTAP]
+    nmos, pmos, ptap, ntap = kit[DRIVER_NMOS], kit[DRIVER_PMOS], kit["ptap"], kit[DRIVER_NTAP]
     n_active, p_active = outline(nmos, ACTIV), outline(pmos, ACTIV)
     gate = shapes(nmos, GATPOLY)[0]
     source, drain = sorted({box.x0: box for box in shapes(nmos, METAL[1])}.values(), key=lambda box: box.x0)
