@@ -4,7 +4,7 @@ TEMP ?=
 STATE ?=
 SAMPLES ?= 100
 
-.PHONY: size sim sweep trim test crossings mismatch
+.PHONY: size sim sweep trim test crossings mismatch layout layout-picture extract
 
 size:
 	$(PYTHON) scripts/size.py
@@ -27,7 +27,6 @@ crossings:
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)"
 
-.PHONY: layout layout-picture extract
 
 layout:
 	$(PYTHON) layout/draw.py

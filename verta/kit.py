@@ -79,9 +79,9 @@ def drawn():
 
 def netlist(cells=LEAF_CELLS):
     """Leaf cells as signoff gives them: drawn ones from their extraction, the rest from circuits/."""
-    text = []
+    text, layouts = [], drawn()
     for cell in cells:
-        if cell in drawn():
+        if cell in layouts:
             path = EXTRACTED / f"{cell}.spice"
             if not path.is_file():
                 raise KitError(f"{path} is missing; run make extract")
