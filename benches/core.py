@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import atten  # noqa: E402
+from verta import kit  # noqa: E402
 
 # leaves that stay schematic: the rail generator, the replica and the inductor model
 SCHEMATIC_CELLS = ("ind_q15", "replica", "gen_banba", "gen_opamp", "gen_startup", "gen_lvlshift", "gen_dac", "gen_follower")
@@ -18,14 +19,12 @@ def netlist(point):
     """The drawn cells as signoff gives them, followed by the schematic leaves."""
     if not point.netlist.is_file():
         raise atten.BenchError(f"{point.netlist} is missing")
-    text = [point.netlist.read_text()]
-    for cell in SCHEMATIC_CELLS:
-        path = point.circuits / f"{cell}.sp"
-        if not path.is_file():
-            raise atten.BenchError(f"{path} is missing")
-        text.append(path.read_text())
+    try:
+        schematics = kit.netlist(SCHEMATIC_CELLS)
+    except OSError as error:
+        raise atten.BenchError(f"a leaf cell is missing: {error.filename}") from None
     path = point.folder / "core_cells.spice"
-    path.write_text("\n".join(text))
+    path.write_text(point.netlist.read_text() + "\n" + schematics)
     return replace(point, netlist=path)
 
 

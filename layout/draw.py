@@ -107,6 +107,17 @@ class Drawing:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
+def klayout(script, written, purpose, **values):
+    """Run one of layout/'s scripts in batch KLayout with the kit's technology, and check that it wrote a file."""
+    paths = f"{KLAYOUT_TECH / 'tech'}:{KLAYOUT_TECH}"
+    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / script)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    done = subprocess.run(command, env=dict(os.environ, KLAYOUT_PATH=paths), capture_output=True, text=True)
+    if done.returncode != 0 or not Path(written).is_file():
+        raise SystemExit(f"layout: KLayout could not {purpose}:\n{done.stdout}{done.stderr}")
+
+
 class Kit:
     """Static copies of the kit's PCells, made once by batch KLayout and read back by gdstk."""
 
@@ -115,11 +126,7 @@ class Kit:
         request, out = BUILD / "devices.json", BUILD / "devices.gds"
         out.unlink(missing_ok=True)
         request.write_text(json.dumps([[name, pcell, params] for name, (pcell, params) in sorted(requests.items())]))
-        paths = f"{KLAYOUT_TECH / 'tech'}:{KLAYOUT_TECH}"
-        done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"request={request}",
-                               "-rd", f"out={out}"], env=dict(os.environ, KLAYOUT_PATH=paths), capture_output=True, text=True)
-        if done.returncode != 0 or not out.is_file():
-            raise SystemExit(f"layout: KLayout could not make the kit's devices:\n{done.stdout}{done.stderr}")
+        klayout("devices.py", out, "make the kit's devices", request=request, out=out)
         self.cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells if cell.name in requests}
         missing = set(requests) - set(self.cells)
         if missing:
@@ -605,7 +612,6 @@ def atten_core(cells, driver):
     top, bottom = max(box[1][1] for box in bounds) + 3.0, min(box[0][1] for box in bounds) - 3.0
     (_, _), (driver_width, driver_height) = driver.cell.bounding_box()
     x = 0.0
-    rails, grounds = [], []
     for stage, ((name, bit), bound) in enumerate(zip(ORDER, bounds)):
         cell = cells[name]
         offset = x - bound[0][0]
@@ -664,12 +670,8 @@ def library(cells):
 
 
 def picture(name, out):
-    paths = f"{KLAYOUT_TECH / 'tech'}:{KLAYOUT_TECH}"
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "picture.py"), "-rd", f"gds={BUILD / name}.gds",
-                           "-rd", f"lyp={KLAYOUT_TECH / 'tech' / 'sg13g2.lyp'}", "-rd", f"out={out}"],
-                          env=dict(os.environ, KLAYOUT_PATH=paths), capture_output=True, text=True)
-    if done.returncode != 0 or not Path(out).is_file():
-        raise SystemExit(f"layout: KLayout could not draw {out}:\n{done.stdout}{done.stderr}")
+    Path(out).unlink(missing_ok=True)
+    klayout("picture.py", out, f"draw {out}", gds=f"{BUILD / name}.gds", lyp=KLAYOUT_TECH / "tech" / "sg13g2.lyp", out=out)
 
 
 def main(arguments):
