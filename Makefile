@@ -4,7 +4,7 @@ TEMP ?=
 STATE ?=
 SAMPLES ?= 100
 
-.PHONY: size sim sweep trim test crossings mismatch layout layout-picture extract
+.PHONY: size sim sweep trim test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching
 
 size:
 	$(PYTHON) scripts/size.py
@@ -21,12 +21,29 @@ trim: extract
 test:
 	$(PYTHON) -m pytest -q tests
 
+model: extract
+	$(PYTHON) scripts/model.py
+
+datasheet: extract build/signoff/verta/spec/values.csv build/signoff/atten_core/spec/values.csv
+	$(PYTHON) scripts/datasheet.py
+
+build/signoff/%/spec/values.csv:
+	signoff run signoff/$*.toml
+
+switching: extract
+	$(PYTHON) scripts/switching.py --jobs 3
+
+compare: extract
+	$(PYTHON) scripts/compare.py
+
+touchstone: extract
+	$(PYTHON) scripts/touchstone.py --corner "$(CORNER)" --temp "$(TEMP)"
+
 crossings:
 	$(PYTHON) scripts/crossings.py
 
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)"
-
 
 layout:
 	$(PYTHON) layout/draw.py

@@ -67,6 +67,7 @@ class Record:
     temp: float = None
     rails: dict = field(default_factory=dict)
     sdd: dict = field(default_factory=dict)
+    networks: dict = field(default_factory=dict)
     unpowered: np.ndarray = None
     cpu_seconds: float = None
     fallbacks: int = 0
@@ -116,7 +117,7 @@ def guesses(temp, vdda):
             for node, volts, per_kelvin, per_volt in GENERATOR_GUESSES}
 
 
-def deck(point, powered=True):
+def deck(point, powered=True, rail=None):
     lines = ["* verta attenuator bench"]
     for path in (point.header, point.netlist):
         if not path.is_file():
@@ -154,6 +155,8 @@ def deck(point, powered=True):
             ".nodeset " + " ".join(f"v({node_path(node)})={{guess_{guess_name(node)}}}"
                                    for node, *_ in GENERATOR_GUESSES),
         ]
+    if rail is not None:
+        lines += ["", "* gates on a fixed supply in place of the generator's rail", f"vfixed rail 0 dc {rail:.4f}"]
     lines += [
         "",
         "* rsil alone, to show that a temperature change acts",
@@ -166,9 +169,9 @@ def deck(point, powered=True):
     return "\n".join(lines) + "\n"
 
 
-def open_run(point, minutes=10, powered=True):
+def open_run(point, minutes=10, powered=True, rail=None):
     try:
-        session = kit.Session(deck(point, powered), point.folder, minutes)
+        session = kit.Session(deck(point, powered, rail), point.folder, minutes)
         session.send("set wr_vecnames", "set wr_singlescale")
     except kit.KitError as error:
         raise BenchError(str(error)) from None
@@ -189,8 +192,8 @@ def rsil_ohms(session, plot=""):
     return session.value("rsil_ohms", f"-0.01/{plot}i(vrsil)")
 
 
-def search_trim(session, point, record):
-    """Replica Ron at every code, at 27 C and 3.3 V whatever the point."""
+def search_trim(session, point, record, forced=None):
+    """Replica Ron at every code, at 27 C and 3.3 V whatever the point; a given code overrides the choice."""
     session.send(f"option temp={TRIM_TEMP}", f"alter vvdda dc = {TRIM_VDD}", f"alter vforce dc = {FORCE_VOLTS}")
     for code in range(trim.CODES):
         set_pins(session, "trim", TRIM_BITS, code, point.vddd)
@@ -203,6 +206,8 @@ def search_trim(session, point, record):
         record.choice = trim.choose(record.rons, TARGET_RON)
     except trim.TrimError as error:
         raise BenchError(str(error)) from None
+    if forced is not None:
+        record.choice = trim.Choice(forced, record.rons[forced], TARGET_RON)
     set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
     session.send("alter vforce dc = 0")
 
@@ -227,7 +232,8 @@ def sweep_state(session, point, record, state, name):
     rail = session.value("rail", f"{OP_PLOT}v(rail)")
     session.send(f"wrdata {name} " + " ".join(rf.SPICE_VECTORS))
     try:
-        return rf.read_sdd(point.folder / name, FREQUENCIES), rail
+        record.networks[name] = rf.read_network(point.folder / name, FREQUENCIES)
+        return rf.differential(record.networks[name]), rail
     except (OSError, rf.ReductionError) as error:
         raise BenchError(f"state {state}: {error}") from None
 
@@ -269,13 +275,16 @@ def measure_unpowered(point, record, minutes, state=metrics.STATES - 1):
         session.abort()
 
 
-def simulate(point, states=range(metrics.STATES), unpowered=True, minutes=9):
-    """One ngspice run: the trim search, then the point's supply and temperature, then the states."""
+def simulate(point, states=range(metrics.STATES), unpowered=True, minutes=9, code=None, rail=None):
+    """One ngspice run: the trim search, then the point's supply and temperature, then the states.
+
+    A code sets the trim without the search's choice, and a rail puts the gates on a fixed supply.
+    """
     record = Record()
     start = time.monotonic()
-    session = open_run(point, minutes)
+    session = open_run(point, minutes, rail=rail)
     try:
-        search_trim(session, point, record)
+        search_trim(session, point, record, code)
         if states:
             measure_states(session, point, record, states)
         record.cpu_seconds = session.close()

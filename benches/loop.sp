@@ -59,6 +59,9 @@ let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
 let loop_gain_db = gain_db[0]
 print loop_gain_db
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
 
 * phase margin at the first unity-gain crossing
 let phase_margin_deg = 0

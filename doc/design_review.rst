@@ -2,8 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reading and hand arithmetic. Each finding below is
-kept with its failing case, its severity, the fix taken and the test or run that covers it. Rows marked
-*pending* are covered by a part that is not built yet and are listed in ``signoff/pending``.
+kept with its failing case, its severity, the fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +55,7 @@ kept with its failing case, its severity, the fix taken and the test or run that
      - The model omitted wiring capacitance, worth 0.20 dB against a 0.15 dB agreement limit.
      - medium
      - The model reads each core node's capacitance from the simulated netlist.
-     - *pending* (model and its unit test).
+     - ``tests/test_model.py`` (39 fF at one node); ``model_agreement`` at every corner.
    * - R8
      - rppd ends of a 4 um wide 8 dB Pi cell follow -950 ppm/K and move the 8 dB bit by 0.14 dB.
      - low
@@ -71,17 +70,17 @@ kept with its failing case, its severity, the fix taken and the test or run that
      - During power-up RAIL is 0 V, every switch is off and the core gives about 7 dB, not 15.5 dB.
      - medium
      - The datasheet states the power-up sequence and the unpowered attenuation.
-     - ``unpowered_atten_db`` printed by the atten bench.
+     - ``unpowered_atten_db`` printed by the atten bench, quoted in ``doc/datasheet.md``.
    * - R11
      - Chained elements race on SDO under clock skew.
      - medium
      - SDO is retimed on the SCLK falling edge.
-     - *pending* (control logic and its bench).
+     - ``logic`` bench (two chained elements with a skewed SCLK); ``fault_logic``.
    * - R12
      - An LE with no SCLK edges counts as a good frame and loads ATT = 0.
      - low
      - A good frame has 8 or a larger multiple of 8 bits, and the shift register resets to all ones.
-     - *pending* (control logic and its bench).
+     - ``logic`` bench (LE with no frame after reset).
    * - S1
      - Fast MOS with slow HBT at 85 C, code 15: the plan's budget reaches 1208 to 1225 mV once the
        HBT spreads apart from the MOS, the steeper slope and the mirror and DAC mismatch are counted,
@@ -128,7 +127,7 @@ outside CI. Its findings follow.
      - medium
      - The datasheet gives the state-switching time at the three corners from a transient bench. A
        larger decoupling capacitor or a stronger follower follows only if that time is poor.
-     - *pending* (switching-time bench).
+     - ``make switching``, recorded in ``doc/switching.md`` and the datasheet.
    * - R16
      - The start-up releases on the whole branch current, which R1 carries with the npn13G2 off. The
        9 mV designed op-amp offset drives the core on, and without the start-up branch RAIL stays near
@@ -144,7 +143,7 @@ outside CI. Its findings follow.
      - medium
      - One make target runs the whole circuit with its gates on a fixed supply, on the untrimmed rail
        and on the trimmed rail over corners and temperatures, and the datasheet plots the three.
-     - *pending* (comparison target).
+     - ``make compare``, recorded in ``doc/compare.md`` and plotted in the datasheet.
    * - R18
      - ff, 3.0 V, 85 C, wcs passives: one attenuator run takes 89 to 95 s of ngspice CPU against 4 to
        10 s elsewhere.

@@ -39,11 +39,16 @@ def differential(network):
     return mixed.s[:, :2, :2]
 
 
-def read_sdd(path, frequencies=None):
-    """Sdd of a wrdata file, checked against the frequencies that the analysis asked for."""
+def read_network(path, frequencies=None):
+    """The 4-port of a wrdata file, checked against the frequencies that the analysis asked for."""
     network = read_wrdata(path)
     if frequencies is not None:
         found = network.frequency.f
         if len(found) != len(frequencies) or not np.allclose(found, frequencies, rtol=1e-9):
             raise ReductionError(f"{path} holds {len(found)} frequencies, not the {len(frequencies)} asked for")
-    return differential(network)
+    return network
+
+
+def read_sdd(path, frequencies=None):
+    """Sdd of a wrdata file, checked against the frequencies that the analysis asked for."""
+    return differential(read_network(path, frequencies))

@@ -1,0 +1,254 @@
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import atten  # noqa: E402
+from verta import envelope, kit  # noqa: E402
+
+CARRIER_HZ = envelope.CARRIER_HZ
+PORT_OHMS = 50.0
+# open-circuit volts of each port's source, small enough that the off switches stay off on the negative peaks
+CARRIER_VOLTS = 0.1
+ATT_EDGE_S = 100e-12
+ALL_BITS = 2 ** atten.ATT_BITS - 1
+
+# timeline: state 31, all five bits to 0 at the first edge, back to 31 at the second
+FIRST_EDGE_S = 2e-9
+SEGMENT_S = 300e-9
+FINAL_SPAN_S = 50e-9
+
+# A continuous carrier through a 300 ns tail costs more than half an hour of CPU a step, because every carrier
+# period takes ten or more time points on some 900 extracted transistors. Away from the edges the carrier comes in
+# short bursts instead: the RF path settles within 0.2 ns of a burst's ramp while the rail moves over tens of ns,
+# so each burst reads the attenuation of its instant, and the solver takes long steps in the gaps. The ramps are
+# smoothstep shaped, because a linear ramp rings the output by 0.02 dB for the rest of a burst.
+AHEAD_S = 1.5e-9
+HOLD_S = 2e-9
+BURST_EVERY_S = 10e-9
+TAIL_AFTER_S = 100e-9
+TAIL_EVERY_S = 25e-9
+BURST_FLAT_S = 0.3e-9
+RAMP_S = 0.2e-9
+RAMP_DOWN_S = 0.1e-9
+GUARD_S = 0.15e-9
+DFT_PERIODS = 2
+
+# Trapezoidal integration came closer to the .sp values than gear in half the CPU, and KLU cuts the factor time
+# tenfold. Inside a burst the truncation error sets the step: state 31 reads 0.34 dB below its .sp value at reltol
+# 1e-3 and 0.08 dB at 3e-4. tstep bounds the step in the gaps.
+TRAN_OPTIONS = "klu method=trap reltol=3e-4"
+TRAN_STEP_S = 0.25e-9
+
+WAVEFORM = "switching.data"
+ATT_PINS = [f"att{bit}" for bit in range(atten.ATT_BITS)]
+SAVED = ["vout", "v(rail)", *(f"v({pin})" for pin in ATT_PINS)]
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Step:
+    state_from: int
+    state_to: int
+    edge: float = None
+    settle: float = None
+    dip: float = None
+    level_before: float = None
+    level_after: float = None
+
+
+@dataclass
+class Result:
+    record: atten.Record
+    rail: float = None
+    steps: list = field(default_factory=list)
+    cpu_seconds: float = None
+
+
+def carrier_windows(edges, stop):
+    """Times of full carrier drive: around each edge, then bursts until the next edge or the end."""
+    windows = []
+    for number, edge in enumerate(edges):
+        windows.append((edge - AHEAD_S, edge + HOLD_S))
+        limit = edges[number + 1] - AHEAD_S - RAMP_S if number + 1 < len(edges) else stop
+        burst = edge + HOLD_S + BURST_EVERY_S
+        while burst + BURST_FLAT_S + RAMP_DOWN_S <= limit:
+            windows.append((burst, burst + BURST_FLAT_S))
+            burst += BURST_EVERY_S if burst - edge < TAIL_AFTER_S else TAIL_EVERY_S
+    return windows
+
+
+def gate_source(windows):
+    """PWL gate of the carrier: linear ramps into and out of each window, shaped by the carrier source."""
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        points += [(start - RAMP_S, 0.0), (start, 1.0), (stop, 1.0), (stop + RAMP_DOWN_S, 0.0)]
+    pairs = [f"{time:.6g} {value:g}" for time, value in points]
+    lines = [f"vgate gate 0 pwl({' '.join(pairs[:6])}"]
+    lines += [f"+ {' '.join(pairs[index:index + 6])}" for index in range(6, len(pairs), 6)]
+    return lines[:-1] + [lines[-1] + ")"]
+
+
+def carrier_lines(gate):
+    """The carrier as Norton sources beside the input ports, whose own 50 ohm makes the source impedance."""
+    omega = 2 * math.pi * CARRIER_HZ
+    amps = CARRIER_VOLTS / PORT_OHMS
+    shape = "v(gate) * v(gate) * (3 - 2 * v(gate))"
+    return [
+        "",
+        "* carrier, opposite on the two inputs",
+        *gate,
+        f"bcarrier_p 0 rfin_p i = {shape} * {amps:g} * sin({omega:.10g} * time)",
+        f"bcarrier_n 0 rfin_n i = -{shape} * {amps:g} * sin({omega:.10g} * time)",
+    ]
+
+
+def with_lines(deck, lines):
+    head, end, tail = deck.rpartition("\n.end")
+    if not end or tail.strip():
+        raise BenchError("the attenuator deck does not end with .end")
+    return "\n".join([head, *lines, ".end"]) + "\n"
+
+
+def open_session(point, deck, minutes):
+    try:
+        session = kit.Session(deck, point.folder, minutes)
+        session.send("set wr_vecnames", "set wr_singlescale")
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
+    return session
+
+
+def settle_point(session, point, record):
+    """The trim at 27 C and 3.3 V, then the point's temperature, supply and trim code, and its operating point."""
+    atten.search_trim(session, point, record)
+    session.send(*(f"alterparam {name}={volts:.4f}" for name, volts in atten.guesses(point.temp, point.vdd).items()),
+                 "reset")
+    session.send(f"option temp={point.temp}", f"alter vvdda dc = {point.vdd}")
+    atten.set_pins(session, "trim", atten.TRIM_BITS, record.choice.code, point.vddd)
+    atten.operating_point(session, record, "op")
+    rail = session.value("rail", "v(rail)")
+    if not atten.RAIL_RANGE[0] <= rail <= atten.RAIL_RANGE[1]:
+        raise BenchError(f"RAIL is {rail:.4f} V at the operating point, outside {atten.RAIL_RANGE[0]} to "
+                         f"{atten.RAIL_RANGE[1]} V")
+    record.rsil += (atten.rsil_ohms(session),)
+    record.temp = point.temp
+    atten.check_temperature(record, point.temp)
+    return rail
+
+
+def att_source(level, edges, states):
+    """PWL values of one ATT source through the states, with ATT_EDGE_S edges centred on the edge times."""
+    points = [0.0, level * states[0]]
+    for edge, before, after in zip(edges, states, states[1:]):
+        points += [edge - ATT_EDGE_S / 2, level * before, edge + ATT_EDGE_S / 2, level * after]
+    return " ".join(f"{value:.6g}" for value in points)
+
+
+def simulate(point, minutes=14):
+    edges = [FIRST_EDGE_S, FIRST_EDGE_S + SEGMENT_S]
+    states = [ALL_BITS, 0, ALL_BITS]
+    stop = edges[-1] + SEGMENT_S
+    windows = carrier_windows(edges, stop)
+    deck = with_lines(atten.deck(point), carrier_lines(gate_source(windows)))
+
+    record = atten.Record()
+    session = open_session(point, deck, minutes)
+    try:
+        result = Result(record, settle_point(session, point, record))
+        for bit, pin in enumerate(ATT_PINS):
+            levels = [(state >> bit) & 1 for state in states]
+            session.send(f"alter @v{pin}[pwl] = [ {att_source(point.vddd, edges, levels)} ]")
+        session.send(f"option {TRAN_OPTIONS}", f"save v(rfout_p) v(rfout_n) v(rail) {' '.join(ATT_PINS)}",
+                     f"tran {TRAN_STEP_S:g} {stop:g}", "let vout = v(rfout_p) - v(rfout_n)",
+                     f"wrdata {WAVEFORM} {' '.join(SAVED)}")
+        result.cpu_seconds = session.close()
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
+    except atten.BenchError as error:
+        raise BenchError(str(error)) from None
+    finally:
+        session.abort()
+
+    result.steps = [Step(before, after) for before, after in zip(states, states[1:])]
+    measure(result, point.folder / WAVEFORM, edges, windows, point.vddd)
+    return result
+
+
+def crossing(time, volts, level, after):
+    """First time past after where volts crosses level, interpolated."""
+    index = np.flatnonzero((time[1:] > after) & (np.sign(volts[1:] - level) != np.sign(volts[:-1] - level)))
+    if not len(index):
+        raise BenchError(f"an ATT pin never crosses {level:.3f} V after {after:g} s")
+    first = index[0]
+    share = (level - volts[first]) / (volts[first + 1] - volts[first])
+    return float(time[first] + share * (time[first + 1] - time[first]))
+
+
+def measure(result, path, edges, windows, vddd):
+    try:
+        wave = envelope.read(path, SAVED)
+        carrier = envelope.amplitude(wave["time"], wave["vout"], CARRIER_HZ, windows, GUARD_S, DFT_PERIODS)
+    except envelope.EnvelopeError as error:
+        raise BenchError(str(error)) from None
+    time, rail = wave["time"], wave["v(rail)"]
+    ends = [edge - ATT_EDGE_S for edge in edges[1:]] + [time[-1]]
+    for step, edge, end in zip(result.steps, edges, ends):
+        # the earliest of the five pins, which gives the longest switching time
+        moving = [pin for bit, pin in enumerate(ATT_PINS) if (step.state_from ^ step.state_to) >> bit & 1]
+        step.edge = min(crossing(time, wave[f"v({pin})"], vddd / 2, edge - ATT_EDGE_S) for pin in moving)
+        quiet = (time > step.edge - AHEAD_S + GUARD_S) & (time < step.edge - ATT_EDGE_S)
+        after = (time > step.edge) & (time <= end)
+        step.dip = float(rail[quiet].mean() - rail[after].min())
+        segment = envelope.Envelope(carrier.time, carrier.amplitude,
+                                    carrier.valid & (carrier.time > step.edge - AHEAD_S) & (carrier.time < end))
+        try:
+            step.level_before = envelope.level(segment, step.edge - AHEAD_S + GUARD_S, step.edge - ATT_EDGE_S)
+            step.settle = envelope.settling(segment, step.edge, FINAL_SPAN_S)
+            step.level_after = envelope.final(segment, FINAL_SPAN_S)
+        except envelope.EnvelopeError as error:
+            raise BenchError(f"step {step.state_from} to {step.state_to}: {error}") from None
+
+
+def figures(result):
+    down, up = result.steps
+    return {
+        "switching_time_ns": max(down.settle, up.settle) * 1e9,
+        "switching_down_ns": down.settle * 1e9,
+        "switching_up_ns": up.settle * 1e9,
+        "rail_dip_mv": max(down.dip, up.dip) * 1e3,
+        "step_db": envelope.step_db(down.level_before, down.level_after),
+        "return_db": envelope.step_db(down.level_before, up.level_after),
+        "trim_code": result.record.choice.code,
+        "rail_v": result.rail,
+        "ngspice_cpu_s": result.cpu_seconds,
+    }
+
+
+def main():
+    try:
+        point = atten.point_from_environment()
+        values = figures(simulate(point))
+    except (atten.BenchError, BenchError) as error:
+        sys.stderr.write(f"switching: {error}\n")
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.stderr.write(f"switching: {name} is {value}\n")
+            return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

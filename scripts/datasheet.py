@@ -1,0 +1,401 @@
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import atten  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from verta import metrics  # noqa: E402
+
+DOC = ROOT / "doc"
+SHEET = DOC / "datasheet.md"
+CONFIGS = {"verta": ROOT / "signoff" / "verta.toml", "atten_core": ROOT / "signoff" / "atten_core.toml"}
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+# signoff names a configuration's netlist schematic while any block in it is, so each row's source is named by its bench
+SOURCES = {
+    "atten": "extracted core, schematic generator",
+    "core": "extracted core",
+    "model": "model, and the extracted core",
+    "cosim": "extracted core, RTL in Icarus",
+    "loop": "schematic", "startup": "schematic", "rail": "schematic", "idle": "schematic",
+    "logic": "RTL in Icarus",
+    "flow": "routed block",
+}
+
+
+class SheetError(Exception):
+    pass
+
+
+def rows(config):
+    """Every row of a configuration and its included limits, by name."""
+    table = tomllib.loads(Path(config).read_text())
+    found = rows(ROOT / table["include"]) if "include" in table else {}
+    found.update({row["name"]: row for row in table.get("spec", [])})
+    return found
+
+
+def read_values(path):
+    """Values of a signoff run's spec/values.csv, as {row: [(where, value, netlist)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"{path} is missing; run signoff run on its configuration first")
+    values = {}
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise SheetError(f"{path} does not have the columns row, where, value and netlist")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise SheetError(f"{path}: {line['row']} at {line['where']} has the value {line['value']!r}") from None
+            if not np.isfinite(value):
+                raise SheetError(f"{path}: {line['row']} at {line['where']} is {value}")
+            values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    if not values:
+        raise SheetError(f"{path} holds no values")
+    return values
+
+
+def worst(row, entries):
+    """The entry furthest toward the row's limit, and its margin to it (positive when met)."""
+    if not entries:
+        raise SheetError(f"row {row['name']} has no values")
+    if "max" in row:
+        where, value, netlist = max(entries, key=lambda entry: entry[1])
+        margin = row["max"] - value
+    elif "min" in row:
+        where, value, netlist = min(entries, key=lambda entry: entry[1])
+        margin = value - row["min"]
+    else:
+        raise SheetError(f"row {row['name']} has no limit")
+    if "min" in row and "max" in row:
+        low = min(entries, key=lambda entry: entry[1])
+        if low[1] - row["min"] < margin:
+            where, value, netlist = low
+            margin = low[1] - row["min"]
+    return where, value, netlist, margin
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def row_table(config, values):
+    lines = ["| Row | Limit | Worst | Margin | Where | From |", "|---|---|---|---|---|---|"]
+    for name, row in rows(config).items():
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        label = name + (" (stretch)" if row.get("stretch") else "")
+        if name not in values:
+            lines.append(f"| {label} | {limit_text(row)} | not run | | | |")
+            continue
+        where, value, _, margin = worst(row, values[name])
+        source = SOURCES.get(row["figure"].split(".")[0])
+        if source is None:
+            raise SheetError(f"row {name} comes from a bench that the datasheet does not name")
+        lines.append(f"| {label} | {limit_text(row)} | {value:.4g}{unit} | {margin:+.3g}{unit} | {where} | {source} |")
+    return lines
+
+
+def run_figures(run, bench):
+    """Figures that each run of a bench printed, by its point folder."""
+    folders = sorted((Path(run) / "spec" / bench).glob("*/command.log"))
+    if not folders:
+        raise SheetError(f"no run of bench {bench} in {run}")
+    found = {}
+    for log in folders:
+        figures = {name: float(value) for name, value in FIGURE.findall(log.read_text(errors="replace"))
+                   if re.fullmatch(r"[-+0-9.eE]+|nan|inf", value)}
+        if not figures:
+            raise SheetError(f"{log} holds no figures")
+        found[log.parent.name] = figures
+    return found
+
+
+def figure_range(found, name):
+    values = [figures[name] for figures in found.values() if name in figures]
+    if not values:
+        raise SheetError(f"no run printed {name}")
+    return min(values), max(values)
+
+
+def columns(path, names):
+    """Named columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != names:
+        raise SheetError(f"{path} does not hold the columns {' '.join(names)}")
+    data = np.array(lines[1:], dtype=float)
+    if data.ndim != 2 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise SheetError(f"{path} has missing or non-finite values")
+    return data.T
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=80)
+    pyplot().close(figure)
+
+
+def plot_states(record):
+    plt = pyplot()
+    frequency = atten.FREQUENCIES / 1e9
+    sdd21 = np.stack([record.sdd[state][:, 1, 0] for state in range(metrics.STATES)])
+    loss = metrics.loss_db(sdd21)
+    errors = metrics.state_errors(sdd21)
+    phases = metrics.phase_errors(sdd21)
+    colour = [plt.cm.viridis(state / (metrics.STATES - 1)) for state in range(metrics.STATES)]
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for state in range(metrics.STATES):
+        left.plot(frequency, loss[state] - loss[0], color=colour[state], linewidth=0.8)
+        if state:
+            right.plot(frequency, errors[state - 1], color=colour[state], linewidth=0.8)
+    left.set(xlabel="Frequency (GHz)", ylabel="Attenuation (dB)", title="32 states against the reference")
+    right.set(xlabel="Frequency (GHz)", ylabel="Error (dB)", title="Attenuation error, 31 states")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    save(figure, "datasheet_attenuation.png")
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for state in range(1, metrics.STATES):
+        left.plot(frequency, phases[state - 1], color=colour[state], linewidth=0.8)
+    for state in range(metrics.STATES):
+        right.plot(frequency, metrics.loss_db(record.sdd[state][:, 0, 0]), color=colour[state], linewidth=0.8)
+        right.plot(frequency, metrics.loss_db(record.sdd[state][:, 1, 1]), ":", color=colour[state], linewidth=0.8)
+    right.axhline(10, color="black", linewidth=0.8)
+    left.set(xlabel="Frequency (GHz)", ylabel="Phase error (deg)", title="Insertion phase against the reference")
+    right.set(xlabel="Frequency (GHz)", ylabel="Return loss (dB)", title="Input (solid) and output (dotted)")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    save(figure, "datasheet_phase_return.png")
+
+
+def plot_generator(run):
+    plt = pyplot()
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for folder in sorted((Path(run) / "spec" / "startup").glob("tt_*")):
+        time, rail, vdda = columns(folder / "rail_startup.txt", ["time", "v(rail)", "v(vdda)"])
+        left.plot(time * 1e6, rail, label=f"RAIL, {folder.name.split('_temp_')[-1]} C")
+    left.plot(time * 1e6, vdda / 3, ":", color="grey", label="VDDA / 3")
+    for folder in sorted((Path(run) / "spec" / "loop").glob("tt_*")):
+        frequency, gain, phase = columns(folder / "loop_gain.txt", ["frequency", "gain_db", "phase_deg"])
+        line, = right.semilogx(frequency, gain, label=f"gain, {folder.name.split('_temp_')[-1]} C")
+        right.semilogx(frequency, phase, ":", color=line.get_color(), label="phase (deg)")
+    left.set(xlabel="Time (us)", ylabel="Volts", title="Start-up on a 10 us ramp, tt", xlim=(0, 30))
+    right.set(xlabel="Frequency (Hz)", ylabel="dB, deg", title="Op-amp loop gain, tt")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    save(figure, "datasheet_generator.png")
+
+
+PINS = """| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RFIN_P, RFIN_N | in | RF, 0 V DC | 100 ohm differential input |
+| RFOUT_P, RFOUT_N | out | RF, 0 V DC | 100 ohm differential output |
+| SCLK, SDI, LE, PS, D[4:0], RST_N | in | VDDD | serial and parallel control of verta_ctrl |
+| SDO, ERR | out | VDDD | chain output and bad-frame flag |
+| TRIM[3:0] | in | VDDD | rail trim code |
+| RAIL | out | 0.7 to 1.2 V | gate rail, for observation only |
+| REP_F, REP_S | in, out | below 0.2 V | replica force and sense, used at trim |
+| VDDA | supply | 3.0 to 3.6 V | rail generator |
+| VDDD | supply | 1.08 to 1.32 V | control logic and switch driver inputs |
+| VSS | supply | 0 V | ground |"""
+
+CONDITIONS = """| Condition | Range |
+|---|---|
+| Frequency | 25 to 32 GHz |
+| Port impedance | 100 ohm differential (50 ohm a side) |
+| VDDA | 3.0 to 3.6 V |
+| VDDD | 1.08 to 1.32 V |
+| Junction temperature | -45 to 85 C |"""
+
+
+def document(label, core_label, values, core_values, atten_runs, extras):
+    low_unpowered, _ = figure_range(atten_runs, "unpowered_atten_db")
+    codes = sorted({int(figures["trim_code"]) for figures in atten_runs.values() if "trim_code" in figures})
+    at_limit = sum(int(figures.get("trim_at_limit", 0)) for figures in atten_runs.values())
+    start = worst(rows(CONFIGS["verta"])["startup_supply"], values["startup_supply"])
+    lines = [
+        "# Verta datasheet",
+        "",
+        "Verta is a 5-bit differential step attenuator for 25 to 32 GHz in IHP SG13G2, with 0.5 dB steps over a "
+        "15.5 dB range, for the amplitude taper of one transmit element of a Ka-band phased array. Its NMOS switches "
+        "are driven from a gate rail that follows temperature so that their on-resistance stays flat, and one trim "
+        "at 27 C sets the rail for the process of each die. The control logic verta_ctrl loads the state over a "
+        "serial chain or a parallel bus.",
+        "",
+        f"This file is generated by `make datasheet` (scripts/datasheet.py). Rows and figures come from {label}, "
+        f"the core row from {core_label}; the attenuator figures there simulate the extracted core with the "
+        "schematic generator. The curves come from the runs that each caption names.",
+        "",
+        "## Pins",
+        "",
+        PINS,
+        "",
+        "## Operating conditions",
+        "",
+        CONDITIONS,
+        "",
+        "## Power-up",
+        "",
+        "RST_N is held low until VDDD is up, which sets state 31. Until RAIL "
+        "is up every switch is off, and the core then gives only the loss of its bridge and series resistors, at "
+        f"least {low_unpowered:.2f} dB over the band at every corner (the attenuator bench with VDDA at 0 V), "
+        f"not the 15.5 dB of state 31. RAIL starts once VDDA passes {start[1]:.2f} V at worst ({start[0]}) and "
+        "settles within 1% 5 us after the end of a 10 us supply ramp. The transmit chain is therefore enabled no "
+        "sooner than 5 us after VDDA has reached 3.0 V.",
+        "",
+        "![Start-up and loop gain](datasheet_generator.png)",
+        "",
+        "*Start-up of RAIL on a 10 us VDDA ramp and the op-amp loop gain, typical corner, schematic generator, "
+        f"from {label}.*",
+        "",
+        "## Control",
+        "",
+        "In serial mode (PS high) SDI is shifted into an 8-bit register on SCLK rising edges, MSB first, and LE "
+        "rising copies its low five bits to ATT[4:0]. Bit k of ATT gives 0.5·2^k dB, and bits 5 to 7 are reserved. "
+        "A frame is good when it holds 8 or a larger multiple of 8 bits. Any other frame, an LE with no SCLK edge "
+        "among them, is discarded, ATT holds, and ERR is set until the next good frame. SDO is the last bit of the "
+        "register, retimed on the SCLK falling edge, so elements chain SDO to SDI with half a period of hold margin "
+        "against clock skew, and a chain of n elements takes one frame of 8·n bits. The register resets to all "
+        "ones. In parallel mode (PS low) LE rising copies D[4:0] to ATT. RST_N low sets ATT to 31 at once.",
+        "",
+        "| Serial timing | Value |",
+        "|---|---|",
+        "| SCLK frequency | at most 50 MHz |",
+        "| LE rising after the last SCLK rising edge | at least half an SCLK period |",
+        "| next SCLK rising edge after LE rising | at least half an SCLK period |",
+        "| SCLK skew between chained elements | at most 3 ns either way |",
+        "| SDO change | on the SCLK falling edge |",
+        "",
+        "These are the constraints under which the routed block is timed at its slow and fast corners with a 5% "
+        "derate (rows logic_setup_slack and logic_hold_slack below).",
+        "",
+        "## Trim",
+        "",
+        f"At 27 C and VDDA = 3.3 V, {atten.FORCE_VOLTS:g} V is forced into REP_F through {atten.FORCE_OHMS:g} ohm "
+        "and REP_S is read while the current is measured, at each of the 16 codes on TRIM[3:0]. The replica's "
+        f"on-resistance is V(REP_S) over the current, and the code nearest {atten.TARGET_RON:g} ohm is kept. A code "
+        "of 0 or 15 is a trim at its limit, where the die may lie beyond the span. Over the signoff run's points "
+        f"the chosen codes were {', '.join(map(str, codes))}, {at_limit} of them at a limit.",
+        "",
+        "![RAIL at every code](rail_codes.png)",
+        "",
+        "*RAIL against temperature at every trim code, typical corner, 3.3 V, schematic generator (`make compare`).*",
+        "",
+        "## Performance",
+        "",
+        "Every row of the specification and of the project, with its worst value over the corners, temperatures "
+        "and mismatch samples that the row names. The margin is positive where the row is met. Stretch rows gate "
+        "nothing.",
+        "",
+        *row_table(CONFIGS["verta"], values),
+        "",
+        "The drawn core alone, with the same drivers on a rail from the generator's schematic:",
+        "",
+        *row_table(CONFIGS["atten_core"], core_values),
+        "",
+        "![Attenuation and error](datasheet_attenuation.png)",
+        "",
+        f"*Attenuation of the 32 states against the reference and their errors, {extras['curves']}.*",
+        "",
+        "![Phase and return loss](datasheet_phase_return.png)",
+        "",
+        f"*Phase error of the 31 states and return loss at both ports, {extras['curves']}.*",
+        "",
+        "![RMS error on three gate supplies](rail_comparison.png)",
+        "",
+        "*RMS attenuation error with the gates on a fixed supply, on the untrimmed rail and on the trimmed rail, "
+        "and the gate voltage for flat on-resistance against the rail, extracted core (`make compare`, recorded in "
+        "doc/compare.md).*",
+        "",
+        "## State switching",
+        "",
+        "A state change settles on the generator's loop, because the series gates that turn on draw their charge "
+        "from RAIL and the switches already on follow its dip. The worst change is state 31 to state 0, all five "
+        "bits at once. The time from the ATT edge to the output within 0.1 dB of its final value is recorded at "
+        "the three corners in doc/switching.md. In one mixed-signal run at each corner, verta_ctrl in Icarus loads "
+        "state 21 over the serial port into the whole circuit, and the output settles to its step (rows cosim_state "
+        "and cosim_step above).",
+        "",
+        "![Output level and RAIL after a state change](switching.png)",
+        "",
+        "*Output level less its final value, and RAIL, after ATT steps from 31 to 0 and back, at the three corners, "
+        "extracted core with the schematic generator (`make switching`).*",
+        "",
+        "## Model",
+        "",
+        "The Python model (verta/model.py) cascades each cell's resistors, its switches as Ron or their off "
+        "capacitance, each node's extracted wiring capacitance and the inductors, with parameters from block runs at "
+        "the same corner (`make model`, recorded in doc/model.md). Over the five corners of the signoff run its noise "
+        "figure, which for this passive network follows from its loss at its temperature, is "
+        f"{extras['nf_reference'][0]:.2f} to {extras['nf_reference'][1]:.2f} dB in the reference state and at most "
+        f"{extras['nf_worst'][1]:.2f} dB in the most attenuating state. Noise on RAIL reaches the signal as "
+        "amplitude and phase modulation. As an estimate from .noise of the generator, integrated from "
+        f"{model_bench.NOISE_BAND[0] / 1e3:g} kHz to {model_bench.NOISE_BAND[1] / 1e6:g} MHz, it is {extras['rail_noise'][0]:.0f} to {extras['rail_noise'][1]:.0f} uV rms.",
+        "",
+        *extras.get("sections", []),
+        "## Layout",
+        "",
+        "![Attenuator core](core_layout.png)",
+        "",
+        "*The drawn attenuator core (`make layout-picture`).*",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The datasheet, from one signoff run of each configuration.")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "verta"), help="signoff output of verta")
+    parser.add_argument("--core-run", default=str(ROOT / "build" / "signoff" / "atten_core"),
+                        help="signoff output of atten_core")
+    parser.add_argument("--label", default="`signoff run signoff/verta.toml`",
+                        help="words that name the verta run, such as the commit it ran on")
+    parser.add_argument("--core-label", default="`signoff run signoff/atten_core.toml`")
+    options = parser.parse_args()
+    try:
+        values = read_values(Path(options.run) / "spec" / "values.csv")
+        core_values = read_values(Path(options.core_run) / "spec" / "values.csv")
+        atten_runs = run_figures(options.run, "atten")
+        model_runs = run_figures(options.run, "model")
+        plot_generator(options.run)
+        point = atten.point_from_kit("tt", ROOT / "build" / "datasheet" / "tt")
+        record = atten.simulate(point, unpowered=False)
+        plot_states(record)
+        extras = {"curves": f"typical corner, {point.vdd:g} V, {point.temp:g} C, trim code {record.choice.code}, "
+                            "extracted core (`make datasheet`)",
+                  "nf_reference": figure_range(model_runs, "model_nf_reference_db"),
+                  "nf_worst": figure_range(model_runs, "model_nf_worst_db"),
+                  "rail_noise": figure_range(model_runs, "rail_noise_uv_est")}
+        SHEET.write_text(document(options.label, options.core_label, values, core_values, atten_runs, extras))
+    except (SheetError, atten.BenchError, OSError) as error:
+        sys.stderr.write(f"datasheet: {error}\n")
+        return 1
+    print(f"wrote {SHEET.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+import pytest
+
+from scripts import datasheet
+
+VALUES = """row,where,value,unit,netlist
+rms_atten_error,tt temp=27 sample=1,0.21,dB,extracted
+rms_atten_error,slow temp=-45 sample=3,0.53,dB,extracted
+return_loss,tt temp=27 sample=1,12.5,dB,extracted
+return_loss,slow temp=-45 sample=3,10.7,dB,extracted
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_values_are_read_by_row(tmp_path):
+    values = datasheet.read_values(write(tmp_path, VALUES))
+    assert values["rms_atten_error"] == [("tt temp=27 sample=1", 0.21, "extracted"),
+                                         ("slow temp=-45 sample=3", 0.53, "extracted")]
+
+
+def test_worst_of_a_maximum_in_both_orders():
+    row = {"name": "rms_atten_error", "max": 0.8}
+    entries = [("a", 0.21, "x"), ("b", 0.53, "x")]
+    for order in (entries, entries[::-1]):
+        where, value, _, margin = datasheet.worst(row, order)
+        assert (where, value) == ("b", 0.53)
+        assert margin == pytest.approx(0.27)
+
+
+def test_worst_of_a_minimum_in_both_orders():
+    row = {"name": "return_loss", "min": 10}
+    entries = [("a", 12.5, "x"), ("b", 10.7, "x")]
+    for order in (entries, entries[::-1]):
+        where, value, _, margin = datasheet.worst(row, order)
+        assert (where, value) == ("b", 10.7)
+        assert margin == pytest.approx(0.7)
+
+
+def test_a_missed_row_has_a_negative_margin():
+    _, _, _, margin = datasheet.worst({"name": "stretch", "max": 0.5}, [("a", 0.53, "x")])
+    assert margin == pytest.approx(-0.03)
+
+
+def test_missing_garbled_or_empty_values_fail(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="missing"):
+        datasheet.read_values(tmp_path / "absent.csv")
+    with pytest.raises(datasheet.SheetError, match="value"):
+        datasheet.read_values(write(tmp_path, VALUES.replace("0.53", "n/a")))
+    with pytest.raises(datasheet.SheetError, match="columns"):
+        datasheet.read_values(write(tmp_path, "name,value\nx,1\n"))
+    with pytest.raises(datasheet.SheetError, match="no values"):
+        datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\n"))
+    with pytest.raises(datasheet.SheetError, match="no limit"):
+        datasheet.worst({"name": "free"}, [("a", 1.0, "x")])
+
+
+def test_run_figures_need_a_run_and_figures(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="no run"):
+        datasheet.run_figures(tmp_path, "atten")
+    log = tmp_path / "spec" / "atten" / "tt_temp_27" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("rms_error_db = 0.2\nunpowered_atten_db = 9.5\n")
+    found = datasheet.run_figures(tmp_path, "atten")
+    assert found["tt_temp_27"]["unpowered_atten_db"] == 9.5
+    log.write_text("ngspice failed\n")
+    with pytest.raises(datasheet.SheetError, match="no figures"):
+        datasheet.run_figures(tmp_path, "atten")

@@ -21,52 +21,39 @@ with low temperature and process variations for Ka-band phased-array application
 Every circuit is hand-written SPICE in `circuits/`, one subcircuit a file. The attenuator core is drawn with
 gdstk from the kit's device cells (`make layout`, described in `doc/layout.md`), and every attenuator row
 simulates its extraction, capacitance only. The rail generator, the replica and the inductors stay schematic.
-The control logic (verta_ctrl), the Python model and the datasheet are not built yet; `signoff/pending` lists
-them.
+The control logic verta_ctrl (`rtl/verta_ctrl.sv`) is synthesisable SystemVerilog on the kit's 1.2 V cells. It
+loads ATT[4:0] from an 8-bit serial frame on LE, or from D[4:0] in parallel mode, and discards frames of other
+lengths with ERR raised. The Python model (`verta/model.py`) predicts each state's S-parameters and noise figure
+from block runs at the same corner, and reads each cell from the netlist that signoff simulates, so the
+extracted wiring capacitance is in it. `doc/datasheet.md` is the datasheet.
 
 ![Attenuator core](doc/core_layout.png)
 
 ## Results
 
-The extracted column comes from the CI run of commit 9d3a300 on a clean clone: `signoff run
-signoff/verta.toml` and, for the core row, `signoff run signoff/atten_core.toml`. The schematic column comes
-from `signoff sim signoff/verta.toml atten --schematic -j 8` on the same circuits, which drops the extraction
-and, since the drawn cells lost their wire-load estimates, simulates them with no wiring at all. The cells and
-inductors were retuned on the extraction, so the schematic now misses the attenuator rows. Rows with mismatch
-take 10 fixed-seed samples at each corner. The generator is not drawn, so its rows have one figure, from the same
-CI run, and the last column gives the point of the extracted figure or of that one.
-signoff labels every row of this configuration "on the schematic" because the generator is schematic, although
-the drawn cells in those runs are extracted.
+`doc/datasheet.md` gives every row of both configurations with its worst value, margin and point, from one CI
+run that it names, with the plots of the main curves. Every binding row is met there, and both stretch rows are
+missed on the extracted core by the slow die trimmed at its upper limit. The drawn cells pass DRC and LVS. The
+four planted faults are caught: `fault_startup` (the start-up injector removed, caught by startup_settling),
+`fault_model` (the 8 dB cell's series switches drawn at a tenth of their width, caught by function_typical;
+at tt it moves the model's RMS error from 0.212 dB to 1.460 dB in `signoff sim signoff/verta.toml model --corner
+tt` on a copy with the patch applied), `fault_logic` (SDO retimed on the rising
+edge, caught by the logic bench) and `fault_layout` (a hold-resistor via dropped, caught by LVS of the core).
 
-| Row | Limit | Schematic | Extracted core | Where |
-|---|---|---|---|---|
-| RMS attenuation error, with mismatch | at most 0.8 dB | 1.353 dB | 0.529 dB | slow, 27 C, a die trimmed at code 15 |
-| RMS phase error, with mismatch | at most 5 deg | 14.09 deg | 3.99 deg | slow, -45 C, the same die |
-| Return loss, every state | at least 10 dB | 9.45 dB | 10.70 dB | slow, -45 C, the same die |
-| Reference-state loss at 32 GHz | at most 10 dB | 4.31 dB | 6.01 dB | slow, 3.0 V, 85 C |
-| Whole circuit at the typical corner (function_typical) | at most 0.8 dB | 1.061 dB | 0.199 dB | tt, 3.3 V, 27 C |
-| Whole circuit at every corner (function_corners) | at most 0.8 dB | 1.271 dB | 0.502 dB | slow MOS with fast passives, 3.6 V, 85 C |
-| Core alone, every corner (core_rms_atten_error) | at most 0.8 dB | | 0.452 dB | fast, 3.6 V, 85 C |
-| Op-amp loop phase margin | at least 55 deg | 64.6 deg | | fast MOS with slow HBT, -45 C |
-| Rail settling error 5 us after the supply ramp | at most 1 % | 2e-8 % | | fast MOS with slow HBT, 85 C |
-| Rail peak during start-up | at most 1.25 V | 1.152 V | | fast MOS with slow HBT, 85 C |
-| VDDA at which the rail starts (startup_supply) | at most 2.7 V | 1.77 V | | slow MOS with fast passives, -45 C |
-| Highest rail over 16 codes, with mismatch | at most 1.2 V | 1.125 V | | fast, 85 C |
-| Highest rail, fast MOS with slow HBT, mean plus 3 sigma | at most 1.2 V | 1.157 V | | 3.6 V, 85 C |
-| Highest npn13G2 collector, with mismatch | at most 1.5 V | 0.760 V | | slow, -45 C |
-| Generator supply current | at most 400 uA | 137 uA | | tt, 3.3 V, 27 C |
-
-Both stretch rows are missed on the extracted core in the same run, by the die trimmed at its upper limit:
-0.529 dB against 0.5 dB, and 3.99 deg against 3 deg. DRC and LVS pass on every drawn cell, and both planted
-faults (`fault_startup`, `fault_layout`) are caught. The model agreement, logic and flow rows have no bench
-yet. The crossings of process, passives, supply and temperature are recorded in `doc/crossings.md`, and the
-longer mismatch record in `doc/mismatch.md`.
+On the schematic alone (`signoff sim signoff/verta.toml atten --schematic -j 8`, run on the cells of this
+landing) the attenuator rows miss, with 1.353 dB RMS error and 14.09 deg RMS phase error, because the cells and
+inductors were retuned on the extraction. signoff labels every row of signoff/verta.toml "on the schematic"
+because the generator is schematic, although the drawn cells in those runs are extracted. The crossings of
+process, passives, supply and temperature are recorded in `doc/crossings.md`, the longer mismatch record in
+`doc/mismatch.md`, the model against the transistors in `doc/model.md`, the gate supplies compared in
+`doc/compare.md` and the state-switching time in `doc/switching.md`.
 
 ## Use
 
-The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of
-`requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+The project needs ngspice, KLayout, Icarus Verilog, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's
+sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
+that failed is on the pending list.
 
 ```
 make sim CORNER=tt TEMP=27 STATE=21
@@ -74,24 +61,38 @@ make test
 ```
 
 The first runs one state through the whole circuit after the trim and prints its attenuation, phase and return
-loss at each frequency. The second runs the unit tests. `make size` measures the switches and writes
-`doc/sizing.md`, `make sweep` runs all 32 states at every corner and temperature into `doc/sweep.md`, and
-`make trim CORNER=ff` prints the trim search. These three simulate the drawn cells from their extraction, which
-`make extract` writes into `build/extracted/` after `make layout` has drawn the core (KLayout makes the kit's
-device cells), `make layout-picture` writes
-`doc/core_layout.png`, `make crossings` writes `doc/crossings.md`, and `make mismatch` writes
-`doc/mismatch.md` from 100 samples a point. CI runs `.ci/run`, which draws the core and runs `signoff run` on
-both configurations in `signoff/`.
+loss at each frequency. The second runs the unit tests. The other targets are:
+
+| Target | Does |
+|---|---|
+| `make size` | measures Ron and Coff of the switch against width and V_GS into `doc/sizing.md` |
+| `make sweep` | runs all 32 states at every corner and temperature into `doc/sweep.md` |
+| `make trim CORNER=ff` | prints the trim search of one corner |
+| `make layout` | draws the core into `build/layout/` (KLayout makes the kit's device cells) |
+| `make extract` | extracts the drawn cells into `build/extracted/` |
+| `make layout-picture` | draws `doc/core_layout.png` |
+| `make crossings` | runs the benches at the crossings of process, passives, supply and temperature into `doc/crossings.md` |
+| `make mismatch` | runs 100 mismatch samples a point into `doc/mismatch.md` |
+| `make model` | runs the model beside the transistors at the typical corner into `doc/model.md`, with a 1000-die estimate |
+| `make compare` | compares gates on a fixed supply, on the untrimmed rail and on the trimmed rail into `doc/compare.md` |
+| `make switching` | runs the state-switching transient at the three corners into `doc/switching.md` |
+| `make touchstone CORNER=tt TEMP=27` | writes each state's 4-port S-parameters as .s4p files into `build/touchstone/` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations |
+
+Every target that simulates the attenuator reads the extracted cells, so it runs `make extract` first.
+`make datasheet` runs `signoff run` on both configurations when their results are missing. CI runs `.ci/run`,
+which draws the core and runs `signoff run` on both configurations in `signoff/`.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
 | circuits | attenuator cells, drivers, inductor model, replica, generator blocks, core and top |
-| benches | the attenuator and core command benches and the generator decks |
+| benches | the attenuator, core, model, logic, flow, switching and co-simulation benches and the generator decks |
+| rtl, tb, flow | verta_ctrl, its Icarus testbench, and its flow configuration and constraints |
 | layout | the core's gdstk script and its two KLayout helpers |
-| verta | reduction, figures, trim choice, settling measurement and kit set-up |
-| scripts | size, sim, sweep, trim, crossings and mismatch |
+| verta | the model, reduction, figures, trim choice, settling and envelope measurements, and kit set-up |
+| scripts | size, sim, sweep, trim, crossings, mismatch, model, compare, switching, touchstone and datasheet |
 | signoff | the two configurations, their copied limits and the pending list |
 | tests | unit tests, their inputs in tests/cases, the planted faults in tests/faults |
-| doc | design review, design failures, budgets, layout, sizing, sweep, crossing and mismatch records |
+| doc | datasheet, design review, design failures, budgets, layout, sizing, and the records of the make targets |

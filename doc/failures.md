@@ -104,3 +104,22 @@ were retuned on the extracted core (`doc/layout.md`).
 resistor row was left floating, so its node had no dc path and ngspice reported a singular matrix. One
 attenuator run took 65 to 118 s of CPU, and one at the slow corner, 85 C, passed its 9 minute limit. Each dummy
 is now tied to the RF net whose strap runs over it, and a run at tt takes about 30 s.
+
+## Model
+
+**The first model missed the transistors by 0.071 dB of RMS error at tt, with 6 to 8 deg of phase lag in every
+state.** Its switch was a two-terminal Ron and Coff taken from a slice of ten fingers written without the
+extracted fingers' `pre_layout=0`, so the slice carried the kit's longer overlap (0.27 fF/um of Coff against
+0.216 fF/um). A three-terminal switch with the netlist's gate node did worse (0.13 dB) for the same reason. The
+block run now copies every option of the extracted finger, and the model is within 0.013 dB at every corner
+(`signoff sim signoff/verta.toml model` at each corner). `make size` still measures schematic switches with the
+kit's default `pre_layout=1`, so `doc/sizing.md` gives the schematic's Coff, not the drawn one's.
+
+## Rail and trim
+
+**The trim buys nothing over a fixed 0.95 V gate supply at the slow and fast corners.** `make compare` gives
+0.40 dB worst on the fixed supply against 0.46 dB on the trimmed rail. The trim sets the replica's absolute Ron,
+while the attenuating resistors move with their own corner, so a die whose transistors and resistors are both
+slow is pulled back to the typical Ron and its ratios drift. Every binding row holds with the absolute trim, so
+the design keeps it. A trim against the ratio of the replica to an rppd unit is the remedy, recorded in
+`doc/compare.md` and not built.
