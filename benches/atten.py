@@ -329,6 +329,17 @@ def figures(record):
     return values
 
 
+def report(bench, values):
+    """A bench's figures as signoff reads them; a figure that is not finite fails the bench."""
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.stderr.write(f"{bench}: {name} is {value}\n")
+            return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def main():
     try:
         point = point_from_environment()
@@ -337,15 +348,9 @@ def main():
     except BenchError as error:
         sys.stderr.write(f"atten: {error}\n")
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            sys.stderr.write(f"atten: {name} is {value}\n")
-            return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if record.fallbacks:
         sys.stderr.write(f"atten: note: {record.fallbacks} operating points converged only by ngspice's transient fallback\n")
-    return 0
+    return report("atten", values)
 
 
 if __name__ == "__main__":

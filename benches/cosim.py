@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 from dataclasses import replace
@@ -221,13 +220,7 @@ def main():
     except (atten.BenchError, switching.BenchError, BenchError) as error:
         sys.stderr.write(f"cosim: {error}\n")
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            sys.stderr.write(f"cosim: {name} is {value}\n")
-            return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return atten.report("cosim", values)
 
 
 if __name__ == "__main__":

@@ -296,13 +296,7 @@ def main():
     except (atten.BenchError, BenchError) as error:
         sys.stderr.write(f"model: {error}\n")
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            sys.stderr.write(f"model: {name} is {value}\n")
-            return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return atten.report("model", values)
 
 
 if __name__ == "__main__":

@@ -241,13 +241,7 @@ def main():
     except (atten.BenchError, BenchError) as error:
         sys.stderr.write(f"switching: {error}\n")
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            sys.stderr.write(f"switching: {name} is {value}\n")
-            return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return atten.report("switching", values)
 
 
 if __name__ == "__main__":

@@ -31,17 +31,18 @@ between the two.
 
 | Corner | VDDA (V) | VDDD (V) | Temperature (C) | 31 to 0 (ns) | 0 to 31 (ns) | Rail dip (mV) | Step 31 to 0 (dB) | Back at 31 (dB) | Trim code | Rail before (V) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.20 | 27 | 81.8 | 43.4 | 133 | -15.499 | -0.005 | 8 | 0.950 | 330 |
-| slow | 3.0 | 1.08 | -45 | 86.9 | 47.6 | 118 | -15.718 | -0.003 | 13 | 0.972 | 324 |
-| fast | 3.6 | 1.32 | 85 | 72.7 | 37.9 | 148 | -15.047 | -0.005 | 2 | 0.925 | 287 |
+| tt | 3.3 | 1.20 | 27 | 81.8 | 43.4 | 133 | -15.499 | -0.005 | 8 | 0.950 | 345 |
+| slow | 3.0 | 1.08 | -45 | 86.9 | 47.6 | 118 | -15.718 | -0.003 | 13 | 0.972 | 371 |
+| fast | 3.6 | 1.32 | 85 | 72.7 | 37.9 | 148 | -15.047 | -0.005 | 2 | 0.925 | 327 |
 
 The switching time of a corner is the longer of its two steps. The rail dip is the larger of the two steps', from
 the rail before the edge to its lowest point. The step column is the settled attenuation of state 0 less that of
 state 31, and the back-at-31 column compares state 31 at the end of the run with state 31 before the first edge.
 
+![Output level and RAIL after a state change](switching.png)
+
 ## Run
 
-Made by `python3 scripts/switching.py` (`make switching`) outside signoff, on commit c73c9fe with uncommitted
-changes. The attenuator cells come from their extraction in build/extracted, and the rail generator, the replica
+Made by `python3 scripts/switching.py` (`make switching`) outside signoff, on commit 3fadcbb. The attenuator cells come from their extraction in build/extracted, and the rail generator, the replica
 and the inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim
 signoff/verta.toml switching --corner CORNER` runs the same bench under signoff.
