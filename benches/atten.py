@@ -169,13 +169,18 @@ def deck(point, powered=True, rail=None):
     return "\n".join(lines) + "\n"
 
 
-def open_run(point, minutes=10, powered=True, rail=None):
+def open_deck(text, folder, minutes=10):
+    """An ngspice run of a deck in pipe mode, writing data files with their vector names."""
     try:
-        session = kit.Session(deck(point, powered, rail), point.folder, minutes)
+        session = kit.Session(text, folder, minutes)
         session.send("set wr_vecnames", "set wr_singlescale")
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     return session
+
+
+def open_run(point, minutes=10, powered=True, rail=None):
+    return open_deck(deck(point, powered, rail), point.folder, minutes)
 
 
 def set_pins(session, name, count, value, level):

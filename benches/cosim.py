@@ -128,24 +128,9 @@ def without_att_sources(deck):
     return "\n".join(kept) + "\n"
 
 
-def trim_code(point, minutes):
-    """The trim search in a run of its own, because an Icarus image runs once in an ngspice process."""
-    record = atten.Record()
-    session = atten.open_run(replace(point, folder=point.folder / "trim"), minutes)
-    try:
-        atten.search_trim(session, point, record)
-        record.cpu_seconds = session.close()
-    except kit.KitError as error:
-        raise BenchError(str(error)) from None
-    except atten.BenchError as error:
-        raise BenchError(str(error)) from None
-    finally:
-        session.abort()
-    return record
-
-
 def simulate(point, minutes=14):
-    record = trim_code(point, minutes)
+    # the trim search runs in a process of its own, because an Icarus image runs once in an ngspice process
+    record = atten.simulate(replace(point, folder=point.folder / "trim"), states=(), unpowered=False, minutes=minutes)
     image = compile_logic(point.folder)
     _, latch = frame_times()
     edge = latch + LOGIC_EDGE_S / 2
@@ -156,7 +141,7 @@ def simulate(point, minutes=14):
                                     switching.gate_source(windows)))
 
     # the header already holds the point's temperature and supply, so this run needs no change of either
-    session = switching.open_session(point, deck, minutes)
+    session = atten.open_deck(deck, point.folder, minutes)
     try:
         guesses = atten.guesses(point.temp, point.vdd)
         session.send(*(f"alterparam {name}={volts:.4f}" for name, volts in guesses.items()), "reset")

@@ -119,15 +119,6 @@ def with_lines(deck, lines):
     return "\n".join([head, *lines, ".end"]) + "\n"
 
 
-def open_session(point, deck, minutes):
-    try:
-        session = kit.Session(deck, point.folder, minutes)
-        session.send("set wr_vecnames", "set wr_singlescale")
-    except kit.KitError as error:
-        raise BenchError(str(error)) from None
-    return session
-
-
 def settle_point(session, point, record):
     """The trim at 27 C and 3.3 V, then the point's temperature, supply and trim code, and its operating point."""
     atten.search_trim(session, point, record)
@@ -162,7 +153,7 @@ def simulate(point, minutes=14):
     deck = with_lines(atten.deck(point), carrier_lines(gate_source(windows)))
 
     record = atten.Record()
-    session = open_session(point, deck, minutes)
+    session = atten.open_deck(deck, point.folder, minutes)
     try:
         result = Result(record, settle_point(session, point, record))
         for bit, pin in enumerate(ATT_PINS):
