@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
@@ -100,18 +99,7 @@ def text(results):
         flat=switching.BURST_FLAT_S * nano, ramp=switching.RAMP_S * nano, every=switching.BURST_EVERY_S * nano,
         dense=switching.TAIL_AFTER_S * nano, tail=switching.TAIL_EVERY_S * nano, periods=switching.DFT_PERIODS,
         guard=switching.GUARD_S * nano, final=switching.FINAL_SPAN_S * nano, flat_db=envelope.FLAT_DB,
-        table=table(results), commit=commit()))
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+        table=table(results), commit=kit.revision()))
 
 
 def run(corner):

@@ -58,6 +58,18 @@ def model_lines(entry, mismatch=False):
     return lines + [f".include {folder}/sg13g2_bondpad.lib"]
 
 
+def revision():
+    """The commit that a record is made on, and whether the tree had changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
 def spice_options():
     return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
 
