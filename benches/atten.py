@@ -1,7 +1,7 @@
 import math
 import os
+import re
 import sys
-import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from verta import kit, metrics, rf, trim  # noqa: E402
+from verta import kit, metrics, nodes, rf, trim  # noqa: E402
 
 # replica force and target: the replica's Ron near 1 mA on a 0.95 V rail, typical corner, 27 C
 # The force is a 1 V source behind 1 kohm, with compliance as on a tester, and its current is read.
@@ -30,12 +30,19 @@ PARENTS = ("rail_gen", "atten_core", "verta_top")
 ATT_BITS = 5
 TRIM_BITS = 4
 
-# Newton starting guesses for the generator loop: (node, volts at 27 C and 3.3 V, volts per kelvin, volts per
-# volt of VDDA), from typical runs
-GENERATOR_GUESSES = (("xgen.va", 0.654, -1.3e-3, 0), ("xgen.vb", 0.663, -1.3e-3, 0),
-                     ("xgen.xamp.x1", 0.664, -1.3e-3, 0), ("xgen.xamp.x2", 0.733, -0.6e-3, 0),
-                     ("xgen.xcore.c2", 0.598, -1.5e-3, 0), ("xgen.gp", 2.12, 0, 1), ("xgen.vg", 1.7, 0, 0),
-                     ("rail", 0.9, 0, 0))
+# Newton starting guesses for the generator loop at 27 C and 3.3 V, from typical runs
+TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xamp.x1", 0.664),
+                ("xtop.xgen.xamp.x2", 0.733), ("xtop.xgen.xcore.c2", 0.598), ("xtop.xgen.gp", 2.12),
+                ("xtop.xgen.vg", 1.7), ("rail", 0.9))
+# the generator and the replica, whose nodes start every operating point away from the trim
+GENERATOR = ("rail_gen", "replica")
+RAIL_NODE = "rail"
+# continuation from the trim's solution to the point's own supply and temperature
+SUPPLY_STEP = 0.05
+TEMP_STEP = 5.0
+# ngspice prints one of these when Newton from the starting point failed
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+FALLBACK_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping|transient op started", re.I)
 
 # rsil coefficients of the kit's model card, about 27 C
 RSIL_TC1 = 3100e-6
@@ -69,6 +76,7 @@ class Record:
     sdd: dict = field(default_factory=dict)
     networks: dict = field(default_factory=dict)
     unpowered: np.ndarray = None
+    start: dict = field(default_factory=dict)
     cpu_seconds: float = None
     fallbacks: int = 0
 
@@ -104,27 +112,44 @@ def point_from_kit(corner, folder, temp=None, vdd=None):
                  float(entry.get("params", {}).get("vddd", 1.2)), temp, ROOT / "circuits")
 
 
-def guess_name(node):
-    return node.replace(".", "_")
+def parent_texts(point):
+    texts = []
+    for path in (point.netlist, *(point.circuits / f"{name}.sp" for name in PARENTS)):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        texts.append(path.read_text())
+    return texts
 
 
-def node_path(node):
-    return node if "." not in node else f"xtop.{node}"
+def generator_nodes(point):
+    """Every node of the generator and the replica in the whole circuit, RAIL first."""
+    try:
+        found = nodes.subcircuits(*parent_texts(point))
+        names = [RAIL_NODE]
+        for child in GENERATOR:
+            paths = nodes.instances(found, "verta_top", "xtop", child)
+            if not paths:
+                raise BenchError(f"verta_top holds no {child}")
+            for path in paths:
+                names += nodes.internal_nodes(found, child, path)
+    except nodes.NetlistError as error:
+        raise BenchError(f"the netlist does not read: {error}") from None
+    return names
 
 
-def guesses(temp, vdda):
-    return {f"guess_{guess_name(node)}": volts + per_kelvin * (temp - TRIM_TEMP) + per_volt * (vdda - TRIM_VDD)
-            for node, volts, per_kelvin, per_volt in GENERATOR_GUESSES}
+def nodeset_lines(names, prefix=""):
+    """Nodesets of the generator: the trim's guesses, or each node from the point's own solution."""
+    # .if is evaluated again on reset, so alterparam point_start=1 switches from one set to the other
+    lines = [".param point_start=0", *(f".param start{index}=0" for index in range(len(names))),
+             ".if (point_start == 1)"]
+    lines += [f".nodeset v({prefix}{name})={{start{index}}}" for index, name in enumerate(names)]
+    lines += [".else", *(f".nodeset v({prefix}{name})={volts}" for name, volts in TRIM_GUESSES), ".endif"]
+    return lines
 
 
 def deck(point, powered=True, rail=None):
     lines = ["* verta attenuator bench"]
-    for path in (point.header, point.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-        lines.append(f".include {path.resolve()}")
-    for name in PARENTS:
-        path = point.circuits / f"{name}.sp"
+    for path in (point.header, point.netlist, *(point.circuits / f"{name}.sp" for name in PARENTS)):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
         lines.append(f".include {path.resolve()}")
@@ -146,15 +171,10 @@ def deck(point, powered=True, rail=None):
             lines += [f"v{name}{bit} {name}{bit}_logic 0 dc {level}", f"r{name}{bit} {name}{bit}_logic {name}{bit} 1k"]
     lines += ["", "* replica force", "vforce force 0 dc 0", f"rforce force rep_f {FORCE_OHMS:g}"]
     if powered:
-        lines += [
-            "",
-            "* starting guesses for the generator loop",
-            "* Its dc path has a fold that defeats gmin and source stepping, so without them each operating point",
-            "* comes from a slow transient. They only start Newton, and RAIL is still checked in every state.",
-            *(f".param {name}={volts:.4f}" for name, volts in guesses(TRIM_TEMP, TRIM_VDD).items()),
-            ".nodeset " + " ".join(f"v({node_path(node)})={{guess_{guess_name(node)}}}"
-                                   for node, *_ in GENERATOR_GUESSES),
-        ]
+        lines += ["", "* starting guesses for the generator",
+                  "* Newton from the trim's guesses alone misses hot at 3.0 V, so away from the trim every node of the",
+                  "* generator starts from the point's own solution, reached by dc sweeps from the trim.",
+                  *nodeset_lines(generator_nodes(point))]
     if rail is not None:
         lines += ["", "* gates on a fixed supply in place of the generator's rail", f"vfixed rail 0 dc {rail:.4f}"]
     lines += [
@@ -169,18 +189,18 @@ def deck(point, powered=True, rail=None):
     return "\n".join(lines) + "\n"
 
 
-def open_deck(text, folder, minutes=10):
+def open_deck(text, folder):
     """An ngspice run of a deck in pipe mode, writing data files with their vector names."""
     try:
-        session = kit.Session(text, folder, minutes)
+        session = kit.Session(text, folder)
         session.send("set wr_vecnames", "set wr_singlescale")
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     return session
 
 
-def open_run(point, minutes=10, powered=True, rail=None):
-    return open_deck(deck(point, powered, rail), point.folder, minutes)
+def open_run(point, powered=True, rail=None):
+    return open_deck(deck(point, powered, rail), point.folder)
 
 
 def set_pins(session, name, count, value, level):
@@ -188,8 +208,8 @@ def set_pins(session, name, count, value, level):
 
 
 def operating_point(session, record, *commands):
-    # ngspice falls back to a transient when the operating point fails, and says so only in passing
-    if "Transient op" in session.send("destroy all", *commands):
+    # ngspice falls back to gmin or source stepping, then to a transient, and says so only in passing
+    if FALLBACK.search(session.send("destroy all", *commands)):
         record.fallbacks += 1
 
 
@@ -243,12 +263,58 @@ def sweep_state(session, point, record, state, name):
         raise BenchError(f"state {state}: {error}") from None
 
 
-def measure_states(session, point, record, states):
+def solution(session, names, swept):
+    """Node voltages at the last point of a dc sweep, or of an operating point."""
+    expressions = [f"v({name})[last]" if swept else f"v({name})" for name in names]
+    text = session.send(*(["let last = length(v(rail)) - 1"] if swept else []), "print " + " ".join(expressions))
+    found = dict(re.findall(r"^(\S+) = (\S+)$", text, re.M))
+    try:
+        volts = [float(found[expression]) for expression in expressions]
+    except (KeyError, ValueError):
+        raise BenchError("ngspice printed no voltage for a node of the generator") from None
+    if not all(map(math.isfinite, volts)):
+        raise BenchError("a node of the generator is not finite")
+    return dict(zip(names, volts))
+
+
+def restart(session, start):
     # reset returns the circuit to the deck, at the point's own temperature and supply, with its mismatch draw kept
-    session.send(*(f"alterparam {name}={volts:.4f}" for name, volts in guesses(point.temp, point.vdd).items()), "reset")
+    session.send("alterparam point_start=1",
+                 *(f"alterparam start{index}={volts:.6f}" for index, volts in enumerate(start.values())), "reset")
+
+
+def continuation(session, record, names, variable, start, stop, step):
+    """A dc sweep from start to stop in equal steps of at most step; its last point's solution."""
+    count = math.ceil(abs(stop - start) / step - 1e-9)
+    if count == 0:
+        operating_point(session, record, "op")
+        return solution(session, names, swept=False)
+    operating_point(session, record, f"dc {variable} {start:g} {stop:g} {(stop - start) / count:.6g}")
+    return solution(session, names, swept=True)
+
+
+def start_point(session, point, record):
+    """The chosen code at the point's supply and temperature, each node of the generator started near its solution.
+
+    Newton starts from the trim's own guesses only at 27 C and 3.3 V. A sweep of VDDA at 27 C and then one of the
+    temperature carry the solution to the point, each step started from the last.
+    """
+    names = generator_nodes(point)
+    set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
+    session.send(f"option temp={TRIM_TEMP}", "alter vforce dc = 0")
+    start = continuation(session, record, names, "vvdda", TRIM_VDD, point.vdd, SUPPLY_STEP)
+    restart(session, start)
+    session.send(f"option temp={TRIM_TEMP}", f"alter vvdda dc = {point.vdd}")
+    set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
+    start = continuation(session, record, names, "temp", TRIM_TEMP, point.temp, TEMP_STEP)
+    restart(session, start)
     session.send(f"option temp={point.temp}", f"alter vvdda dc = {point.vdd}")
     set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
+    record.start = start
     record.temp = point.temp
+
+
+def measure_states(session, point, record, states):
     for state in states:
         set_pins(session, "att", ATT_BITS, state, point.vddd)
         record.sdd[state], rail = sweep_state(session, point, record, state, f"state{state:02d}.data")
@@ -260,16 +326,17 @@ def measure_states(session, point, record, states):
             check_temperature(record, point.temp)
 
 
-def measure_unpowered(point, record, minutes, state=metrics.STATES - 1):
+def measure_unpowered(point, record, state=metrics.STATES - 1):
     """The state with VDDA at 0 V, in a run of its own that starts from 0 V."""
     # Newton from the powered solution, and from the generator's starting guesses set to 0 V, each ended in NaN
     # inside an npn13G2 at some crossings and mismatch draws. Without VDDA the generator's inner nodes have no dc
     # path, and a fresh deck still failed at the slow corner, -45 C, so 10 Gohm from every node to ground holds
-    # them; 0.1 nS is far below any conductance in the rf path.
+    # them; 0.1 nS is far below any conductance in the rf path. Plain Newton steps then cycle at slow, 85 C, and
+    # node damping, which ngspice leaves off, bounds each step so that Newton converges without gmin stepping.
     point = replace(point, folder=point.folder / "unpowered")
-    session = open_run(point, minutes, powered=False)
+    session = open_run(point, powered=False)
     try:
-        session.send(f"option rshunt={UNPOWERED_SHUNT_OHMS:g}")
+        session.send(f"option rshunt={UNPOWERED_SHUNT_OHMS:g} nodedamping=1")
         set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
         set_pins(session, "att", ATT_BITS, state, point.vddd)
         record.unpowered, _ = sweep_state(session, point, record, state, f"unpowered{state:02d}.data")
@@ -280,25 +347,24 @@ def measure_unpowered(point, record, minutes, state=metrics.STATES - 1):
         session.abort()
 
 
-def simulate(point, states=range(metrics.STATES), unpowered=True, minutes=9, code=None, rail=None):
+def simulate(point, states=range(metrics.STATES), unpowered=True, code=None, rail=None):
     """One ngspice run: the trim search, then the point's supply and temperature, then the states.
 
     A code sets the trim without the search's choice, and a rail puts the gates on a fixed supply.
     """
     record = Record()
-    start = time.monotonic()
-    session = open_run(point, minutes, rail=rail)
+    session = open_run(point, rail=rail)
     try:
         search_trim(session, point, record, code)
-        if states:
-            measure_states(session, point, record, states)
+        start_point(session, point, record)
+        measure_states(session, point, record, states)
         record.cpu_seconds = session.close()
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     finally:
         session.abort()
     if unpowered:
-        record.cpu_seconds += measure_unpowered(point, record, minutes - (time.monotonic() - start) / 60)
+        record.cpu_seconds += measure_unpowered(point, record)
     return record
 
 
@@ -329,6 +395,7 @@ def figures(record):
     cold, hot = record.rsil
     values["rsil_ratio"] = hot / cold
     values["rsil_ratio_kit"] = rsil_expected(record.temp) / rsil_expected(TRIM_TEMP)
+    values["op_fallbacks"] = record.fallbacks
     if record.cpu_seconds is not None:
         values["ngspice_cpu_s"] = record.cpu_seconds
     return values
@@ -353,8 +420,6 @@ def main():
     except BenchError as error:
         sys.stderr.write(f"atten: {error}\n")
         return 1
-    if record.fallbacks:
-        sys.stderr.write(f"atten: note: {record.fallbacks} operating points converged only by ngspice's transient fallback\n")
     return report("atten", values)
 
 

@@ -55,8 +55,8 @@ def compile_logic(folder):
     image = folder / "verta_cosim.vvp"
     try:
         done = subprocess.run(["iverilog", "-g2012", "-s", "verta_cosim", "-o", str(image), str(wrapper), str(RTL)],
-                              cwd=folder, capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                              cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"iverilog did not run: {error}") from None
     if done.returncode != 0 or not image.is_file():
         raise BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
@@ -128,9 +128,9 @@ def without_att_sources(deck):
     return "\n".join(kept) + "\n"
 
 
-def simulate(point, minutes=14):
+def simulate(point):
     # the trim search runs in a process of its own, because an Icarus image runs once in an ngspice process
-    record = atten.simulate(replace(point, folder=point.folder / "trim"), states=(), unpowered=False, minutes=minutes)
+    record = atten.simulate(replace(point, folder=point.folder / "trim"), states=(), unpowered=False)
     image = compile_logic(point.folder)
     _, latch = frame_times()
     edge = latch + LOGIC_EDGE_S / 2
@@ -141,17 +141,16 @@ def simulate(point, minutes=14):
                                     switching.gate_source(windows)))
 
     # the header already holds the point's temperature and supply, so this run needs no change of either
-    session = atten.open_deck(deck, point.folder, minutes)
+    session = atten.open_deck(deck, point.folder)
     try:
-        guesses = atten.guesses(point.temp, point.vdd)
-        session.send(*(f"alterparam {name}={volts:.4f}" for name, volts in guesses.items()), "reset")
+        atten.restart(session, record.start)
         atten.set_pins(session, "trim", atten.TRIM_BITS, record.choice.code, point.vddd)
         # ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points of every burst;
         # xtrtol keeps the default of 7 that the switching bench runs with
         session.send(f"option {switching.TRAN_OPTIONS} xtrtol=7",
-                     f"save v(rfout_p) v(rfout_n) v(rail) v(le_in) {' '.join(ATT_PINS)}",
-                     f"tran {switching.TRAN_STEP_S:g} {stop:g}", "let vout = v(rfout_p) - v(rfout_n)",
-                     f"wrdata {WAVEFORM} {' '.join(SAVED)}")
+                     f"save v(rfout_p) v(rfout_n) v(rail) v(le_in) {' '.join(ATT_PINS)}")
+        atten.operating_point(session, record, f"tran {switching.TRAN_STEP_S:g} {stop:g}")
+        session.send("let vout = v(rfout_p) - v(rfout_n)", f"wrdata {WAVEFORM} {' '.join(SAVED)}")
         cpu_seconds = session.close()
     except kit.KitError as error:
         raise BenchError(str(error)) from None
@@ -159,6 +158,7 @@ def simulate(point, minutes=14):
         session.abort()
     values = measure(point.folder / WAVEFORM, windows, point.vddd)
     values["trim_code"] = record.choice.code
+    values["op_fallbacks"] = record.fallbacks
     values["ngspice_cpu_s"] = record.cpu_seconds + cpu_seconds
     return values
 

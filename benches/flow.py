@@ -15,7 +15,6 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 NUM_CORES = 2
 SEED = 42
-TIMEOUT_SECONDS = 18 * 60
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
 # OpenSTA gives a huge slack where no path is timed
@@ -95,11 +94,7 @@ def run_flow(folder):
     log = folder / "flow.log"
     start = time.monotonic()
     with log.open("w") as output:
-        try:
-            result = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"flow still running after {TIMEOUT_SECONDS} s, log in {log}") from None
+        result = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = log.read_text().splitlines()[-20:]
         raise FlowError(f"make exited with {result.returncode}, log in {log}:\n" + "\n".join(tail))

@@ -8,7 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "tb" / "verta_ctrl_tb.sv", ROOT / "rtl" / "verta_ctrl.sv")
 SUMMARY = re.compile(r"summary checks=(\d+) failures=(\d+) unknown_outputs=(\d+)")
-TIMEOUT_SECONDS = 120
 
 
 class BenchError(Exception):
@@ -49,11 +48,7 @@ def run(folder, sources=SOURCES):
     steps = (("compilation", compile_command), ("simulation", [tool("vvp"), "-n", str(binary)]))
     output = ""
     for step, command in steps:
-        try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                    timeout=TIMEOUT_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{step} still running after {TIMEOUT_SECONDS} s") from None
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (folder / f"{step}.log").write_text(output)
         if result.returncode != 0:

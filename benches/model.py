@@ -154,10 +154,11 @@ def block_parameters(point, sections, rail):
     deck, probes = block_deck(point, sections, rail)
     folder = point.folder / "blocks"
     try:
-        kit.run(deck, folder)
+        log = kit.run(deck, folder)
     except kit.KitError as error:
         raise BenchError(str(error)) from None
-    return reduce_blocks(read_currents(folder / "blocks.data", probes), sections, point.temp)
+    return (*reduce_blocks(read_currents(folder / "blocks.data", probes), sections, point.temp),
+            len(atten.FALLBACK_START.findall(log)))
 
 
 def reduce_blocks(currents, sections, temp):
@@ -183,7 +184,7 @@ def reduce_blocks(currents, sections, temp):
     return parameters, coff_ff_um
 
 
-def noise_deck(point, code):
+def noise_deck(point, code, start):
     """The rail generator at its trimmed code, loaded by the replica and the five drivers, and a lone rppd."""
     path = point.circuits / "rail_gen.sp"
     if not path.is_file():
@@ -199,11 +200,9 @@ def noise_deck(point, code):
     for bit in range(ATT_BITS):
         lines += [f"vatt{bit} att{bit}_logic 0 dc 0", f"ratt{bit} att{bit}_logic att{bit} 1k"]
 
-    # the generator's dc path has a fold, so Newton starts from the attenuator bench's guesses
-    guesses = atten.guesses(point.temp, point.vdd).values()
-    lines += ["", "* starting guesses for the generator loop",
-              ".nodeset " + " ".join(f"v({node})={volts:.4f}"
-                                     for (node, *_), volts in zip(atten.GENERATOR_GUESSES, guesses))]
+    # the generator's dc path has a fold, so Newton starts from the attenuator run's solution at this point
+    lines += ["", "* starting point of the generator",
+              *(f".nodeset v({node.removeprefix('xtop.')})={volts:.6f}" for node, volts in start.items())]
     lines += ["", "* lone rppd, fed through a capacitor that adds no noise",
               "vcheck check_in 0 dc 0 ac 1", "ccheck check_in check 1f", f"icheck 0 check dc {NOISE_CHECK_CURRENT:g}",
               f"xrcheck check 0 0 {NOISE_CHECK_RESISTOR}"]
@@ -228,10 +227,10 @@ def printed(log, name):
     return value
 
 
-def rail_noise(point, code):
+def rail_noise(point, code, start):
     """RAIL noise over NOISE_BAND in V rms, after a lone rppd is shown to make 4kTR."""
     try:
-        log = kit.run(noise_deck(point, code), point.folder / "noise")
+        log = kit.run(noise_deck(point, code, start), point.folder / "noise")
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     ohms = printed(log, "v(check)") / NOISE_CHECK_CURRENT
@@ -244,7 +243,7 @@ def rail_noise(point, code):
     rail = printed(log, "v(rail)")
     if not atten.RAIL_RANGE[0] <= rail <= atten.RAIL_RANGE[1]:
         raise BenchError(f"RAIL is {rail:.4f} V in the noise run, outside {atten.RAIL_RANGE[0]} to {atten.RAIL_RANGE[1]} V")
-    return printed(log, "onoise_total"), ratio, rail
+    return printed(log, "onoise_total"), ratio, rail, len(atten.FALLBACK_START.findall(log))
 
 
 def run(point):
@@ -257,7 +256,7 @@ def run(point):
     except atten.BenchError as error:
         raise BenchError(f"the transistor run failed: {error}") from None
     rail = float(np.mean(list(record.rails.values())))
-    parameters, coff_ff_um = block_parameters(point, sections, rail)
+    parameters, coff_ff_um, block_fallbacks = block_parameters(point, sections, rail)
     model_start = time.process_time()
     try:
         predicted = model.predict(sections, parameters)
@@ -265,7 +264,7 @@ def run(point):
     except (model.ModelError, metrics.MetricError) as error:
         raise BenchError(f"the model does not run: {error}") from None
     model_seconds = time.process_time() - model_start
-    noise, ratio, noise_rail = rail_noise(point, record.choice.code)
+    noise, ratio, noise_rail, fallbacks = rail_noise(point, record.choice.code, record.start)
 
     values = {
         "rms_error_delta_db": abs(values["model_rms_error_db"] - transistors["rms_error_db"]),
@@ -278,6 +277,7 @@ def run(point):
         "junction_ff_um": parameters.switch.off.junction.farads_um * 1e15,
         "rail_v": rail,
         "trim_code": record.choice.code,
+        "op_fallbacks": record.fallbacks + block_fallbacks + fallbacks,
         "rail_noise_uv_est": noise * 1e6,
         "noise_rail_v": noise_rail,
         "rppd_noise_ratio": ratio,

@@ -122,17 +122,13 @@ def with_lines(deck, lines):
 def settle_point(session, point, record):
     """The trim at 27 C and 3.3 V, then the point's temperature, supply and trim code, and its operating point."""
     atten.search_trim(session, point, record)
-    session.send(*(f"alterparam {name}={volts:.4f}" for name, volts in atten.guesses(point.temp, point.vdd).items()),
-                 "reset")
-    session.send(f"option temp={point.temp}", f"alter vvdda dc = {point.vdd}")
-    atten.set_pins(session, "trim", atten.TRIM_BITS, record.choice.code, point.vddd)
+    atten.start_point(session, point, record)
     atten.operating_point(session, record, "op")
     rail = session.value("rail", "v(rail)")
     if not atten.RAIL_RANGE[0] <= rail <= atten.RAIL_RANGE[1]:
         raise BenchError(f"RAIL is {rail:.4f} V at the operating point, outside {atten.RAIL_RANGE[0]} to "
                          f"{atten.RAIL_RANGE[1]} V")
     record.rsil += (atten.rsil_ohms(session),)
-    record.temp = point.temp
     atten.check_temperature(record, point.temp)
     return rail
 
@@ -145,7 +141,7 @@ def att_source(level, edges, states):
     return " ".join(f"{value:.6g}" for value in points)
 
 
-def simulate(point, minutes=14):
+def simulate(point):
     edges = [FIRST_EDGE_S, FIRST_EDGE_S + SEGMENT_S]
     states = [ALL_BITS, 0, ALL_BITS]
     stop = edges[-1] + SEGMENT_S
@@ -153,15 +149,15 @@ def simulate(point, minutes=14):
     deck = with_lines(atten.deck(point), carrier_lines(gate_source(windows)))
 
     record = atten.Record()
-    session = atten.open_deck(deck, point.folder, minutes)
+    session = atten.open_deck(deck, point.folder)
     try:
         result = Result(record, settle_point(session, point, record))
         for bit, pin in enumerate(ATT_PINS):
             levels = [(state >> bit) & 1 for state in states]
             session.send(f"alter @v{pin}[pwl] = [ {att_source(point.vddd, edges, levels)} ]")
-        session.send(f"option {TRAN_OPTIONS}", f"save v(rfout_p) v(rfout_n) v(rail) {' '.join(ATT_PINS)}",
-                     f"tran {TRAN_STEP_S:g} {stop:g}", "let vout = v(rfout_p) - v(rfout_n)",
-                     f"wrdata {WAVEFORM} {' '.join(SAVED)}")
+        session.send(f"option {TRAN_OPTIONS}", f"save v(rfout_p) v(rfout_n) v(rail) {' '.join(ATT_PINS)}")
+        atten.operating_point(session, record, f"tran {TRAN_STEP_S:g} {stop:g}")
+        session.send("let vout = v(rfout_p) - v(rfout_n)", f"wrdata {WAVEFORM} {' '.join(SAVED)}")
         result.cpu_seconds = session.close()
     except kit.KitError as error:
         raise BenchError(str(error)) from None
@@ -220,6 +216,7 @@ def figures(result):
         "step_db": envelope.step_db(down.level_before, down.level_after),
         "return_db": envelope.step_db(down.level_before, up.level_after),
         "trim_code": result.record.choice.code,
+        "op_fallbacks": result.record.fallbacks,
         "rail_v": result.rail,
         "ngspice_cpu_s": result.cpu_seconds,
     }

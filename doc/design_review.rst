@@ -150,3 +150,28 @@ outside CI. Its findings follow.
      - low
      - None. CI time is to be watched once the extracted core adds nodes.
      - ``ngspice_cpu_s`` printed by the atten bench, recorded in ``doc/crossings.md``.
+   * - R19
+     - A clean-clone CI run, 8 jobs: 3 of 90 attenuator runs at slow, 3.0 V, 85 C passed the bench's
+       own 9 minute limit, and 7 of 10 samples there fell back to gmin stepping in every state, at 290
+       to 514 s of CPU. The whole CI took 46 minutes.
+     - high
+     - Every node of the generator and the replica starts each operating point from the point's own
+       solution, carried from the trim by dc sweeps of VDDA and of the temperature; the unpowered state
+       runs with node damping. Each bench counts the operating points that needed a fallback, and no
+       bench keeps a time-out in seconds.
+     - ``op_fallbacks`` (10 samples at tt, slow and fast, -45, 27 and 85 C), ``op_fallbacks_corners``,
+       ``model_op_fallbacks``, ``switching_op_fallbacks``, ``cosim_op_fallbacks``; the clean-clone CI
+       time and the worst run's CPU in ``doc/failures.md``.
+   * - R21
+     - README's results were prose that pointed to the datasheet, and the datasheet named the
+       switching record without its figures.
+     - medium
+     - README opens with what the IP is, its block diagram and a table of every binding row; the
+       datasheet gives the switching time and RAIL dip at each corner from the signoff run.
+     - Reading README and ``doc/datasheet.md``; ``switching_op_fallbacks`` runs the switching bench
+       at tt, slow and fast in every signoff run.
+   * - R23
+     - The routed verta_ctrl has 0.154 ns of hold slack at its worse corner with a 5% derate.
+     - low
+     - None while it is positive; the datasheet's serial timing states both slacks.
+     - ``logic_hold_slack``.

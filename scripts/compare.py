@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +15,7 @@ from verta import args, kit, trim  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TEMPS = (-45.0, 27.0, 85.0)
+LINE_STEP = 10.0
 LINE_TEMPS = tuple(float(temp) for temp in range(-45, 86, 10))
 SWEEP_VOLTS = (0.6, 1.3, 0.002)
 RECORD = ROOT / "doc" / "compare.md"
@@ -38,27 +40,38 @@ def errors(corner, temp, mode, code=None, rail=None):
 
 def rail_lines(corner, codes=None):
     """Settled RAIL against temperature at each code, or at the chosen one, VDDA at the corner's supply."""
-    point = atten.point_from_kit(corner, folder(corner, "lines"))
+    point = atten.point_from_kit(corner, folder(corner, "lines"), temp=atten.TRIM_TEMP)
     record = atten.Record()
     session = atten.open_run(point)
+    below = [temp for temp in LINE_TEMPS if temp <= atten.TRIM_TEMP]
+    above = [temp for temp in LINE_TEMPS if temp > atten.TRIM_TEMP]
     try:
         atten.search_trim(session, point, record)
+        atten.start_point(session, point, record)
         codes = [record.choice.code] if codes is None else codes
-        lines = {code: [] for code in codes}
-        for temp in LINE_TEMPS:
-            session.send(*(f"alterparam {name}={volts:.4f}" for name, volts in atten.guesses(temp, point.vdd).items()),
-                         "reset")
-            session.send(f"option temp={temp}", f"alter vvdda dc = {point.vdd}")
-            for code in codes:
-                atten.set_pins(session, "trim", atten.TRIM_BITS, code, point.vddd)
-                atten.operating_point(session, record, "op")
-                lines[code].append(session.value("rail", "v(rail)"))
+        lines = {}
+        # each code sweeps down and up from the grid point nearest 27 C, started from the chosen code's solution
+        for code in codes:
+            atten.set_pins(session, "trim", atten.TRIM_BITS, code, point.vddd)
+            cold = sweep(session, record, below[-1], below[0], -LINE_STEP, len(below))
+            hot = sweep(session, record, below[-1], above[-1], LINE_STEP, len(above) + 1)
+            lines[code] = cold[::-1] + hot[1:]
         session.close()
     except kit.KitError as error:
         raise atten.BenchError(str(error)) from None
     finally:
         session.abort()
-    return {"corner": corner, "trim_code": record.choice.code, "lines": lines}
+    return {"corner": corner, "trim_code": record.choice.code, "lines": lines, "fallbacks": record.fallbacks}
+
+
+def sweep(session, record, start, stop, step, count):
+    """RAIL at each temperature of a dc sweep."""
+    atten.operating_point(session, record, f"dc temp {start:g} {stop:g} {step:g}")
+    text = session.send("print " + " ".join(f"v(rail)[{index}]" for index in range(count)))
+    found = dict(re.findall(r"^v\(rail\)\[(\d+)\] = (\S+)$", text, re.M))
+    if sorted(map(int, found)) != list(range(count)):
+        raise atten.BenchError(f"the temperature sweep from {start:g} C gave no RAIL at each of its {count} points")
+    return [float(found[str(index)]) for index in range(count)]
 
 
 def flat_gate(corner):

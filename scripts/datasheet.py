@@ -16,6 +16,9 @@ from verta import metrics  # noqa: E402
 
 DOC = ROOT / "doc"
 SHEET = DOC / "datasheet.md"
+README = ROOT / "README.md"
+README_START = "<!-- binding rows, written by make datasheet -->"
+README_END = "<!-- end of binding rows -->"
 CONFIGS = {"verta": ROOT / "signoff" / "verta.toml", "atten_core": ROOT / "signoff" / "atten_core.toml"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -25,6 +28,7 @@ SOURCES = {
     "core": "extracted core",
     "model": "model, and the extracted core",
     "cosim": "extracted core, RTL in Icarus",
+    "switching": "extracted core, schematic generator",
     "loop": "schematic", "startup": "schematic", "rail": "schematic", "idle": "schematic",
     "logic": "RTL in Icarus",
     "flow": "routed block",
@@ -111,6 +115,38 @@ def row_table(config, values):
     return lines
 
 
+def binding_table(config, values):
+    """The specification's own rows of a configuration, stretch rows left out, for README."""
+    table = tomllib.loads(Path(config).read_text())
+    lines = []
+    for name, row in rows(ROOT / table["include"]).items():
+        if row.get("stretch"):
+            continue
+        if name not in values:
+            raise SheetError(f"binding row {name} has no value in the run")
+        _, value, netlist, margin = worst(row, values[name])
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        source = SOURCES.get(row["figure"].split(".")[0])
+        if source is None:
+            raise SheetError(f"row {name} comes from a bench that the datasheet does not name")
+        lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {margin:+.3g}{unit} | {source} |")
+    return lines
+
+
+def write_readme(label, values, core_values):
+    """README's table of binding rows, between its two marker lines."""
+    text = README.read_text()
+    head, start, rest = text.partition(README_START)
+    _, end, tail = rest.partition(README_END)
+    if not start or not end:
+        raise SheetError(f"README.md lacks the lines {README_START!r} and {README_END!r}")
+    table = [f"Every binding row, worst over the corners, temperatures and mismatch samples that it names, from {label}. "
+             "The margin is positive where the row is met.", "",
+             "| Row | Limit | Worst | Margin | Simulated on |", "|---|---|---|---|---|",
+             *binding_table(CONFIGS["verta"], values), *binding_table(CONFIGS["atten_core"], core_values)]
+    README.write_text(head + start + "\n" + "\n".join(table) + "\n" + end + tail)
+
+
 def run_figures(run, bench):
     """Figures that each run of a bench printed, by its point folder."""
     folders = sorted((Path(run) / "spec" / bench).glob("*/command.log"))
@@ -124,6 +160,18 @@ def run_figures(run, bench):
             raise SheetError(f"{log} holds no figures")
         found[log.parent.name] = figures
     return found
+
+
+def corner_figures(found, corners):
+    """One run's figures at each corner, the runs of a bench without corners under None."""
+    if corners == (None,):
+        if len(found) != 1:
+            raise SheetError(f"expected one run of a bench without corners, found {', '.join(sorted(found))}")
+        return {None: next(iter(found.values()))}
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise SheetError(f"no run at {', '.join(missing)}")
+    return {corner: found[corner] for corner in corners}
 
 
 def figure_range(found, name):
@@ -289,9 +337,11 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "| next SCLK rising edge after LE rising | at least half an SCLK period |",
         "| SCLK skew between chained elements | at most 3 ns either way |",
         "| SDO change | on the SCLK falling edge |",
+        f"| setup slack of the routed block | {extras['flow']['setup_slack_ns']:.3f} ns |",
+        f"| hold slack of the routed block | {extras['flow']['hold_slack_ns']:.3f} ns |",
         "",
-        "These are the constraints under which the routed block is timed at its slow and fast corners with a 5% "
-        "derate (rows logic_setup_slack and logic_hold_slack below).",
+        "The routed block is timed under these constraints at its slow and fast corners with a 5% derate, and the "
+        "slacks are the worst of the two corners.",
         "",
         "## Trim",
         "",
@@ -335,10 +385,15 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "",
         "A state change settles on the generator's loop, because the series gates that turn on draw their charge "
         "from RAIL and the switches already on follow its dip. The worst change is state 31 to state 0, all five "
-        "bits at once. The time from the ATT edge to the output within 0.1 dB of its final value is recorded at "
-        "the three corners in doc/switching.md. In one mixed-signal run at each corner, verta_ctrl in Icarus loads "
-        "state 21 over the serial port into the whole circuit, and the output settles to its step (rows cosim_state "
-        "and cosim_step above).",
+        "bits at once. The switching time runs from the ATT edge to the output within 0.1 dB of its final value, "
+        "the worse of the step down and the step back. In one mixed-signal run at each corner, verta_ctrl in Icarus "
+        "loads state 21 over the serial port into the whole circuit, and the output settles to its step (rows "
+        "cosim_state and cosim_step above).",
+        "",
+        "| Corner | Switching time | RAIL dip |",
+        "|---|---|---|",
+        *(f"| {corner} | {figures['switching_time_ns']:.1f} ns | {figures['rail_dip_mv']:.0f} mV |"
+          for corner, figures in extras["switching"].items()),
         "",
         "![Output level and RAIL after a state change](switching.png)",
         "",
@@ -388,8 +443,11 @@ def main():
                             "extracted core (`make datasheet`)",
                   "nf_reference": figure_range(model_runs, "model_nf_reference_db"),
                   "nf_worst": figure_range(model_runs, "model_nf_worst_db"),
-                  "rail_noise": figure_range(model_runs, "rail_noise_uv_est")}
+                  "rail_noise": figure_range(model_runs, "rail_noise_uv_est"),
+                  "switching": corner_figures(run_figures(options.run, "switching"), ("tt", "slow", "fast")),
+                  "flow": corner_figures(run_figures(options.run, "flow"), (None,))[None]}
         SHEET.write_text(document(options.label, options.core_label, values, core_values, atten_runs, extras))
+        write_readme(options.label, values, core_values)
     except (SheetError, atten.BenchError, OSError) as error:
         sys.stderr.write(f"datasheet: {error}\n")
         return 1

@@ -69,3 +69,32 @@ def test_run_figures_need_a_run_and_figures(tmp_path):
     log.write_text("ngspice failed\n")
     with pytest.raises(datasheet.SheetError, match="no figures"):
         datasheet.run_figures(tmp_path, "atten")
+
+
+def test_corner_figures_by_corner():
+    found = {"slow": {"switching_time_ns": 86.9}, "tt": {"switching_time_ns": 81.8}, "fast": {"switching_time_ns": 72.7}}
+    picked = datasheet.corner_figures(found, ("tt", "slow", "fast"))
+    assert list(picked) == ["tt", "slow", "fast"]
+    assert [figures["switching_time_ns"] for figures in picked.values()] == [81.8, 86.9, 72.7]
+    with pytest.raises(datasheet.SheetError, match="no run at fast"):
+        datasheet.corner_figures({"tt": {}, "slow": {}}, ("tt", "slow", "fast"))
+
+
+def test_bench_without_corners_runs_once():
+    assert datasheet.corner_figures({"flow": {"hold_slack_ns": 0.154}}, (None,)) == {None: {"hold_slack_ns": 0.154}}
+    with pytest.raises(datasheet.SheetError, match="expected one run"):
+        datasheet.corner_figures({"a": {}, "b": {}}, (None,))
+
+
+def test_readme_table_goes_between_its_markers(tmp_path, monkeypatch):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# top\n{datasheet.README_START}\nold table\n{datasheet.README_END}\nrest\n")
+    monkeypatch.setattr(datasheet, "README", readme)
+    monkeypatch.setattr(datasheet, "binding_table", lambda config, values: [f"| {values} |"])
+    datasheet.write_readme("the run of commit abc", "v", "c")
+    text = readme.read_text()
+    assert "old table" not in text and text.startswith("# top\n") and text.endswith(f"{datasheet.README_END}\nrest\n")
+    assert "| v |\n| c |\n" in text and "the run of commit abc" in text
+    readme.write_text("# top\nno markers\n")
+    with pytest.raises(datasheet.SheetError, match="lacks"):
+        datasheet.write_readme("run", "v", "c")

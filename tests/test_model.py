@@ -263,12 +263,13 @@ def test_rail_noise_needs_resistors_that_make_4ktr(tmp_path, monkeypatch, densit
     point = block_point(tmp_path)
     log = (f"v(check) = {9790 * bench.NOISE_CHECK_CURRENT:.10e}\nv(rail) = 9.5e-01\n"
            f"onoise_spectrum = {density:.10e}\nonoise_total = 3.0e-04\n")
-    monkeypatch.setattr(bench.kit, "run", lambda deck, folder, minutes=10: log)
+    monkeypatch.setattr(bench.kit, "run", lambda deck, folder: log)
+    start = {"rail": 0.95, "xtop.xgen.va": 0.65}
     if passes:
-        assert bench.rail_noise(point, 8) == pytest.approx((3.0e-4, 1.0, 0.95), rel=1e-5)
+        assert bench.rail_noise(point, 8, start) == pytest.approx((3.0e-4, 1.0, 0.95, 0), rel=1e-5)
     else:
         with pytest.raises(bench.BenchError, match="4kTR"):
-            bench.rail_noise(point, 8)
+            bench.rail_noise(point, 8, start)
 
 
 def test_bench_outside_signoff_fails():

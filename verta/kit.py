@@ -3,7 +3,6 @@ import queue
 import re
 import subprocess
 import threading
-import time
 import tomllib
 from pathlib import Path
 
@@ -121,19 +120,18 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    re.M)
 
 
-def run(deck, folder, minutes=10):
-    """Run one deck in a folder. Returns the log; raises KitError when ngspice fails or reports an error."""
+def run(deck, folder):
+    """Run one deck in a folder. Returns the log; raises KitError when ngspice fails or reports an error.
+
+    ngspice is held by its iteration counts; the time-out of a whole bench is signoff's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
         spiceinit(folder)
     path = folder / "deck.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              env=environment(), timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise KitError(f"ngspice ran past {minutes} minutes in {folder}") from error
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment())
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
     found = ERROR.search(log)
@@ -145,14 +143,13 @@ def run(deck, folder, minutes=10):
 class Session:
     """One ngspice process in pipe mode, so that a run can take decisions between analyses."""
 
-    def __init__(self, deck, folder, minutes=10):
+    def __init__(self, deck, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         if "SPICE_USERINIT_DIR" not in os.environ:
             spiceinit(self.folder)
         path = self.folder / "deck.sp"
         path.write_text(deck)
-        self.deadline = time.monotonic() + minutes * 60
         self.log = open(self.folder / "deck.log", "w")
         self.count = 0
         self.cpu_seconds = None
@@ -171,7 +168,7 @@ class Session:
         self.lines.put(None)
 
     def send(self, *commands):
-        """Run commands and return what ngspice printed for them; raises KitError on an error or a time-out."""
+        """Run commands and return what ngspice printed for them; raises KitError on an error."""
         self.count += 1
         marker = f"@@verta {self.count}"
         try:
@@ -181,10 +178,7 @@ class Session:
             self._fail(f"ngspice ended before {commands[0]!r}")
         output = []
         while True:
-            try:
-                line = self.lines.get(timeout=max(self.deadline - time.monotonic(), 0.01))
-            except queue.Empty:
-                self._fail(f"ngspice ran past its time at {commands[0]!r}")
+            line = self.lines.get()
             if line is None:
                 self._fail(f"ngspice ended during {commands[0]!r}")
             self.log.write(line + "\n")
@@ -216,11 +210,8 @@ class Session:
             self.process.stdin.close()
         except (BrokenPipeError, OSError):
             pass
-        try:
-            self._wait(max(self.deadline - time.monotonic(), 5))
-        except subprocess.TimeoutExpired:
-            self._fail("ngspice did not quit")
-        self.reader.join(5)
+        self._wait()
+        self.reader.join()
         rest = []
         while not self.lines.empty():
             line = self.lines.get()
@@ -234,18 +225,11 @@ class Session:
             raise KitError(f"ngspice failed in {self.folder}: {reason}")
         return self.cpu_seconds
 
-    def _wait(self, timeout):
+    def _wait(self):
         # reaped by wait4 rather than Popen.wait, which drops the child's resource usage
-        end = time.monotonic() + timeout
-        while self.process.returncode is None:
-            pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
-            if pid:
-                self.process.returncode = os.waitstatus_to_exitcode(status)
-                self.cpu_seconds = usage.ru_utime + usage.ru_stime
-            elif time.monotonic() > end:
-                raise subprocess.TimeoutExpired(self.process.args, timeout)
-            else:
-                time.sleep(0.02)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
 
     def abort(self):
         """End ngspice if it still runs, as after a failed check."""

@@ -16,7 +16,11 @@ for line in sys.stdin:
     if words[0] == "echo":
         print(" ".join(words[1:]), flush=True)
     elif words[0] == "print" and mode != "silent":
-        print(f"{words[1]} = {'1.0e-0x' if mode == 'word' else values[words[1]]}", flush=True)
+        for word in words[1:]:
+            print(f"{word} = {'1.0e-0x' if mode == 'word' else values.get(word, 0.5)}", flush=True)
+    elif words[0] in ("op", "sp", "dc") and (mode == "gmin" or mode == f"gmin_{words[0]}"):
+        print("Note: Starting dynamic gmin stepping", flush=True)
+        print("Note: Dynamic gmin stepping completed", flush=True)
     elif words[0] == "op" and mode == "error":
         print("Error: no convergence in the operating point", flush=True)
     elif words[0] == "wrdata":

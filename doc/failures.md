@@ -91,6 +91,22 @@ before to five digits (atten bench through `signoff sim`, schematic). That run s
 10 Gohm from every node to ground. At slow, 27 C, sample 2 the unpowered figure moved by less than 0.002 dB
 against the same run without the shunt.
 
+**Operating points fell back to gmin stepping at slow, 85 C.** A clean-clone CI run ended SIGNOFF FAIL when three
+of the 90 mismatch runs at slow, 3.0 V, 85 C passed the bench's own 9 minute limit; there 7 of 10 samples needed
+dynamic gmin stepping in all 32 states and took 290 to 514 s of ngspice CPU. Newton started from guesses for eight
+nodes of the generator loop, with slopes fitted at tt. The generator alone converged from those guesses, the
+extracted core alone converged, and the two together did not, even with the eight guesses set to the exact
+solution or with RAIL held by a source, so the unset nodes of the op-amp bias, the DAC and the start-up branch,
+started from ngspice's junction guess, steered Newton away. Every node of the generator and the replica started
+within 2 % of its solution converged directly. The bench now carries the trim's solution to the point by a dc
+sweep of VDDA at 27 C and then one of the temperature, each step from the last, and starts every later operating
+point from the point's own solution of all 35 nodes (`.nodeset` under an `.if` that `reset` evaluates again). The
+unpowered state cycled for the same reason in a circuit with almost no conductance; ngspice's node damping, off
+by default, bounds each Newton step there. The bench counts every fallback as `op_fallbacks`, held at 0 by
+project rows, and the time-outs in seconds are gone from the benches. At slow, 85 C the three first samples now
+take 30 to 32 s of CPU (`signoff sim signoff/verta.toml atten --corner slow --at temp=85 --samples 3`), with
+their figures unchanged to 0.0001 dB.
+
 ## Core layout
 
 **The first drawn core gave 1.02 dB RMS error and 10.5 deg RMS phase error at tt.** The switches' source and
