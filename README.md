@@ -16,6 +16,24 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
           start-up)
 ```
 
+## Results
+
+<!-- binding rows, written by make datasheet -->
+<!-- end of binding rows -->
+
+`doc/datasheet.md` gives every row of both configurations, the project's own rows too, with its point and the
+plots of the main curves, from the same run. The drawn cells pass DRC and LVS. The four planted faults are caught:
+`fault_startup` (the start-up injector removed, caught by startup_settling), `fault_model` (the 8 dB cell's series
+switches drawn at a tenth of their width, caught by function_typical), `fault_logic` (SDO retimed on the rising
+edge, caught by the logic bench) and `fault_layout` (a hold-resistor via dropped, caught by LVS of the core).
+signoff labels every row of signoff/verta.toml "on the schematic" because the generator is schematic, although
+the drawn cells in those runs are extracted. The crossings of process, passives, supply and temperature are
+recorded in `doc/crossings.md`, the longer mismatch record in `doc/mismatch.md`, the model against the
+transistors in `doc/model.md`, the gate supplies compared in `doc/compare.md` and the state-switching time in
+`doc/switching.md`.
+
+## Design
+
 The 0.5, 1, 2 and 4 dB cells are bridged-T cells and the 8 dB cell is a Pi cell, after "A 5-bit CMOS attenuator
 with low temperature and process variations for Ka-band phased-array applications" (Lei et al., Section 2).
 Every circuit is hand-written SPICE in `circuits/`, one subcircuit a file. The attenuator core is drawn with
@@ -28,25 +46,6 @@ from block runs at the same corner, and reads each cell from the netlist that si
 extracted wiring capacitance is in it. `doc/datasheet.md` is the datasheet.
 
 ![Attenuator core](doc/core_layout.png)
-
-## Results
-
-`doc/datasheet.md` gives every row of both configurations with its worst value, margin and point, from one CI
-run that it names, with the plots of the main curves. Every binding row is met there, and both stretch rows are
-missed on the extracted core by the slow die trimmed at its upper limit. The drawn cells pass DRC and LVS. The
-four planted faults are caught: `fault_startup` (the start-up injector removed, caught by startup_settling),
-`fault_model` (the 8 dB cell's series switches drawn at a tenth of their width, caught by function_typical;
-at tt it moves the model's RMS error from 0.212 dB to 1.460 dB in `signoff sim signoff/verta.toml model --corner
-tt` on a copy with the patch applied), `fault_logic` (SDO retimed on the rising
-edge, caught by the logic bench) and `fault_layout` (a hold-resistor via dropped, caught by LVS of the core).
-
-On the schematic alone (`signoff sim signoff/verta.toml atten --schematic -j 8`, run on the cells of this
-landing) the attenuator rows miss, with 1.353 dB RMS error and 14.09 deg RMS phase error, because the cells and
-inductors were retuned on the extraction. signoff labels every row of signoff/verta.toml "on the schematic"
-because the generator is schematic, although the drawn cells in those runs are extracted. The crossings of
-process, passives, supply and temperature are recorded in `doc/crossings.md`, the longer mismatch record in
-`doc/mismatch.md`, the model against the transistors in `doc/model.md`, the gate supplies compared in
-`doc/compare.md` and the state-switching time in `doc/switching.md`.
 
 ## Use
 
