@@ -71,6 +71,7 @@ ATTEN_COLUMNS = (
     ("atten", "ref_il_32g_db", "Reference loss at 32 GHz (dB)", "{:.2f}"),
     ("atten", "unpowered_atten_db", "Unpowered (dB)", "{:.2f}"),
     ("atten", "trim_code", "Trim code", "{:.0f}"),
+    ("atten", "op_fallbacks", "Fallbacks", "{:.0f}"),
     ("atten", "ngspice_cpu_s", "ngspice CPU (s)", "{:.0f}"),
 )
 

@@ -27,8 +27,8 @@ TRIM_LIMITS = (0, 15)
 
 # bench, corner, temperature, rows
 RUNS = (
-    ("atten", "slow", 27, ("rms_atten_error", "rms_phase_error", "return_loss", TRIM_ROW)),
-    ("atten", "fast", 85, ("rms_atten_error", "rms_phase_error", "return_loss", TRIM_ROW)),
+    ("atten", "slow", 27, ("rms_atten_error", "rms_phase_error", "return_loss", "op_fallbacks", TRIM_ROW)),
+    ("atten", "fast", 85, ("rms_atten_error", "rms_phase_error", "return_loss", "op_fallbacks", TRIM_ROW)),
     ("rail", "fast", 85, ("rail_max", "collector_max")),
 )
 
