@@ -13,11 +13,13 @@ if str(ROOT) not in sys.path:
 
 from verta import kit, metrics, rf, trim  # noqa: E402
 
-# replica force and target: the replica's Ron near 1 mA on a 0.95 V rail, typical corner, 27 C
-# The force is a 1 V source behind 1 kohm, with compliance as on a tester, and its current is read.
+# replica force and target: the replica's Ron over its rppd reference near 1 mA on a 0.95 V rail, typical
+# corner, 27 C
+# The force is a 1 V source behind 1 kohm, with compliance as on a tester. Only the voltages at REP_F and REP_S
+# set the ratio, and the current is read for the Ron and reference figures alone.
 FORCE_VOLTS = 1.0
 FORCE_OHMS = 1e3
-TARGET_RON = 54.7
+TARGET_RATIO = 1.355
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -61,7 +63,9 @@ class Point:
 @dataclass
 class Record:
     choice: trim.Choice = None
+    ratios: list = field(default_factory=list)
     rons: list = field(default_factory=list)
+    references: list = field(default_factory=list)
     trim_rails: list = field(default_factory=list)
     rsil: tuple = ()
     temp: float = None
@@ -198,21 +202,29 @@ def rsil_ohms(session, plot=""):
 
 
 def search_trim(session, point, record, forced=None):
-    """Replica Ron at every code, at 27 C and 3.3 V whatever the point; a given code overrides the choice."""
+    """Replica Ron over its reference at every code, at 27 C and 3.3 V whatever the point; a given code overrides
+    the choice."""
     session.send(f"option temp={TRIM_TEMP}", f"alter vvdda dc = {TRIM_VDD}", f"alter vforce dc = {FORCE_VOLTS}")
     for code in range(trim.CODES):
         set_pins(session, "trim", TRIM_BITS, code, point.vddd)
         operating_point(session, record, "op")
-        record.rons.append(session.value("ron", "-v(rep_s)/i(vforce)"))
+        force, sense = session.value("force_v", "v(rep_f)"), session.value("sense_v", "v(rep_s)")
+        current = session.value("force_a", "-i(vforce)")
+        try:
+            record.ratios.append(trim.ratio(force, sense))
+        except trim.TrimError as error:
+            raise BenchError(f"trim code {code}: {error}") from None
+        record.rons.append(sense / current)
+        record.references.append((force - sense) / current)
         record.trim_rails.append(session.value("rail", "v(rail)"))
         if code == 0:
             record.rsil = (rsil_ohms(session),)
     try:
-        record.choice = trim.choose(record.rons, TARGET_RON)
+        record.choice = trim.choose(record.ratios, TARGET_RATIO)
     except trim.TrimError as error:
         raise BenchError(str(error)) from None
     if forced is not None:
-        record.choice = trim.Choice(forced, record.rons[forced], TARGET_RON)
+        record.choice = trim.Choice(forced, record.ratios[forced], TARGET_RATIO)
     set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
     session.send("alter vforce dc = 0")
 
@@ -319,8 +331,10 @@ def figures(record):
         "ref_il_32g_db": float(metrics.loss_db(sdd21[0, -1])),
         "trim_code": record.choice.code,
         "trim_at_limit": int(record.choice.at_limit),
-        "replica_ron_ohm": record.choice.ron,
-        "replica_target_ohm": record.choice.target,
+        "replica_ratio": record.choice.ratio,
+        "replica_target_ratio": record.choice.target,
+        "replica_ron_ohm": record.rons[record.choice.code],
+        "reference_ohm": record.references[record.choice.code],
         "rail_v": record.rails[0],
     }
     if record.unpowered is not None:

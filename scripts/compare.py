@@ -62,13 +62,13 @@ def rail_lines(corner, codes=None):
 
 
 def flat_gate(corner):
-    """Gate voltage at which the replica's Ron meets the trim target, against temperature."""
+    """Gate voltage at which the replica's Ron over its reference meets the trim target, against temperature."""
     found = []
     for temp in LINE_TEMPS:
         place = folder(corner, f"{temp:g}C", "replica")
         place.mkdir(parents=True, exist_ok=True)
         deck = "\n".join([
-            "* replica Ron against gate voltage",
+            "* replica Ron over its reference against gate voltage",
             kit.header(corner, temp=temp),
             kit.netlist(["replica"]),
             "xrep rep_f rep_s rail 0 replica",
@@ -77,18 +77,18 @@ def flat_gate(corner):
             f"rforce force rep_f {atten.FORCE_OHMS:g}",
             ".control",
             f"dc vrail {SWEEP_VOLTS[0]} {SWEEP_VOLTS[1]} {SWEEP_VOLTS[2]}",
-            "let ron = -v(rep_s)/i(vforce)",
-            "wrdata ron.data ron",
+            "let ratio = v(rep_s)/(v(rep_f)-v(rep_s))",
+            "wrdata ratio.data ratio",
             ".endc",
             ".end",
         ]) + "\n"
         kit.run(deck, place)
-        data = np.loadtxt(place / "ron.data")
-        volts, ron = data[:, 0], data[:, 1]
-        if not ron[-1] < atten.TARGET_RON < ron[0]:
-            raise atten.BenchError(f"replica Ron at {corner}, {temp:g} C does not cross {atten.TARGET_RON} ohm")
-        # Ron falls as the gate rises, so the reversed arrays rise for interp
-        found.append(float(np.interp(atten.TARGET_RON, ron[::-1], volts[::-1])))
+        data = np.loadtxt(place / "ratio.data")
+        volts, ratio = data[:, 0], data[:, 1]
+        if not ratio[-1] < atten.TARGET_RATIO < ratio[0]:
+            raise atten.BenchError(f"replica ratio at {corner}, {temp:g} C does not cross {atten.TARGET_RATIO}")
+        # the ratio falls as the gate rises, so the reversed arrays rise for interp
+        found.append(float(np.interp(atten.TARGET_RATIO, ratio[::-1], volts[::-1])))
     return {"corner": corner, "volts": found}
 
 

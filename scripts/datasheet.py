@@ -296,8 +296,10 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "## Trim",
         "",
         f"At 27 C and VDDA = 3.3 V, {atten.FORCE_VOLTS:g} V is forced into REP_F through {atten.FORCE_OHMS:g} ohm "
-        "and REP_S is read while the current is measured, at each of the 16 codes on TRIM[3:0]. The replica's "
-        f"on-resistance is V(REP_S) over the current, and the code nearest {atten.TARGET_RON:g} ohm is kept. A code "
+        "and the voltages at REP_F and REP_S are read at each of the 16 codes on TRIM[3:0]. A reference of the "
+        "cells' own rppd unit lies between REP_F and the drain of the replica switch, and REP_S reads the drain, so "
+        "V(REP_S) / (V(REP_F) - V(REP_S)) is the replica's on-resistance over the reference whatever the current. "
+        f"The code whose ratio is nearest {atten.TARGET_RATIO:g} is kept. A code "
         "of 0 or 15 is a trim at its limit, where the die may lie beyond the span. Over the signoff run's points "
         f"the chosen codes were {', '.join(map(str, codes))}, {at_limit} of them at a limit.",
         "",

@@ -23,7 +23,7 @@ def main():
     choice = record.choice
     print(f"corner {options.corner}, {point.vdd:g} V, {point.temp:g} C, state {options.state}")
     print(f"trim code {choice.code}{' (at its limit)' if choice.at_limit else ''}, "
-          f"replica {choice.ron:.2f} ohm against {choice.target:.2f} ohm, RAIL {record.rails[options.state]:.4f} V")
+          f"replica Ron over reference {choice.ratio:.4f} against {choice.target:.4f}, RAIL {record.rails[options.state]:.4f} V")
     reference, state = record.sdd[0], record.sdd[options.state]
     loss = metrics.loss_db(state[:, 1, 0])
     relative = loss - metrics.loss_db(reference[:, 1, 0])

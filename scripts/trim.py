@@ -20,11 +20,12 @@ def main():
 
     choice = record.choice
     print(f"corner {options.corner}, trim at {atten.TRIM_TEMP:g} C and {atten.TRIM_VDD:g} V, "
-          f"{atten.FORCE_VOLTS:g} V forced through {atten.FORCE_OHMS:g} ohm, target {choice.target:g} ohm")
-    for line in trim.table(record.rons, record.trim_rails, choice):
+          f"{atten.FORCE_VOLTS:g} V forced through {atten.FORCE_OHMS:g} ohm, target Ron/Rref {choice.target:g}")
+    for line in trim.table(record.ratios, record.trim_rails, choice):
         print(line)
     limit = ", a trim at its limit" if choice.at_limit else ""
-    print(f"chosen code {choice.code}, {choice.ron:.2f} ohm{limit}")
+    print(f"chosen code {choice.code}, Ron/Rref {choice.ratio:.4f}, Ron {record.rons[choice.code]:.2f} ohm, "
+          f"reference {record.references[choice.code]:.2f} ohm{limit}")
     return 0
 
 

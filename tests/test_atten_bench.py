@@ -63,13 +63,17 @@ def test_exact_pads_give_no_error(tmp_path):
     assert values["return_loss_db"] > 40
     assert values["ref_il_32g_db"] < 0.01
     # the stand-in rail is 0.82 V plus 14 mV a code through 10 ohm into 100 kohm and 10 kohm,
-    # and its replica 27.2 ohm·V over (RAIL - 0.45 V)
+    # and its replica 27.2 ohm·V over (RAIL - 0.45 V) behind a 40 ohm reference
     load = 1 / (1 / 1e5 + 1 / 1e4)
     rails = (0.82 + 0.014 * np.arange(16)) * load / (load + 10)
-    expected = int(np.argmin(np.abs(27.2 / (rails - 0.45) - atten.TARGET_RON)))
+    rons = 27.2 / (rails - 0.45)
+    expected = int(np.argmin(np.abs(rons / 40 - atten.TARGET_RATIO)))
     assert 0 < expected < 15
     assert values["trim_code"] == expected and values["trim_at_limit"] == 0
-    assert values["replica_ron_ohm"] == pytest.approx(27.2 / (rails[expected] - 0.45), rel=1e-4)
+    assert values["replica_ratio"] == pytest.approx(rons[expected] / 40, rel=1e-4)
+    assert values["replica_target_ratio"] == atten.TARGET_RATIO
+    assert values["replica_ron_ohm"] == pytest.approx(rons[expected], rel=1e-4)
+    assert values["reference_ohm"] == pytest.approx(40, rel=1e-4)
     assert values["rail_v"] == pytest.approx(rails[expected], abs=1e-4)
     assert values["unpowered_atten_db"] == pytest.approx(15.5, abs=0.01)
 

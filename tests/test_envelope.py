@@ -167,7 +167,7 @@ def test_the_bench_reports_the_worse_step_in_either_order(swap):
         settles, dips = settles[::-1], dips[::-1]
     steps = [switching.Step(31, 0, settle=settles[0], dip=dips[0], level_before=1.0, level_after=5.0),
              switching.Step(0, 31, settle=settles[1], dip=dips[1], level_before=5.0, level_after=1.0)]
-    record = switching.atten.Record(choice=switching.atten.trim.Choice(8, 54.0, 54.7))
+    record = switching.atten.Record(choice=switching.atten.trim.Choice(8, 1.35, 1.355))
     values = switching.figures(switching.Result(record, 0.95, steps, 10.0))
     assert values["switching_time_ns"] == pytest.approx(80)
     assert values["switching_down_ns"] == pytest.approx(settles[0] * 1e9)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 # stands in for ngspice in pipe mode, damaged in the way that FAKE_NGSPICE names
 mode = os.environ.get("FAKE_NGSPICE", "")
-values = {"ron": 110.0, "rail": 1.0, "rsil_ohms": 700.0}
+values = {"force_v": 0.1, "sense_v": 0.06, "force_a": 1e-3, "rail": 1.0, "rsil_ohms": 700.0}
 if mode == "exit":
     sys.exit(1)
 for line in sys.stdin:
