@@ -1,14 +1,15 @@
 .subckt gen_dac TRIM0 TRIM1 TRIM2 TRIM3 GP VG VDDA VDDD VSS
 
-* fixed part, 87 units of 0.14 uA
-xmf VG GP VDDA VDDA sg13_hv_pmos w=16u l=5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* fixed part, 66 units of 0.18 uA
+xmf VG GP VDDA VDDA sg13_hv_pmos w=16u l=5.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * code units
-* one unit moves RAIL by 15 mV
-xmu0 D0 GP VDDA VDDA sg13_hv_pmos w=0.6u l=18u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmu1 D1 GP VDDA VDDA sg13_hv_pmos w=0.6u l=18u ng=1 m=2 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmu2 D2 GP VDDA VDDA sg13_hv_pmos w=0.6u l=18u ng=1 m=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmu3 D3 GP VDDA VDDA sg13_hv_pmos w=0.6u l=18u ng=1 m=8 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* One unit moves RAIL by 19 mV, which spans 0.80 to 1.08 V at tt and 27 C. The crossings of MOS against passives
+* then trim at codes 1 and 14, and code 15 stays below 1.2 V with fast MOS and slow HBT at 85 C.
+xmu0 D0 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmu1 D1 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=2 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmu2 D2 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmu3 D3 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=8 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * bit switches, on with their gate low
 xsw0 VG S0 D0 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
