@@ -4,7 +4,7 @@ TEMP ?=
 STATE ?=
 SAMPLES ?= 100
 
-.PHONY: size sim sweep trim test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching
+.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching
 
 size:
 	$(PYTHON) scripts/size.py
@@ -17,6 +17,9 @@ sweep: extract
 
 trim: extract
 	$(PYTHON) scripts/trim.py --corner "$(CORNER)"
+
+reference: extract
+	$(PYTHON) scripts/reference.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -21,6 +21,14 @@ DATA = ROOT / "build" / "compare" / "compare.json"
 PLOT = ROOT / "doc" / "rail_comparison.png"
 CODES_PLOT = ROOT / "doc" / "rail_codes.png"
 MODES = ("fixed", "untrimmed", "trimmed")
+# transistors and passives apart, at 27 C and 3.3 V: name, label, kit corners
+CROSSINGS = (
+    ("ss_passives_bcs", "slow MOS, fast passives", {"process": "ss", "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+    ("ff_passives_wcs", "fast MOS, slow passives", {"process": "ff", "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+)
+CROSSING_TEMP = 27.0
+CROSSING_VDD = 3.3
+CROSSING_VDDD = 1.2
 WORKERS = min(int(os.environ.get("WORKERS", "2")), os.cpu_count() or 1)
 
 
@@ -28,8 +36,23 @@ def folder(*parts):
     return ROOT / "build" / "compare" / "_".join(str(part) for part in parts)
 
 
+def crossing_point(name, place):
+    entry = next(entry for key, _, entry in CROSSINGS if key == name)
+    place.mkdir(parents=True, exist_ok=True)
+    header = kit.model_lines(entry) + [f".option seed=1 {kit.spice_options()}", f".temp {CROSSING_TEMP:g}",
+                                       f".param vdd={CROSSING_VDD:g}", f".param vddd={CROSSING_VDDD:g}"]
+    (place / "header.spice").write_text("\n".join(header) + "\n")
+    (place / "cells.spice").write_text(kit.netlist())
+    return atten.Point(place / "header.spice", place / "cells.spice", place, CROSSING_VDD, CROSSING_VDDD,
+                       CROSSING_TEMP, ROOT / "circuits")
+
+
 def errors(corner, temp, mode, code=None, rail=None):
-    point = atten.point_from_kit(corner, folder(corner, f"{temp:g}C", mode), temp=temp)
+    place = folder(corner, f"{temp:g}C", mode)
+    if corner in CORNERS:
+        point = atten.point_from_kit(corner, place, temp=temp)
+    else:
+        point = crossing_point(corner, place)
     record = atten.simulate(point, unpowered=False, code=code, rail=rail)
     values = atten.figures(record)
     return {"corner": corner, "temp": temp, "mode": mode, "code": values["trim_code"], "rail_v": values["rail_v"],
@@ -103,7 +126,8 @@ def write(results, lines, gates, fixed, nominal):
         "ngspice run of the attenuator bench's code at each point. Three gate supplies are compared. On a fixed "
         f"supply the drivers run from {fixed:.3f} V, the rail of the typical die at 27 C after its trim, at every "
         f"corner and temperature. Untrimmed, the rail comes from the generator at code {nominal}, the code that the "
-        "typical die chooses. Trimmed, each die chooses its own code at 27 C and 3.3 V.",
+        "typical die chooses. Trimmed, each die chooses its own code at 27 C and 3.3 V, the one that brings its "
+        "replica's Ron over the rppd reference beside it nearest the typical die's ratio.",
         "",
         "| Corner | Temperature (C) | Fixed supply (dB) | Rail untrimmed (dB) | Rail trimmed (dB) | Trimmed code |",
         "|---|---|---|---|---|---|",
@@ -112,18 +136,50 @@ def write(results, lines, gates, fixed, nominal):
         for temp in TEMPS:
             cells = [f"{table[(corner, temp, mode)]['rms_error_db']:.3f}" for mode in MODES]
             rows.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + f" | {table[(corner, temp, 'trimmed')]['code']} |")
-    worst = {mode: max(result["rms_error_db"] for result in results if result["mode"] == mode) for mode in MODES}
+    nine = [result for result in results if result["corner"] in CORNERS]
+    worst = {mode: max(result["rms_error_db"] for result in nine if result["mode"] == mode) for mode in MODES}
     rows += ["", "The worst of the nine points is " + ", ".join(f"{worst[mode]:.3f} dB {name}" for mode, name in
              zip(MODES, ("on the fixed supply", "on the untrimmed rail", "on the trimmed rail"))) + ".", ""]
-    rows += ["The rail's temperature slope pays at 85 C on the typical die. Across process it does not: the trim "
-             "sets the replica's absolute on-resistance, while every attenuating resistor moves with the resistor "
-             "corner (rppd by about 10 %) and the slow and fast corners move transistors and resistors together. "
-             "A fixed supply then keeps Ron roughly in step with the resistors, and the trimmed rail pulls it back "
-             "to the typical value. A trim against the ratio of the replica to an rppd unit on the same die would "
-             "keep both. It is not built, and every binding row holds with the absolute trim."]
-    rows += ["", "The gate voltage that holds the replica's Ron at the trim target, against the rail at the code each "
-             "corner's die chooses (V):", "",
-             "| Temperature (C) | " + " | ".join(f"{corner} flat Ron | {corner} rail" for corner in CORNERS) + " |",
+
+    differences = {(corner, temp): table[(corner, temp, "trimmed")]["rms_error_db"]
+                   - table[(corner, temp, "fixed")]["rms_error_db"] for corner in CORNERS for temp in TEMPS}
+    # a difference that the table prints as none is a tie
+    ties = [point for point, difference in differences.items() if abs(difference) < 5e-4]
+    misses = [point for point, difference in differences.items() if difference >= 5e-4]
+    below = len(differences) - len(ties) - len(misses)
+    named = []
+    for corner in CORNERS:
+        temps = [f"{temp:g}" for missed, temp in misses if missed == corner]
+        if temps:
+            named.append(f"the {corner} corner at " + " and ".join(temps) + " C")
+    sentence = f"The trimmed rail is below the fixed supply at {below} of the nine points."
+    if named:
+        sentence += " It misses at " + (", ".join(named[:-1]) + " and " if len(named) > 1 else "") + named[-1] + "."
+    if ("tt", 27.0) in ties:
+        sentence += (" At tt, 27 C the two are the same supply, since the fixed one is the typical die's trimmed "
+                     "rail.")
+    rows += [sentence, ""]
+    if misses:
+        rows += ["These misses are listed and open. At the slow and fast corners the errors follow mostly the MIM "
+                 "capacitance of the cells' phase-compensation capacitors, which each corner moves together with "
+                 "its transistors, wcs at slow and bcs at fast. A higher MIM capacitance asks for a higher Ron, and "
+                 "the slow transistors on a fixed supply happen to give about that much (`doc/reference.md`). The "
+                 "trim reads resistors at dc and cannot see a capacitor, so it moves Ron only as far as its rppd "
+                 "reference moves. The kit's statistical model draws the MIM capacitance, the poly sheets and the "
+                 "transistors independently, so the fixed supply's match at these corners comes from how the "
+                 "corners are bundled. Where transistors and passives move apart the fixed supply loses, at "
+                 f"{CROSSING_TEMP:g} C and {CROSSING_VDD:g} V:", ""]
+    else:
+        rows += [f"Where transistors and passives move apart, at {CROSSING_TEMP:g} C and {CROSSING_VDD:g} V:", ""]
+    rows += ["| Crossing | Fixed supply (dB) | Rail untrimmed (dB) | Rail trimmed (dB) | Trimmed code |",
+             "|---|---|---|---|---|"]
+    for name, label, _ in CROSSINGS:
+        cells = [f"{table[(name, CROSSING_TEMP, mode)]['rms_error_db']:.3f}" for mode in MODES]
+        rows.append(f"| {label} | " + " | ".join(cells) + f" | {table[(name, CROSSING_TEMP, 'trimmed')]['code']} |")
+
+    rows += ["", "The gate voltage that holds the replica's Ron over its reference at the trim target, against the "
+             "rail at the code each corner's die chooses (V):", "",
+             "| Temperature (C) | " + " | ".join(f"{corner} target | {corner} rail" for corner in CORNERS) + " |",
              "|---|" + "---|---|" * len(CORNERS)]
     for index, temp in enumerate(LINE_TEMPS):
         cells = []
@@ -133,7 +189,7 @@ def write(results, lines, gates, fixed, nominal):
         rows.append(f"| {temp:g} | " + " | ".join(cells) + " |")
     slopes = {corner: np.polyfit(LINE_TEMPS, gates[corner]["volts"], 1)[0] * 1e3 for corner in CORNERS}
     rail_slope = np.polyfit(LINE_TEMPS, lines["tt"]["lines"][lines["tt"]["trim_code"]], 1)[0] * 1e3
-    rows += ["", "A straight line fitted to the flat-Ron gate voltage rises "
+    rows += ["", "A straight line fitted to the target gate voltage rises "
              + ", ".join(f"{slopes[corner]:.2f} mV/K at {corner}" for corner in CORNERS)
              + f", and the trimmed rail at tt rises {rail_slope:.2f} mV/K.", "",
              "![RMS error and gate voltage](rail_comparison.png)"]
@@ -154,12 +210,12 @@ def plot(results, lines, gates):
                             if result["corner"] == corner and result["mode"] == mode)
             left.plot(*zip(*points), styles[mode], color=colours[corner], label=f"{corner}, {mode}")
         line = lines[corner]
-        right.plot(LINE_TEMPS, gates[corner]["volts"], ":", color=colours[corner], label=f"{corner}, flat Ron")
+        right.plot(LINE_TEMPS, gates[corner]["volts"], ":", color=colours[corner], label=f"{corner}, at the target")
         right.plot(LINE_TEMPS, line["lines"][line["trim_code"]], "-", color=colours[corner],
                    label=f"{corner}, rail at code {line['trim_code']}")
     left.axhline(0.8, color="black", linewidth=0.8)
     left.set(xlabel="Temperature (C)", ylabel="RMS attenuation error (dB)", title="Gate supply")
-    right.set(xlabel="Temperature (C)", ylabel="Gate voltage (V)", title="Flat-Ron gate voltage and rail")
+    right.set(xlabel="Temperature (C)", ylabel="Gate voltage (V)", title="Gate voltage at the target and rail")
     left.legend(fontsize=6, ncol=3)
     right.legend(fontsize=6)
     for axis in (left, right):
@@ -188,6 +244,7 @@ def main():
         reference = errors("tt", 27.0, "trimmed")
         fixed, nominal = reference["rail_v"], reference["code"]
         jobs = [(corner, temp, mode) for corner in CORNERS for temp in TEMPS for mode in MODES]
+        jobs += [(name, CROSSING_TEMP, mode) for name, _, _ in CROSSINGS for mode in MODES]
         jobs.remove(("tt", 27.0, "trimmed"))
         settings = {"fixed": {"rail": fixed}, "untrimmed": {"code": nominal}, "trimmed": {}}
         with ThreadPoolExecutor(WORKERS) as pool:

@@ -68,6 +68,7 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make size` | measures Ron and Coff of the switch against width and V_GS into `doc/sizing.md` |
 | `make sweep` | runs all 32 states at every corner and temperature into `doc/sweep.md` |
 | `make trim CORNER=ff` | prints the trim search of one corner |
+| `make reference` | runs the sensitivity of the errors to Ron and to each material, and the trim reference at the resistor corners, into `doc/reference.md` |
 | `make layout` | draws the core into `build/layout/` (KLayout makes the kit's device cells) |
 | `make extract` | extracts the drawn cells into `build/extracted/` |
 | `make layout-picture` | draws `doc/core_layout.png` |
@@ -92,7 +93,7 @@ which draws the core and runs `signoff run` on both configurations in `signoff/`
 | rtl, tb, flow | verta_ctrl, its Icarus testbench, and its flow configuration and constraints |
 | layout | the core's gdstk script and its two KLayout helpers |
 | verta | the model, reduction, figures, trim choice, settling and envelope measurements, and kit set-up |
-| scripts | size, sim, sweep, trim, crossings, mismatch, model, compare, switching, touchstone and datasheet |
+| scripts | size, sim, sweep, trim, reference, crossings, mismatch, model, compare, switching, touchstone and datasheet |
 | signoff | the two configurations, their copied limits and the pending list |
 | tests | unit tests, their inputs in tests/cases, the planted faults in tests/faults |
 | doc | datasheet, design review, design failures, budgets, layout, sizing, and the records of the make targets |
