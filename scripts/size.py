@@ -163,15 +163,19 @@ def resistances(corner, temp, names):
 
 
 def replica_ron(corner, temp):
+    """The replica's Ron and its reference, in ohms, from the voltages at REP_S and REP_F."""
     folder = FOLDER / f"replica_{corner}_{temp}"
     deck = (f"* replica {corner} {temp}\n" + kit.header(corner, temp=temp) + kit.netlist(["replica"]) +
             f"xrep force sense rail 0 replica\nvrail rail 0 dc {RAIL}\nirep 0 force dc {REPLICA_CURRENT}\n"
-            ".control\nop\nprint v(sense) v(force)\n.endc\n.end\n")
+            ".control\nop\nprint v(sense)\nprint v(force)\n.endc\n.end\n")
     log = kit.run(deck, folder)
-    found = re.search(r"^v\(sense\)\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise kit.KitError(f"{folder}: no sense voltage")
-    return float(found[1]) / REPLICA_CURRENT
+    volts = {}
+    for name in ("sense", "force"):
+        found = re.search(rf"^v\({name}\)\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise kit.KitError(f"{folder}: no {name} voltage")
+        volts[name] = float(found[1])
+    return volts["sense"] / REPLICA_CURRENT, (volts["force"] - volts["sense"]) / REPLICA_CURRENT
 
 
 def gate_for(ron_width, target):
@@ -330,14 +334,17 @@ def main():
         for name, width, fingers in switches(cell):
             text.append(f"| {cell} | {name} | {width:g} | {fingers} | {ron_width / width:.1f} | {coupling * width * 1e15:.1f} |")
 
-    target = replica_ron("tt", 27)
+    ron, reference = replica_ron("tt", 27)
     text += [
         "",
         "## Replica",
         "",
-        f"The replica is a 20 um slice of the series switches. With {REPLICA_CURRENT * 1000:g} mA forced into REP_F and "
-        f"RAIL at {RAIL:g} V, REP_S reads {target * REPLICA_CURRENT * 1000:.1f} mV at the typical corner and 27 C, "
-        f"so the trim target is Ron = {target:.2f} ohm.",
+        f"The replica is a 20 um slice of the series switches behind an rppd reference. With "
+        f"{REPLICA_CURRENT * 1000:g} mA forced into REP_F and RAIL at {RAIL:g} V, REP_S reads "
+        f"{ron * REPLICA_CURRENT * 1000:.1f} mV and REP_F {(ron + reference) * REPLICA_CURRENT * 1000:.1f} mV at the "
+        f"typical corner and 27 C, so Ron is {ron:.2f} ohm, the reference {reference:.2f} ohm, and their ratio "
+        f"{ron / reference:.4f}. The trim bench takes its target ratio from its own search on the typical die at "
+        "code 8 (`make trim CORNER=tt`), with the forced current that it uses.",
     ]
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text("\n".join(text) + "\n")

@@ -110,4 +110,4 @@ Ron at the typical corner, 27 C and 0.95 V, from the Ron·W above. A shunt switc
 
 ## Replica
 
-The replica is a 20 um slice of the series switches. With 1 mA forced into REP_F and RAIL at 0.95 V, REP_S reads 54.7 mV at the typical corner and 27 C, so the trim target is Ron = 54.68 ohm.
+The replica is a 20 um slice of the series switches behind an rppd reference. With 1 mA forced into REP_F and RAIL at 0.95 V, REP_S reads 54.7 mV and REP_F 94.6 mV at the typical corner and 27 C, so Ron is 54.68 ohm, the reference 39.94 ohm, and their ratio 1.3690. The trim bench takes its target ratio from its own search on the typical die at code 8 (`make trim CORNER=tt`), with the forced current that it uses.
