@@ -16,15 +16,16 @@ The shallow slope leaves the 85 C rail near 0.97 V instead of the plan's 1.05 V,
 
 | Trim | Value | Run |
 |---|---|---|
-| step | 14.8 mV a code | `make trim CORNER=ff` |
-| codes chosen at the typical corner, with mismatch | 7 to 9 | CI run of `signoff run signoff/verta.toml`, commit 9d3a300, bench atten, extracted core |
-| codes chosen at the slow corner, with mismatch | 12 to 15 | same run |
-| codes chosen at the fast corner, with mismatch | 1 to 3 | same run |
-| codes chosen at fast MOS with slow HBT | 1 | same run |
+| step | 19.1 mV a code | `signoff sim signoff/verta.toml rail --corner tt --at temp=27 --samples 0`, commit dea65de |
+| codes chosen at the typical corner, with mismatch | 7 to 9 | `signoff sim signoff/verta.toml atten --corner tt --samples 10 -j 3`, commit f5ec4dc |
+| codes chosen at the slow corner, with mismatch | 10 to 12 | the same at `--corner slow`, commit dea65de |
+| codes chosen at the fast corner, with mismatch | 4 to 6 | the same at `--corner fast`, commit dea65de |
+| codes chosen with slow MOS and fast passives, and with fast MOS and slow passives, 27 C, 3.3 V | 14 and 1 | `make compare`, commit 99aab7d |
 
-One slow die of the ten in that run was trimmed at code 15, its limit, and it gave the worst RMS error of the
-run (0.529 dB at 27 C). It is the slow die left short that the plan foresaw; the ceiling clamp is still not
-needed, since the row holds. `doc/mismatch.md` counts such dies over 100 samples.
+The trim sets the replica's Ron over an rppd reference of the cells' own unit, so the slow and fast dies sit
+closer to the middle of the span than under the earlier trim of absolute Ron, and the crossings of MOS against
+passives set the span. A code moves the replica's Ron by about 4 %, which is most of the spread of the slow
+corner's phase error over its mismatch samples.
 
 ## Simulation time
 

@@ -117,9 +117,64 @@ kit's default `pre_layout=1`, so `doc/sizing.md` gives the schematic's Coff, not
 
 ## Rail and trim
 
-**The trim buys nothing over a fixed 0.95 V gate supply at the slow and fast corners.** `make compare` gives
-0.40 dB worst on the fixed supply against 0.46 dB on the trimmed rail. The trim sets the replica's absolute Ron,
-while the attenuating resistors move with their own corner, so a die whose transistors and resistors are both
-slow is pulled back to the typical Ron and its ratios drift. Every binding row holds with the absolute trim, so
-the design keeps it. A trim against the ratio of the replica to an rppd unit is the remedy, recorded in
-`doc/compare.md` and not built.
+**The trim bought nothing over a fixed 0.95 V gate supply at the slow and fast corners.** `make compare` on
+commit 8fb9ece gave 0.402 dB worst over its nine points on the fixed supply against 0.459 dB on the trimmed rail.
+The trim set the replica's absolute Ron, while the attenuating resistors move with their own corner, so a die
+whose transistors and resistors were both slow was pulled back to the typical Ron and its ratios drifted. The
+replica now carries a 40 ohm reference of the cells' own rppd unit (w=5u l=0.5u, 4 in series by 4 in parallel)
+between REP_F and the switch drain, and REP_S reads the drain. The trim chooses the code that brings
+V(REP_S) / (V(REP_F) - V(REP_S)), the replica's Ron over the reference, nearest the typical die's ratio of
+1.355, so the production step is still one forced current and one code. rppd is the material that the errors
+follow most among the resistors (`doc/reference.md`). On commit 99aab7d the trimmed rail has the lower worst
+point of the nine (`doc/compare.md`).
+
+**The ratio trim ran off the ends of the DAC span at the crossings of MOS against passives.** With the 15 mV step,
+slow MOS with fast passives chose code 15 and still left the ratio 4.9 % above its target, and fast MOS with slow
+passives chose code 0, at 27 C and 3.3 V. The reference moves against the transistors there, so these dies ask
+for the widest span. Each code unit of the DAC is now shorter (L = 14 um against 18 um) and the fixed part
+smaller, which gives 19 mV a code with code 8 still at 0.95 V. These crossings now choose codes 14 and 1. Code 15
+rises to 1.186 V at fast MOS with slow HBT, 85 C, 3 sigma (rail_max_hbt_crossing, from 1.157 V), which bounds
+the step. Ten mismatch samples at 27 C chose codes 10 to 12 at the slow corner and 4 to 6 at the fast corner
+(`signoff sim signoff/verta.toml atten --corner slow --at temp=27 --samples 10 -j 3`, and the same at fast, on
+commit dea65de).
+
+**The trimmed rail still loses to the fixed supply at three of the nine points.** At the slow corner at -45 and
+27 C and the fast corner at 27 C the fixed supply gives the lower RMS error. The errors there follow mostly the
+MIM capacitance of the phase-compensation capacitors, which the slow and fast corners move together with the
+transistors, and a dc trim cannot read a capacitor. At the crossings of MOS against passives the fixed supply
+gives more than twice the trimmed rail's error. The misses are open and listed in `doc/compare.md`. Their
+remedy lies in the cells' phase compensation, not in the trim.
+
+## Stretch rows
+
+Each attempt on rms_atten_error_stretch (0.5 dB) and rms_phase_error_stretch (3 deg), extracted core with ten
+mismatch samples. Before these, the worst figures were 0.529 dB at the slow corner, 27 C, sample 2, trimmed at
+code 15, and 3.99 deg at the slow corner, -45 C.
+
+**Ratio trim with the rppd reference and the 19 mV step (commits d0a1996 and dea65de, kept).** The slow die now
+gets a higher Ron, which lowers both its errors. Over the nine points of corner and temperature the worst RMS
+error is 0.380 dB (fast, 85 C, sample 2), so rms_atten_error_stretch is met. rms_phase_error_stretch is still
+missed, at 3.23 deg (slow, 27 C, sample 2) and 3.15 deg (slow, -45 C, sample 2), and met at every other point,
+with 2.90 deg at the slow corner, 85 C. The typical corner's worst RMS error rose from 0.328 to 0.347 dB at -45 C
+with the wider step. The phase errors left above 3 deg are those of
+slow dies whose chosen code leaves the ratio 1.5 to 2.5 % below its target (sample 2 at 1.321), since a code
+moves Ron by about 4 %. Runs: `signoff sim signoff/verta.toml atten --corner slow --at temp=27 --samples 10 -j 3`,
+and the same at the other points (`--corner tt`, and `--at temp=-45` and `--at temp=85` at slow and fast), on
+commits dea65de and f5ec4dc, which hold the same circuits.
+
+**Target ratio raised to 1.40 (rejected).** A higher Ron everywhere would lower the slow corner's phase error. The
+slow die kept its code 11, while the typical and fast dies moved down one code, and at 27 C the typical die's RMS
+error rose from 0.200 to 0.291 dB and the fast die's at 85 C from 0.329 to 0.403 dB, with the slow die's phase
+error unchanged. Run: the attenuator bench at the nine points of `make compare` without mismatch, with
+TARGET_RATIO set to 1.40.
+
+**Reference of long rsil units (rejected).** Sixteen rsil units of w=1.5u l=10u, 4 by 4, give 52 ohm that is
+mostly sheet, so the reference moves by about 12 % over the resistor corners against 6.5 % for the rppd unit,
+with a target ratio of 1.038. At the slow corner, 27 C, the ten samples gave 0.271 dB and 2.77 deg, which meets
+both stretch rows there. Over the nine points of `make compare` without mismatch it still missed the fixed
+supply at the slow corner at -45 C and the fast corner at -45 and 27 C, with 0.329 dB at worst. Slow MOS with
+fast passives then needs a code beyond 15 (code 15 leaves the ratio 3.5 % above its target), and a wider span
+would take code 15 past 1.2 V at fast MOS with slow HBT. The reference would also follow the MIM capacitance only
+through the way the corners are bundled, and rsil moves by 0.31 % a kelvin at the tester. Run: `signoff sim
+signoff/verta.toml atten --corner slow --at temp=27 --samples 10 -j 3` with the reference and target changed,
+and the nine points without mismatch.
