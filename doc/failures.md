@@ -152,15 +152,14 @@ mismatch samples. Before these, the worst figures were 0.529 dB at the slow corn
 code 15, and 3.99 deg at the slow corner, -45 C.
 
 **Ratio trim with the rppd reference and the 19 mV step (commits d0a1996 and dea65de, kept).** The slow die now
-gets a higher Ron, which lowers both its errors. Over the nine points of corner and temperature the worst RMS
-error is 0.380 dB (fast, 85 C, sample 2), so rms_atten_error_stretch is met. rms_phase_error_stretch is still
-missed, at 3.23 deg (slow, 27 C, sample 2) and 3.15 deg (slow, -45 C, sample 2), and met at every other point,
-with 2.90 deg at the slow corner, 85 C. The typical corner's worst RMS error rose from 0.328 to 0.347 dB at -45 C
-with the wider step. The phase errors left above 3 deg are those of
-slow dies whose chosen code leaves the ratio 1.5 to 2.5 % below its target (sample 2 at 1.321), since a code
-moves Ron by about 4 %. Runs: `signoff sim signoff/verta.toml atten --corner slow --at temp=27 --samples 10 -j 3`,
-and the same at the other points (`--corner tt`, and `--at temp=-45` and `--at temp=85` at slow and fast), on
-commits dea65de and f5ec4dc, which hold the same circuits.
+gets a higher Ron, which lowers both its errors. Over the nine points of corner and temperature the worst RMS error
+is 0.380 dB (fast, 85 C, sample 2), so rms_atten_error_stretch is met. rms_phase_error_stretch is still missed, at
+3.23 deg (slow, 27 C, sample 2) and 3.15 deg (slow, -45 C, sample 2), and met at every other point, with 2.90 deg
+at the slow corner, 85 C. The typical corner's worst RMS error rose from 0.328 to 0.347 dB at -45 C with the wider
+step. The phase errors left above 3 deg are those of slow dies whose chosen code leaves the ratio 1.3 to 2.5 %
+below its target (sample 2 at 1.321), since a code moves Ron by about 4 %. Runs: `signoff sim signoff/verta.toml
+atten --corner slow --at temp=27 --samples 10 -j 3`, and the same at the other points (`--corner tt`, and `--at
+temp=-45` and `--at temp=85` at slow and fast), on commits dea65de and f5ec4dc, which hold the same circuits.
 
 **Target ratio raised to 1.40 (rejected).** A higher Ron everywhere would lower the slow corner's phase error. The
 slow die kept its code 11, while the typical and fast dies moved down one code, and at 27 C the typical die's RMS
