@@ -1,29 +1,29 @@
 .subckt att_bt1 INP INN OUTP OUTN GSER GSH VSS
 * the series switch bypasses a T of two rsil arms and the shunt arm runs across the halves
 
-* series switches, 88 um (11.5 ohm)
-xm1p INP gp OUTP VSS sg13_lv_nmos w=88u l=0.13u ng=44 as=17.32p ad=16.72p ps=109.3u pd=104.7u
-xm1n INN gn OUTN VSS sg13_lv_nmos w=88u l=0.13u ng=44 as=17.32p ad=16.72p ps=109.3u pd=104.7u
+* series switches, 90 um (11.3 ohm)
+xm1p INP gp OUTP VSS sg13_lv_nmos w=90u l=0.13u ng=45 as=17.4p ad=17.4p ps=109.4u pd=109.4u
+xm1n INN gn OUTN VSS sg13_lv_nmos w=90u l=0.13u ng=45 as=17.4p ad=17.4p ps=109.4u pd=109.4u
 * gate resistors, 10 kohm so that the gates float at RF
 xrgp GSER gp VSS rppd w=0.5u l=19u
 xrgn GSER gn VSS rppd w=0.5u l=19u
 
-* series arms, 2.5 ohm each
-xr1p INP midp VSS rsil w=5u l=0.53u
-xr2p midp OUTP VSS rsil w=5u l=0.53u
-xr1n INN midn VSS rsil w=5u l=0.53u
-xr2n midn OUTN VSS rsil w=5u l=0.53u
+* series arms, 2.3 ohm each, widened because rsil is at its shortest
+xr1p INP midp VSS rsil w=5.38u l=0.5u
+xr2p midp OUTP VSS rsil w=5.38u l=0.5u
+xr1n INN midn VSS rsil w=5.38u l=0.5u
+xr2n midn OUTN VSS rsil w=5.38u l=0.5u
 
-* shunt arm, 29 ohm a side with 445 ohm of switch across the halves
+* shunt arm, 34 ohm a side with 350 ohm of switch across the halves
 * most of this arm is the switch, whose Ron the rail holds flat
-xr3p midp shp VSS rppd w=10u l=0.85u
-xr3n midn shn VSS rppd w=10u l=0.85u
-xm2 shp gs shn VSS sg13_lv_nmos w=2.28u l=0.13u ng=1 as=0.7752p ad=0.7752p ps=5.24u pd=5.24u
+xr3p midp shp VSS rppd w=10u l=1.045u
+xr3n midn shn VSS rppd w=10u l=1.045u
+xm2 shp gs shn VSS sg13_lv_nmos w=2.9u l=0.13u ng=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 14 fF across each shunt resistor
-xc1p midp shp cap_cmim w=2.96u l=2.96u
-xc1n midn shn cap_cmim w=2.96u l=2.96u
+* phase compensation, 27 fF across each shunt resistor
+xc1p midp shp cap_cmim w=4.175u l=4.175u
+xc1n midn shn cap_cmim w=4.175u l=4.175u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u
