@@ -162,6 +162,18 @@ outside CI. Its findings follow.
      - ``op_fallbacks`` (10 samples at tt, slow and fast, -45, 27 and 85 C), ``op_fallbacks_corners``,
        ``model_op_fallbacks``, ``switching_op_fallbacks``, ``cosim_op_fallbacks``; the clean-clone CI
        time and the worst run's CPU in ``doc/failures.md``.
+   * - R20
+     - ``make compare``, extracted core, no mismatch: a fixed 0.95 V gate supply gave 0.402 dB worst
+       over nine points and the trimmed rail 0.459 dB. The trim set the replica's absolute Ron while the
+       attenuating resistors move with their own corner.
+     - high
+     - The replica carries a 40 ohm reference of the cells' own rppd unit between REP_F and the switch
+       drain, and the trim chooses the code that brings Ron over that reference to the typical die's
+       ratio, from one forced current. The DAC step is 19 mV, so that no die of the mismatch record
+       trims at code 0 or 15. The fixed supply still wins at three points, where the error follows the
+       MIM capacitors, which a dc trim cannot read; these are listed in ``doc/compare.md``.
+     - ``make compare`` (``doc/compare.md``), ``make reference`` (``doc/reference.md``), the trim table
+       of ``doc/mismatch.md``, ``rail_max_hbt_crossing`` for the top of the span.
    * - R21
      - README's results were prose that pointed to the datasheet, and the datasheet named the
        switching record without its figures.
@@ -170,6 +182,15 @@ outside CI. Its findings follow.
        datasheet gives the switching time and RAIL dip at each corner from the signoff run.
      - Reading README and ``doc/datasheet.md``; ``switching_op_fallbacks`` runs the switching bench
        at tt, slow and fast in every signoff run.
+   * - R22
+     - Return loss 10.69 dB at slow, -45 C, mismatch sample 2, against at least 10 dB.
+     - medium
+     - The end cells and the series inductors were retuned for at least 12 dB at every corner with
+       mismatch: the end inductors went from 22 pH to 107 and 41 pH, the 0.5 dB cell took a wider
+       series switch and a smaller MIM, the 1 dB cell a wider shunt switch and a larger MIM, and the
+       inner inductors were refitted so that no corner's RMS error rose.
+     - ``return_loss`` at every corner and temperature with 10 samples; ``rms_atten_error`` and
+       ``rms_phase_error`` for what the retune holds.
    * - R23
      - The routed verta_ctrl has 0.154 ns of hold slack at its worse corner with a 5% derate.
      - low

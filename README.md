@@ -10,7 +10,8 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
                 │        │        │        │        │
              drivers, one lv inverter pair a cell, on RAIL ◄── ATT[4:0]
                                    ▲
- VDDA ─► Banba core ─► 4-bit DAC ─► rppd load ─► hv NMOS follower ─► RAIL ─► replica switch ─► REP_F/REP_S
+ VDDA ─► Banba core ─► 4-bit DAC ─► rppd load ─► hv NMOS follower ─► RAIL ─► replica switch ─► rppd reference ─► REP_F
+                                                                                      └─► REP_S (the switch drain)
          (npn13G2 1:8,     ▲ TRIM[3:0] through level shifters
           Miller op-amp,
           start-up)
