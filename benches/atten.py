@@ -36,8 +36,10 @@ TRIM_BITS = 4
 TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xamp.x1", 0.664),
                 ("xtop.xgen.xamp.x2", 0.733), ("xtop.xgen.xcore.c2", 0.598), ("xtop.xgen.gp", 2.12),
                 ("xtop.xgen.vg", 1.7), ("rail", 0.9))
-# the generator and the replica, whose nodes start every operating point away from the trim
-GENERATOR = ("rail_gen", "replica")
+# the generator, whose nodes start every operating point away from the trim
+# The replica's nodes are left out: its reference nodes join only kit resistors, and KLU, which the transient
+# benches use, finds no matrix element there for a nodeset.
+GENERATOR = ("rail_gen",)
 RAIL_NODE = "rail"
 # continuation from the trim's solution to the point's own supply and temperature
 SUPPLY_STEP = 0.05
@@ -83,6 +85,7 @@ class Record:
     start: dict = field(default_factory=dict)
     cpu_seconds: float = None
     fallbacks: int = 0
+    unpowered_fallbacks: int = None
 
 
 def point_from_environment():
@@ -126,7 +129,7 @@ def parent_texts(point):
 
 
 def generator_nodes(point):
-    """Every node of the generator and the replica in the whole circuit, RAIL first."""
+    """Every node of the generator in the whole circuit, RAIL first."""
     try:
         found = nodes.subcircuits(*parent_texts(point))
         names = [RAIL_NODE]
@@ -376,7 +379,10 @@ def simulate(point, states=range(metrics.STATES), unpowered=True, code=None, rai
     finally:
         session.abort()
     if unpowered:
+        # VDDA at 0 V lies outside the operating range, so its fallbacks are counted apart
+        powered = record.fallbacks
         record.cpu_seconds += measure_unpowered(point, record)
+        record.fallbacks, record.unpowered_fallbacks = powered, record.fallbacks - powered
     return record
 
 
@@ -410,6 +416,8 @@ def figures(record):
     values["rsil_ratio"] = hot / cold
     values["rsil_ratio_kit"] = rsil_expected(record.temp) / rsil_expected(TRIM_TEMP)
     values["op_fallbacks"] = record.fallbacks
+    if record.unpowered_fallbacks is not None:
+        values["unpowered_fallbacks"] = record.unpowered_fallbacks
     if record.cpu_seconds is not None:
         values["ngspice_cpu_s"] = record.cpu_seconds
     return values

@@ -155,7 +155,7 @@ outside CI. Its findings follow.
        own 9 minute limit, and 7 of 10 samples there fell back to gmin stepping in every state, at 290
        to 514 s of CPU. The whole CI took 46 minutes.
      - high
-     - Every node of the generator and the replica starts each operating point from the point's own
+     - Every node of the generator starts each operating point from the point's own
        solution, carried from the trim by dc sweeps of VDDA and of the temperature; the unpowered state
        runs with node damping. Each bench counts the operating points that needed a fallback, and no
        bench keeps a time-out in seconds.

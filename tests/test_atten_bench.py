@@ -76,7 +76,7 @@ def test_exact_pads_give_no_error(tmp_path):
     assert values["reference_ohm"] == pytest.approx(40, rel=1e-4)
     assert values["rail_v"] == pytest.approx(rails[expected], abs=1e-4)
     assert values["unpowered_atten_db"] == pytest.approx(15.5, abs=0.01)
-    assert values["op_fallbacks"] == 0
+    assert values["op_fallbacks"] == 0 and values["unpowered_fallbacks"] == 0
 
 
 def test_known_error_in_one_bit(tmp_path):
@@ -135,12 +135,12 @@ def test_fake_ngspice_without_damage_passes(tmp_path):
     assert values["trim_code"] == 0
 
 
-# 16 trim codes, the supply and temperature steps at 27 C and 3.3 V, 32 states and the unpowered state
-@pytest.mark.parametrize("mode, count", [("gmin", 16 + 2 + 32 + 1), ("gmin_sp", 32 + 1), ("gmin_op", 16 + 2)])
-def test_fallbacks_are_counted(tmp_path, mode, count):
+# 16 trim codes, the supply and temperature steps at 27 C and 3.3 V and 32 states; the unpowered state apart
+@pytest.mark.parametrize("mode, count, unpowered", [("gmin", 16 + 2 + 32, 1), ("gmin_sp", 32, 1), ("gmin_op", 16 + 2, 0)])
+def test_fallbacks_are_counted(tmp_path, mode, count, unpowered):
     done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), mode))
     assert done.returncode == 0, done.stderr
-    assert values["op_fallbacks"] == count
+    assert values["op_fallbacks"] == count and values["unpowered_fallbacks"] == unpowered
 
 
 @pytest.mark.parametrize("mode", ["exit", "silent", "word", "error", "empty", "garbled", "short", "nofile"])

@@ -100,12 +100,25 @@ solution or with RAIL held by a source, so the unset nodes of the op-amp bias, t
 started from ngspice's junction guess, steered Newton away. Every node of the generator and the replica started
 within 2 % of its solution converged directly. The bench now carries the trim's solution to the point by a dc
 sweep of VDDA at 27 C and then one of the temperature, each step from the last, and starts every later operating
-point from the point's own solution of all 35 nodes (`.nodeset` under an `.if` that `reset` evaluates again). The
+point from the point's own solution at every node of the generator (`.nodeset` under an `.if` that `reset`
+evaluates again). The replica's nodes were first among them, but once the replica carried its rppd reference,
+KLU in the switching and co-simulation transients found no matrix element for a nodeset on the reference's
+inner nodes and aborted, so the replica is left to Newton. The
 unpowered state cycled for the same reason in a circuit with almost no conductance; ngspice's node damping, off
 by default, bounds each Newton step there. The bench counts every fallback as `op_fallbacks`, held at 0 by
 project rows, and the time-outs in seconds are gone from the benches. At slow, 85 C the three first samples now
 take 30 to 32 s of CPU (`signoff sim signoff/verta.toml atten --corner slow --at temp=85 --samples 3`), with
 their figures unchanged to 0.0001 dB.
+
+**The trim search still falls back at some codes of a few dies.** The 100-sample record on the final circuits
+(`make mismatch` on commit 1170122) found gmin stepping at the odd codes of the trim search, at 27 C and 3.3 V, in
+one slow die (sample 39) and in four fast dies (samples 17, 36, 42 and 49); each operating point there starts from
+the eight fixed guesses. Two attempts made it worse and were dropped. Starting each code from the whole solution
+of the code before it, through `reset`, gave 1 and 2 fallbacks on slow samples 38 and 39, because the level
+shifters' latch nodes of the bits that flip were held in their old state, and it doubled the search's time. Reaching
+each code by a dc sweep of its lowest set bit from the code below it gave 0 on those two slow dies but 1 to 16 on
+the four fast ones, since the sweep passes each latch through its threshold. The ten samples that the signoff rows
+run have none, and the miss stays listed in signoff/pending.
 
 ## Core layout
 
