@@ -20,6 +20,29 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 50f50d0 (`.ci/run` on a clean clone). The margin is positive where the row is met.
+
+| Row | Limit | Worst | Margin | Simulated on |
+|---|---|---|---|---|
+| rms_atten_error | at most 0.8 dB | 0.4025 dB | +0.397 dB | extracted core, schematic generator |
+| rms_phase_error | at most 5 deg | 2.6 deg | +2.4 deg | extracted core, schematic generator |
+| return_loss | at least 10 dB | 13.27 dB | +3.27 dB | extracted core, schematic generator |
+| ref_insertion_loss | at most 10 dB | 5.63 dB | +4.37 dB | extracted core, schematic generator |
+| function_typical | at most 0.8 dB | 0.2163 dB | +0.584 dB | extracted core, schematic generator |
+| function_corners | at most 0.8 dB | 0.3942 dB | +0.406 dB | extracted core, schematic generator |
+| phase_margin | at least 55 deg | 64.89 deg | +9.89 deg | schematic |
+| startup_settling | at most 1 % | 1.652e-08 % | +1 % | schematic |
+| startup_peak | at most 1.25 V | 1.152 V | +0.0985 V | schematic |
+| rail_max | at most 1.2 V | 1.153 V | +0.0473 V | schematic |
+| collector_max | at most 1.5 V | 0.759 V | +0.741 V | schematic |
+| supply_current | at most 400 uA | 137 uA | +263 uA | schematic |
+| model_agreement | at most 0.15 dB | 0.005743 dB | +0.144 dB | model, and the extracted core |
+| logic_bench | at most 0 | 0 | +0 | RTL in Icarus |
+| logic_unknowns | at most 0 | 0 | +0 | RTL in Icarus |
+| logic_setup_slack | at least 0 ns | 5.049 ns | +5.05 ns | routed block |
+| logic_hold_slack | at least 0 ns | 0.1537 ns | +0.154 ns | routed block |
+| logic_route_violations | at most 0 | 0 | +0 | routed block |
+| core_rms_atten_error | at most 0.8 dB | 0.3559 dB | +0.444 dB | extracted core |
 <!-- end of binding rows -->
 
 `doc/datasheet.md` gives every row of both configurations, the project's own rows too, with its point and the

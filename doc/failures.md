@@ -103,7 +103,12 @@ sweep of VDDA at 27 C and then one of the temperature, each step from the last, 
 point from the point's own solution at every node of the generator (`.nodeset` under an `.if` that `reset`
 evaluates again). The replica's nodes were first among them, but once the replica carried its rppd reference,
 KLU in the switching and co-simulation transients found no matrix element for a nodeset on the reference's
-inner nodes and aborted, so the replica is left to Newton. The
+inner nodes and aborted, so the replica is left to Newton. With the retuned end cells the unpowered state still needs gmin
+stepping in 2 of the 10 slow, 85 C samples, with rshunt and node damping; VDDA at 0 V lies outside the operating
+range, so that state's count is printed apart as `unpowered_fallbacks` and the miss is listed in
+signoff/pending. In the CI run of commit 50f50d0 (`.ci/run` on a clean clone, empty HOME, 8 cores) every
+powered operating point of the 106 attenuator runs converged directly, the worst run took 42.6 s of ngspice
+CPU, and the whole CI took 1346 s with `make compare` on two workers running beside it. The
 unpowered state cycled for the same reason in a circuit with almost no conductance; ngspice's node damping, off
 by default, bounds each Newton step there. The bench counts every fallback as `op_fallbacks`, held at 0 by
 project rows, and the time-outs in seconds are gone from the benches. At slow, 85 C the three first samples now
@@ -118,7 +123,9 @@ of the code before it, through `reset`, gave 1 and 2 fallbacks on slow samples 3
 shifters' latch nodes of the bits that flip were held in their old state, and it doubled the search's time. Reaching
 each code by a dc sweep of its lowest set bit from the code below it gave 0 on those two slow dies but 1 to 16 on
 the four fast ones, since the sweep passes each latch through its threshold. The ten samples that the signoff rows
-run have none, and the miss stays listed in signoff/pending.
+run have none, and the miss stays listed in signoff/pending. That record's op_fallbacks row at fast, 85 C is not to be
+read for samples 84 to 100: the bench file was edited while those runs started. Its other rows and its trim
+table come from the same circuits as the final commit; no die trimmed at code 0 or 15.
 
 ## Core layout
 
@@ -206,3 +213,7 @@ would take code 15 past 1.2 V at fast MOS with slow HBT. The reference would als
 through the way the corners are bundled, and rsil moves by 0.31 % a kelvin at the tester. Run: `signoff sim
 signoff/verta.toml atten --corner slow --at temp=27 --samples 10 -j 3` with the reference and target changed,
 and the nine points without mismatch.
+
+**Return-loss retune (commit e7b0d6e, kept).** The end cells and inductors were refitted for return loss,
+and in the CI run of commit 50f50d0 the worst RMS error is 0.4025 dB (fast, 85 C, sample 9) and the worst RMS
+phase error 2.60 deg (slow, 27 C, sample 6), so both stretch rows are met, with return loss at least 13.27 dB.
