@@ -144,13 +144,13 @@ def generator_nodes(point):
     return names
 
 
-def nodeset_lines(names, prefix=""):
+def nodeset_lines(names):
     """Nodesets of the generator: the trim's guesses, or each node from the point's own solution."""
     # .if is evaluated again on reset, so alterparam point_start=1 switches from one set to the other
     lines = [".param point_start=0", *(f".param start{index}=0" for index in range(len(names))),
              ".if (point_start == 1)"]
-    lines += [f".nodeset v({prefix}{name})={{start{index}}}" for index, name in enumerate(names)]
-    lines += [".else", *(f".nodeset v({prefix}{name})={volts}" for name, volts in TRIM_GUESSES), ".endif"]
+    lines += [f".nodeset v({name})={{start{index}}}" for index, name in enumerate(names)]
+    lines += [".else", *(f".nodeset v({name})={volts}" for name, volts in TRIM_GUESSES), ".endif"]
     return lines
 
 
@@ -347,7 +347,8 @@ def measure_unpowered(point, record, state=metrics.STATES - 1):
     # inside an npn13G2 at some crossings and mismatch draws. Without VDDA the generator's inner nodes have no dc
     # path, and a fresh deck still failed at the slow corner, -45 C, so 10 Gohm from every node to ground holds
     # them; 0.1 nS is far below any conductance in the rf path. Plain Newton steps then cycle at slow, 85 C, and
-    # node damping, which ngspice leaves off, bounds each step so that Newton converges without gmin stepping.
+    # node damping, which ngspice leaves off, bounds each step; some slow, 85 C samples still need gmin stepping,
+    # which simulate counts apart.
     point = replace(point, folder=point.folder / "unpowered")
     session = open_run(point, powered=False)
     try:
