@@ -30,10 +30,14 @@ SEGMENT_S = 300e-9
 # first node of a port to its top bit
 INPUTS = ["sclk", "sdi", "le", "ps", "d4", "d3", "d2", "d1", "d0", "rst_n"]
 OUTPUTS = ["att4", "att3", "att2", "att1", "att0", "sdo", "err"]
+
+# The whole circuit is the 5-bit one, so the wrapper straps MODE6 and D[5] low and leaves ATT[5] open.
 WRAPPER = """`timescale 1ns/1ps
 module verta_cosim (input [9:0] pins_in, output [6:0] pins_out);
-    verta_ctrl ctrl (.SCLK(pins_in[9]), .SDI(pins_in[8]), .LE(pins_in[7]), .PS(pins_in[6]), .D(pins_in[5:1]),
-                     .RST_N(pins_in[0]), .ATT(pins_out[6:2]), .SDO(pins_out[1]), .ERR(pins_out[0]));
+    wire att5;
+    verta_ctrl ctrl (.SCLK(pins_in[9]), .SDI(pins_in[8]), .LE(pins_in[7]), .PS(pins_in[6]), .MODE6(1'b0),
+                     .D({1'b0, pins_in[5:1]}), .RST_N(pins_in[0]), .ATT({att5, pins_out[6:2]}), .SDO(pins_out[1]),
+                     .ERR(pins_out[0]));
 endmodule
 """
 

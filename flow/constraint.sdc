@@ -21,9 +21,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock sclk -clock_fall -max 3.0 [get_ports SDI]
 set_input_delay -clock sclk -clock_fall -min -3.0 [get_ports SDI]
 
-# mode and parallel word
-set_input_delay -clock le -max 4.0 [get_ports {PS D[*]}]
-set_input_delay -clock le -min 1.0 [get_ports {PS D[*]}]
+# serial or parallel mode, width strap and parallel word
+set_input_delay -clock le -max 4.0 [get_ports {PS MODE6 D[*]}]
+set_input_delay -clock le -min 1.0 [get_ports {PS MODE6 D[*]}]
 
 # reset release, checked for recovery and removal
 set_input_delay -clock sclk -max 4.0 [get_ports RST_N]

@@ -3,9 +3,10 @@ module verta_ctrl (
     input  logic       SDI,
     input  logic       LE,
     input  logic       PS,
-    input  logic [4:0] D,
+    input  logic       MODE6,
+    input  logic [5:0] D,
     input  logic       RST_N,
-    output logic [4:0] ATT,
+    output logic [5:0] ATT,
     output logic       SDO,
     output logic       ERR
 );
@@ -16,6 +17,7 @@ module verta_ctrl (
     logic       le_toggle;
     logic       le_seen;
     logic       frame_good;
+    logic [5:0] state;
 
     // shift register and frame count
     // LE flips le_toggle, and the first SCLK edge that finds le_seen different starts a new count, so LE never
@@ -58,21 +60,26 @@ module verta_ctrl (
     // load on LE
     always_ff @(posedge LE or negedge RST_N) begin
         if (!RST_N) begin
-            ATT       <= 5'd31;
+            state     <= '1;
             ERR       <= 1'b0;
             le_toggle <= 1'b0;
         end else begin
             le_toggle <= !le_toggle;
             if (!PS) begin
-                ATT <= D;
+                state <= D;
                 ERR <= 1'b0;
             end else if (frame_good) begin
-                ATT <= shift[4:0];
+                state <= shift[5:0];
                 ERR <= 1'b0;
             end else begin
                 ERR <= 1'b1;
             end
         end
     end
+
+    // mode gate
+    // Bit 5 is stored in both modes and gated by MODE6 on the way out, so that reset stays a constant and gives 31
+    // with the 5-bit core and 63 with the 6-bit one.
+    assign ATT = {state[5] & MODE6, state[4:0]};
 
 endmodule

@@ -10,15 +10,16 @@ module verta_ctrl_tb;
     logic       sdi;
     logic       le;
     logic       ps;
-    logic [4:0] d;
+    logic       mode6;
+    logic [5:0] d;
     logic       rst_n;
     logic       second_late = 1'b1;
     logic       sclk_delayed;
     logic       sclk_first;
     logic       sclk_second;
 
-    logic [4:0] att_first;
-    logic [4:0] att_second;
+    logic [5:0] att_first;
+    logic [5:0] att_second;
     logic       sdo_first;
     logic       sdo_second;
     logic       err_first;
@@ -33,12 +34,12 @@ module verta_ctrl_tb;
     assign sclk_second = second_late ? sclk_delayed : sclk;
 
     verta_ctrl first (
-        .SCLK(sclk_first), .SDI(sdi), .LE(le), .PS(ps), .D(d), .RST_N(rst_n),
+        .SCLK(sclk_first), .SDI(sdi), .LE(le), .PS(ps), .MODE6(mode6), .D(d), .RST_N(rst_n),
         .ATT(att_first), .SDO(sdo_first), .ERR(err_first)
     );
 
     verta_ctrl second (
-        .SCLK(sclk_second), .SDI(sdo_first), .LE(le), .PS(ps), .D(d), .RST_N(rst_n),
+        .SCLK(sclk_second), .SDI(sdo_first), .LE(le), .PS(ps), .MODE6(mode6), .D(d), .RST_N(rst_n),
         .ATT(att_second), .SDO(sdo_second), .ERR(err_second)
     );
 
@@ -46,27 +47,33 @@ module verta_ctrl_tb;
         checks++;
         if (got !== want) begin
             failures++;
-            $display("fail: %s: got %b, expected %b at %0t ns", what, got, want, $time);
+            $display("fail: %0s-bit mode, %s: got %b, expected %b at %0t ns", mode6 ? "6" : "5", what, got, want,
+                     $time);
         end
     endtask
 
-    function automatic logic [4:0] code_bits(input int code);
-        return code[4:0];
+    // the state that a frame byte or a parallel word loads at the present mode
+    function automatic logic [5:0] loaded(input logic [7:0] bits);
+        return mode6 ? bits[5:0] : {1'b0, bits[4:0]};
     endfunction
 
-    task automatic expect_first(input string what, input logic [4:0] att, input logic err);
+    function automatic logic [5:0] top();
+        return mode6 ? 6'd63 : 6'd31;
+    endfunction
+
+    task automatic expect_first(input string what, input logic [5:0] att, input logic err);
         check({what, ", ATT"}, att_first, att);
         check({what, ", ERR"}, err_first, err);
     endtask
 
-    task automatic expect_both(input string what, input logic [4:0] att, input logic err);
+    task automatic expect_both(input string what, input logic [5:0] att, input logic err);
         expect_first({what, ", first"}, att, err);
         check({what, ", second, ATT"}, att_second, att);
         check({what, ", second, ERR"}, err_second, err);
     endtask
 
     task automatic expect_reset(input string what);
-        expect_both(what, 5'd31, 1'b0);
+        expect_both(what, top(), 1'b0);
         check({what, ", first, SDO"}, sdo_first, 1'b1);
         check({what, ", second, SDO"}, sdo_second, 1'b1);
     endtask
@@ -99,16 +106,14 @@ module verta_ctrl_tb;
         #(HALF);
     endtask
 
-    initial begin
-        #1ms;
-        $display("fail: watchdog at %0t ns", $time);
-        $fatal(1, "watchdog");
-    end
-
-    initial begin
+    // Every code from 0 to 63 is sent in both modes, so that the 5-bit mode is shown to drop bit 5.
+    task automatic run_mode(input logic wide);
         logic [15:0] pattern;
+        logic [5:0]  code;
+        logic [5:0]  other;
 
-        // reset with every other input unknown
+        // reset with every other input unknown; MODE6 is strapped, so it is known throughout
+        mode6 = wide;
         rst_n = 1'b0;
         sdi   = 1'bx;
         le    = 1'bx;
@@ -121,81 +126,88 @@ module verta_ctrl_tb;
         sdi  = 1'b0;
         le   = 1'b0;
         ps   = 1'b1;
-        d    = 5'd0;
+        d    = 6'd0;
         #(HALF) rst_n = 1'b1;
         #(HALF);
-        unknown_outputs = $countbits({att_first, sdo_first, err_first, att_second, sdo_second, err_second},
-                                     'x, 'z);
+        unknown_outputs += $countbits({att_first, sdo_first, err_first, att_second, sdo_second, err_second},
+                                      'x, 'z);
         expect_reset("after reset");
 
         // stray LE after reset, twice
         latch();
-        expect_both("stray LE after reset", 5'd31, 1'b1);
+        expect_both("stray LE after reset", top(), 1'b1);
         latch();
-        expect_both("second stray LE", 5'd31, 1'b1);
+        expect_both("second stray LE", top(), 1'b1);
 
         // good frame, then a stray LE
         shift_bits(8'b000_10101, 8);
-        expect_first("shifted, not latched", 5'd31, 1'b1);
+        expect_first("shifted, not latched", top(), 1'b1);
         latch();
-        expect_first("8-bit frame", 5'd21, 1'b0);
+        expect_first("8-bit frame", 6'd21, 1'b0);
         latch();
-        expect_first("stray LE after a good frame", 5'd21, 1'b1);
-        frame(8'b000_01010, 8);
-        expect_first("8-bit frame after a stray LE", 5'd10, 1'b0);
+        expect_first("stray LE after a good frame", 6'd21, 1'b1);
+        frame(8'b001_01010, 8);
+        expect_first("8-bit frame after a stray LE", loaded(8'b001_01010), 1'b0);
 
         // short and long frames
-        frame(7'b00_00111, 7);
-        expect_first("7-bit frame", 5'd10, 1'b1);
-        frame(8'b000_00011, 8);
-        expect_first("8-bit frame after 7 bits", 5'd3, 1'b0);
-        frame(9'b0000_11100, 9);
-        expect_first("9-bit frame", 5'd3, 1'b1);
+        frame(7'b01_00111, 7);
+        expect_first("7-bit frame", loaded(8'b001_01010), 1'b1);
+        frame(8'b001_00011, 8);
+        expect_first("8-bit frame after 7 bits", loaded(8'b001_00011), 1'b0);
+        frame(9'b0001_11100, 9);
+        expect_first("9-bit frame", loaded(8'b001_00011), 1'b1);
         frame(8'b000_11001, 8);
-        expect_first("8-bit frame after 9 bits", 5'd25, 1'b0);
+        expect_first("8-bit frame after 9 bits", 6'd25, 1'b0);
         frame(15'b0, 15);
-        expect_first("15-bit frame", 5'd25, 1'b1);
-        frame({8'b101_00101, 8'b000_00110}, 16);
-        expect_first("16-bit frame", 5'd6, 1'b0);
+        expect_first("15-bit frame", 6'd25, 1'b1);
+        frame({8'b101_00101, 8'b001_00110}, 16);
+        expect_first("16-bit frame", loaded(8'b001_00110), 1'b0);
         frame(17'h1_ffff, 17);
-        expect_first("17-bit frame", 5'd6, 1'b1);
+        expect_first("17-bit frame", loaded(8'b001_00110), 1'b1);
         frame({16'hffff, 8'b000_10001}, 24);
-        expect_first("24-bit frame", 5'd17, 1'b0);
+        expect_first("24-bit frame", 6'd17, 1'b0);
 
         // reserved bits ignored
-        frame(8'b111_01100, 8);
-        expect_first("reserved bits set", 5'd12, 1'b0);
-        frame(8'b010_01101, 8);
-        expect_first("reserved bit 6 set", 5'd13, 1'b0);
+        frame(8'b110_01100, 8);
+        expect_first("bits 6 and 7 set", 6'd12, 1'b0);
+        frame(8'b111_01101, 8);
+        expect_first("bits 5 to 7 set", loaded(8'b111_01101), 1'b0);
+        frame(8'b001_00000, 8);
+        expect_first("bit 5 alone", loaded(8'b001_00000), 1'b0);
 
         // every code, one element
-        for (int code = 0; code < 32; code++) begin
-            frame({3'b101, code_bits(code)}, 8);
-            expect_first($sformatf("serial code %0d", code), code_bits(code), 1'b0);
+        for (int i = 0; i < 64; i++) begin
+            code = i;
+            frame({2'b10, code}, 8);
+            expect_first($sformatf("serial code %0d", i), loaded(code), 1'b0);
         end
 
         // two elements, second clocked late
-        for (int code = 0; code < 32; code++) begin
-            frame({3'b000, code_bits(31 - code), 3'b000, code_bits(code)}, 16);
-            expect_first($sformatf("chain, second late, code %0d, first", code), code_bits(code), 1'b0);
-            check($sformatf("chain, second late, code %0d, second, ATT", code), att_second, code_bits(31 - code));
-            check($sformatf("chain, second late, code %0d, second, ERR", code), err_second, 1'b0);
+        for (int i = 0; i < 64; i++) begin
+            code  = i;
+            other = 63 - i;
+            frame({2'b00, other, 2'b00, code}, 16);
+            expect_first($sformatf("chain, second late, code %0d, first", i), loaded(code), 1'b0);
+            check($sformatf("chain, second late, code %0d, second, ATT", i), att_second, loaded(other));
+            check($sformatf("chain, second late, code %0d, second, ERR", i), err_second, 1'b0);
         end
 
         // two elements, second clocked early
         second_late = 1'b0;
-        for (int code = 0; code < 32; code++) begin
-            frame({3'b000, code_bits(code), 3'b000, code_bits(31 - code)}, 16);
-            expect_first($sformatf("chain, second early, code %0d, first", code), code_bits(31 - code), 1'b0);
-            check($sformatf("chain, second early, code %0d, second, ATT", code), att_second, code_bits(code));
-            check($sformatf("chain, second early, code %0d, second, ERR", code), err_second, 1'b0);
+        for (int i = 0; i < 64; i++) begin
+            code  = i;
+            other = 63 - i;
+            frame({2'b00, code, 2'b00, other}, 16);
+            expect_first($sformatf("chain, second early, code %0d, first", i), loaded(other), 1'b0);
+            check($sformatf("chain, second early, code %0d, second, ATT", i), att_second, loaded(code));
+            check($sformatf("chain, second early, code %0d, second, ERR", i), err_second, 1'b0);
         end
         second_late = 1'b1;
 
         // reset in the middle of a frame, SCLK high
         frame(8'b000_01001, 8);
         frame(7'b0, 7);
-        expect_first("before reset in a frame", 5'd9, 1'b1);
+        expect_first("before reset in a frame", 6'd9, 1'b1);
         shift_bits(4'b0101, 4);
         sdi = 1'b0;
         #(HALF / 2) sclk = 1'b1;
@@ -206,9 +218,9 @@ module verta_ctrl_tb;
         #(HALF) rst_n = 1'b1;
         #(HALF);
         frame(4'b1010, 4);
-        expect_both("4 bits after reset in a frame", 5'd31, 1'b1);
+        expect_both("4 bits after reset in a frame", top(), 1'b1);
         frame(8'b000_00111, 8);
-        expect_first("8-bit frame after reset in a frame", 5'd7, 1'b0);
+        expect_first("8-bit frame after reset in a frame", 6'd7, 1'b0);
         check("8-bit frame after reset in a frame, second, ERR", err_second, 1'b0);
 
         // SDO sampled just before each rising edge, shift register from reset
@@ -223,31 +235,41 @@ module verta_ctrl_tb;
             #(HALF / 2);
         end
         latch();
-        expect_first("after SDO readback", 5'b01001, 1'b0);
-        check("after SDO readback, second, ATT", att_second, 5'b10010);
+        expect_first("after SDO readback", loaded(pattern[7:0]), 1'b0);
+        check("after SDO readback, second, ATT", att_second, loaded(pattern[15:8]));
         check("after SDO readback, second, ERR", err_second, 1'b0);
 
         // parallel mode
         frame(9'b0, 9);
-        expect_first("bad frame before parallel mode", 5'd9, 1'b1);
+        expect_first("bad frame before parallel mode", loaded(pattern[7:0]), 1'b1);
         ps = 1'b0;
-        for (int code = 0; code < 32; code++) begin
-            d = code_bits(code);
+        for (int i = 0; i < 64; i++) begin
+            d = i;
             latch();
-            expect_both($sformatf("parallel code %0d", code), code_bits(code), 1'b0);
+            expect_both($sformatf("parallel code %0d", i), loaded(d), 1'b0);
         end
-        d = 5'd22;
+        d = 6'b1_10110;
         shift_bits(8'b000_00001, 8);
-        expect_both("SCLK in parallel mode", 5'd31, 1'b0);
+        expect_both("SCLK in parallel mode", loaded(6'd63), 1'b0);
         latch();
-        expect_both("parallel after SCLK", 5'd22, 1'b0);
+        expect_both("parallel after SCLK", loaded(6'b1_10110), 1'b0);
 
         // back to serial, D ignored
         ps = 1'b1;
-        d  = 5'd30;
+        d  = 6'b11_1110;
         frame(8'b000_00100, 8);
-        expect_first("serial with D set", 5'd4, 1'b0);
+        expect_first("serial with D set", 6'd4, 1'b0);
+    endtask
 
+    initial begin
+        #1ms;
+        $display("fail: watchdog at %0t ns", $time);
+        $fatal(1, "watchdog");
+    end
+
+    initial begin
+        run_mode(1'b0);
+        run_mode(1'b1);
         $display("summary checks=%0d failures=%0d unknown_outputs=%0d", checks, failures, unknown_outputs);
         $finish;
     end

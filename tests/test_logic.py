@@ -7,21 +7,22 @@ import pytest
 from benches import logic
 
 ROOT = Path(__file__).resolve().parent.parent
-CLEAN = "summary checks=543 failures=0 unknown_outputs=0\n"
+CLEAN = "summary checks=1986 failures=0 unknown_outputs=0\n"
 
 
 def test_clean_summary():
-    figures = logic.parse_summary("tb/verta_ctrl_tb.sv:252: $finish called\n" + CLEAN)
+    figures = logic.parse_summary("tb/verta_ctrl_tb.sv:274: $finish called\n" + CLEAN)
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] == 0
-    assert figures["checks"] == 543
+    assert figures["checks"] == 1986
 
 
 def test_failures_and_unknowns_read_apart():
-    text = "fail: 7-bit frame, ERR\nfail: parallel code 3, ATT\nsummary checks=40 failures=2 unknown_outputs=5\n"
+    text = ("fail: 5-bit mode, 7-bit frame, ERR\nfail: 6-bit mode, parallel code 35, first, ATT\n"
+            "summary checks=40 failures=2 unknown_outputs=5\n")
     figures = logic.parse_summary(text)
     assert (figures["failures"], figures["unknown_outputs"], figures["checks"]) == (2, 5, 40)
-    assert figures["failed"] == ["fail: 7-bit frame, ERR", "fail: parallel code 3, ATT"]
+    assert figures["failed"] == ["fail: 5-bit mode, 7-bit frame, ERR", "fail: 6-bit mode, parallel code 35, first, ATT"]
 
 
 @pytest.mark.parametrize("text", [

@@ -64,10 +64,12 @@ Every circuit is hand-written SPICE in `circuits/`, one subcircuit a file. The a
 gdstk from the kit's device cells (`make layout`, described in `doc/layout.md`), and every attenuator row
 simulates its extraction, capacitance only. The rail generator, the replica and the inductors stay schematic.
 The control logic verta_ctrl (`rtl/verta_ctrl.sv`) is synthesisable SystemVerilog on the kit's 1.2 V cells. It
-loads ATT[4:0] from an 8-bit serial frame on LE, or from D[4:0] in parallel mode, and discards frames of other
-lengths with ERR raised. The Python model (`verta/model.py`) predicts each state's S-parameters and noise figure
-from block runs at the same corner, and reads each cell from the netlist that signoff simulates, so the
-extracted wiring capacitance is in it. `doc/datasheet.md` is the datasheet.
+loads ATT from an 8-bit serial frame on LE, or from D in parallel mode, and discards frames of other lengths with
+ERR raised. MODE6, strapped per die, sets its width: low with this 5-bit core, which takes ATT[4:0] while ATT[5]
+stays low, and high with the 6-bit core, which takes ATT[5:0] from frame bit 5 and D[5]. The Python model
+(`verta/model.py`) predicts each state's S-parameters and noise figure from block runs at the same corner, and
+reads each cell from the netlist that signoff simulates, so the extracted wiring capacitance is in it.
+`doc/datasheet.md` is the datasheet.
 
 ![Attenuator core](doc/core_layout.png)
 
