@@ -262,7 +262,8 @@ PINS = """| Pin | Direction | Level | Function |
 |---|---|---|---|
 | RFIN_P, RFIN_N | in | RF, 0 V DC | 100 ohm differential input |
 | RFOUT_P, RFOUT_N | out | RF, 0 V DC | 100 ohm differential output |
-| SCLK, SDI, LE, PS, D[4:0], RST_N | in | VDDD | serial and parallel control of verta_ctrl |
+| SCLK, SDI, LE, PS, D[5:0], RST_N | in | VDDD | serial and parallel control of verta_ctrl |
+| MODE6 | in | VDDD | width strap of verta_ctrl, low with the 5-bit core and high with the 6-bit core |
 | SDO, ERR | out | VDDD | chain output and bad-frame flag |
 | TRIM[3:0] | in | VDDD | rail trim code |
 | RAIL | out | 0.7 to 1.2 V | gate rail, for observation only |
@@ -308,7 +309,7 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "",
         "## Power-up",
         "",
-        "RST_N is held low until VDDD is up, which sets state 31. Until RAIL "
+        "RST_N is held low until VDDD is up, which sets the highest state. Until RAIL "
         "is up every switch is off, and the core then gives only the loss of its bridge and series resistors, at "
         f"least {low_unpowered:.2f} dB over the band at every corner (the attenuator bench with VDDA at 0 V), "
         f"not the 15.5 dB of state 31. RAIL starts once VDDA passes {start[1]:.2f} V at worst ({start[0]}) and "
@@ -323,12 +324,15 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "## Control",
         "",
         "In serial mode (PS high) SDI is shifted into an 8-bit register on SCLK rising edges, MSB first, and LE "
-        "rising copies its low five bits to ATT[4:0]. Bit k of ATT gives 0.5·2^k dB, and bits 5 to 7 are reserved. "
+        "rising copies its low bits to ATT. Bit k of ATT gives 0.5·2^k dB. MODE6, strapped per die, sets the width. "
+        "Low, with the 5-bit core, it loads bits 0 to 4, holds ATT[5] low and leaves bits 5 to 7 reserved. High, "
+        "with the 6-bit core, it loads bits 0 to 5 and leaves bits 6 and 7 reserved. "
         "A frame is good when it holds 8 or a larger multiple of 8 bits. Any other frame, an LE with no SCLK edge "
         "among them, is discarded, ATT holds, and ERR is set until the next good frame. SDO is the last bit of the "
         "register, retimed on the SCLK falling edge, so elements chain SDO to SDI with half a period of hold margin "
         "against clock skew, and a chain of n elements takes one frame of 8·n bits. The register resets to all "
-        "ones. In parallel mode (PS low) LE rising copies D[4:0] to ATT. RST_N low sets ATT to 31 at once.",
+        "ones. In parallel mode (PS low) LE rising copies D to ATT in the same width. RST_N low sets ATT to its "
+        "highest attenuation at once, 31 in the 5-bit mode and 63 in the 6-bit mode.",
         "",
         "| Serial timing | Value |",
         "|---|---|",
