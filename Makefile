@@ -2,6 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 TEMP ?=
 STATE ?=
+BITS ?= 5
 SAMPLES ?= 100
 
 .PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching
@@ -10,10 +11,10 @@ size:
 	$(PYTHON) scripts/size.py
 
 sim: extract
-	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --state "$(STATE)"
+	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --state "$(STATE)" --bits "$(BITS)"
 
 sweep: extract
-	$(PYTHON) scripts/sweep.py
+	$(PYTHON) scripts/sweep.py --bits "$(BITS)"
 
 trim: extract
 	$(PYTHON) scripts/trim.py --corner "$(CORNER)"
@@ -40,7 +41,7 @@ compare: extract
 	$(PYTHON) scripts/compare.py
 
 touchstone: extract
-	$(PYTHON) scripts/touchstone.py --corner "$(CORNER)" --temp "$(TEMP)"
+	$(PYTHON) scripts/touchstone.py --corner "$(CORNER)" --temp "$(TEMP)" --bits "$(BITS)"
 
 crossings:
 	$(PYTHON) scripts/crossings.py

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -28,8 +29,9 @@ UNPOWERED_SHUNT_OHMS = 1e10
 FREQUENCIES = np.linspace(25e9, 32e9, 15)
 SWEEP = "sp lin 15 25G 32G"
 OP_PLOT = "op1."
-PARENTS = ("rail_gen", "atten_core", "verta_top")
 ATT_BITS = 5
+# core and top of each width; the 5-bit ones are the default everywhere
+TOPS = {5: ("atten_core", "verta_top"), 6: ("atten_core6", "verta_top6")}
 TRIM_BITS = 4
 
 # Newton starting guesses for the generator loop at 27 C and 3.3 V, from typical runs
@@ -67,6 +69,7 @@ class Point:
     vddd: float
     temp: float
     circuits: Path = Path("circuits")
+    bits: int = ATT_BITS
 
 
 @dataclass
@@ -86,9 +89,10 @@ class Record:
     cpu_seconds: float = None
     fallbacks: int = 0
     unpowered_fallbacks: int = None
+    bits: int = ATT_BITS
 
 
-def point_from_environment():
+def point_from_environment(bits=ATT_BITS):
     names = ["HEADER", "NETLIST", "DIR", "VDD", "VDDD", "TEMP"]
     missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
@@ -96,12 +100,13 @@ def point_from_environment():
     value = os.environ.get
     try:
         return Point(Path(value("SIGNOFF_HEADER")), Path(value("SIGNOFF_NETLIST")), Path(value("SIGNOFF_DIR")),
-                     float(value("SIGNOFF_VDD")), float(value("SIGNOFF_VDDD")), float(value("SIGNOFF_TEMP")))
+                     float(value("SIGNOFF_VDD")), float(value("SIGNOFF_VDDD")), float(value("SIGNOFF_TEMP")),
+                     bits=bits)
     except ValueError as error:
         raise BenchError(f"a supply or temperature from signoff is not a number: {error}") from None
 
 
-def point_from_kit(corner, folder, temp=None, vdd=None):
+def point_from_kit(corner, folder, temp=None, vdd=None, bits=ATT_BITS):
     """A point outside signoff, with the header and leaves written into its folder as signoff would."""
     entry = kit.corner(corner)
     temp = float(entry["temp"] if temp is None else temp)
@@ -110,18 +115,28 @@ def point_from_kit(corner, folder, temp=None, vdd=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(kit.header(entry["name"], temp=temp, vdd=vdd))
     try:
-        (folder / "cells.spice").write_text(kit.netlist())
+        (folder / "cells.spice").write_text(kit.netlist(kit.leaf_cells(bits), kit.config(bits)))
     except OSError as error:
         raise BenchError(f"a leaf cell is missing: {error.filename}") from None
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     return Point(folder / "header.spice", folder / "cells.spice", folder, vdd,
-                 float(entry.get("params", {}).get("vddd", 1.2)), temp, ROOT / "circuits")
+                 float(entry.get("params", {}).get("vddd", 1.2)), temp, ROOT / "circuits", bits)
+
+
+def widths(bits):
+    if bits not in TOPS:
+        raise BenchError(f"no core of {bits} bits; use {' or '.join(map(str, TOPS))}")
+    return TOPS[bits]
+
+
+def parents(point):
+    return ["rail_gen", *widths(point.bits)]
 
 
 def parent_texts(point):
     texts = []
-    for path in (point.netlist, *(point.circuits / f"{name}.sp" for name in PARENTS)):
+    for path in (point.netlist, *(point.circuits / f"{name}.sp" for name in parents(point))):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
         texts.append(path.read_text())
@@ -133,10 +148,11 @@ def generator_nodes(point):
     try:
         found = nodes.subcircuits(*parent_texts(point))
         names = [RAIL_NODE]
+        top = widths(point.bits)[1]
         for child in GENERATOR:
-            paths = nodes.instances(found, "verta_top", "xtop", child)
+            paths = nodes.instances(found, top, "xtop", child)
             if not paths:
-                raise BenchError(f"verta_top holds no {child}")
+                raise BenchError(f"{top} holds no {child}")
             for path in paths:
                 names += nodes.internal_nodes(found, child, path)
     except nodes.NetlistError as error:
@@ -156,15 +172,15 @@ def nodeset_lines(names):
 
 def deck(point, powered=True, rail=None):
     lines = ["* verta attenuator bench"]
-    for path in (point.header, point.netlist, *(point.circuits / f"{name}.sp" for name in PARENTS)):
+    for path in (point.header, point.netlist, *(point.circuits / f"{name}.sp" for name in parents(point))):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
         lines.append(f".include {path.resolve()}")
 
     lines += [
         "",
-        "xtop rfin_p rfin_n rfout_p rfout_n " + " ".join(f"att{bit}" for bit in range(ATT_BITS)) + " "
-        + " ".join(f"trim{bit}" for bit in range(TRIM_BITS)) + " rail rep_f rep_s vdda vddd 0 verta_top",
+        "xtop rfin_p rfin_n rfout_p rfout_n " + " ".join(f"att{bit}" for bit in range(point.bits)) + " "
+        + " ".join(f"trim{bit}" for bit in range(TRIM_BITS)) + f" rail rep_f rep_s vdda vddd 0 {widths(point.bits)[1]}",
         "",
         "* rf ports",
     ]
@@ -172,7 +188,7 @@ def deck(point, powered=True, rail=None):
               for number, node in enumerate(["rfin_p", "rfin_n", "rfout_p", "rfout_n"], 1)]
     lines += ["", "* supplies", f"vvdda vdda 0 dc {'{vdd}' if powered else 0}", "vvddd vddd 0 dc {vddd}", "",
               "* control pins"]
-    for name, count in (("att", ATT_BITS), ("trim", TRIM_BITS)):
+    for name, count in (("att", point.bits), ("trim", TRIM_BITS)):
         for bit in range(count):
             level = "{vddd}" if name == "att" else "0"
             lines += [f"v{name}{bit} {name}{bit}_logic 0 dc {level}", f"r{name}{bit} {name}{bit}_logic {name}{bit} 1k"]
@@ -331,7 +347,7 @@ def start_point(session, point, record):
 
 def measure_states(session, point, record, states):
     for state in states:
-        set_pins(session, "att", ATT_BITS, state, point.vddd)
+        set_pins(session, "att", point.bits, state, point.vddd)
         record.sdd[state], rail = sweep_state(session, point, record, state, f"state{state:02d}.data")
         record.rails[state] = rail
         if not RAIL_RANGE[0] <= rail <= RAIL_RANGE[1]:
@@ -341,7 +357,7 @@ def measure_states(session, point, record, states):
             check_temperature(record, point.temp)
 
 
-def measure_unpowered(point, record, state=metrics.STATES - 1):
+def measure_unpowered(point, record, state=None):
     """The state with VDDA at 0 V, in a run of its own that starts from 0 V."""
     # Newton from the powered solution, and from the generator's starting guesses set to 0 V, each ended in NaN
     # inside an npn13G2 at some crossings and mismatch draws. Without VDDA the generator's inner nodes have no dc
@@ -350,11 +366,12 @@ def measure_unpowered(point, record, state=metrics.STATES - 1):
     # node damping, which ngspice leaves off, bounds each step; some slow, 85 C samples still need gmin stepping,
     # which simulate counts apart.
     point = replace(point, folder=point.folder / "unpowered")
+    state = 2 ** point.bits - 1 if state is None else state
     session = open_run(point, powered=False)
     try:
         session.send(f"option rshunt={UNPOWERED_SHUNT_OHMS:g} nodedamping=1")
         set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
-        set_pins(session, "att", ATT_BITS, state, point.vddd)
+        set_pins(session, "att", point.bits, state, point.vddd)
         record.unpowered, _ = sweep_state(session, point, record, state, f"unpowered{state:02d}.data")
         return session.close()
     except kit.KitError as error:
@@ -363,12 +380,14 @@ def measure_unpowered(point, record, state=metrics.STATES - 1):
         session.abort()
 
 
-def simulate(point, states=range(metrics.STATES), unpowered=True, code=None, rail=None):
-    """One ngspice run: the trim search, then the point's supply and temperature, then the states.
+def simulate(point, states=None, unpowered=True, code=None, rail=None):
+    """One ngspice run: the trim search, then the point's supply and temperature, then the states, every state of
+    the point's width unless they are given.
 
     A code sets the trim without the search's choice, and a rail puts the gates on a fixed supply.
     """
-    record = Record()
+    record = Record(bits=point.bits)
+    states = range(2 ** point.bits) if states is None else states
     session = open_run(point, rail=rail)
     try:
         search_trim(session, point, record, code)
@@ -389,10 +408,11 @@ def simulate(point, states=range(metrics.STATES), unpowered=True, code=None, rai
 
 def figures(record):
     try:
-        sdd21 = np.stack([record.sdd[state][:, 1, 0] for state in range(metrics.STATES)])
+        states = range(2 ** record.bits)
+        sdd21 = np.stack([record.sdd[state][:, 1, 0] for state in states])
         rms_error, error_index = metrics.rms_error(sdd21)
         rms_phase, phase_index = metrics.rms_phase(sdd21)
-        return_loss = metrics.return_loss_db(np.stack([record.sdd[state] for state in range(metrics.STATES)]))
+        return_loss = metrics.return_loss_db(np.stack([record.sdd[state] for state in states]))
     except (KeyError, metrics.MetricError) as error:
         raise BenchError(f"the states do not reduce: {error}") from None
     values = {
@@ -435,10 +455,14 @@ def report(bench, values):
     return 0
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="The attenuator's figures at one signoff point.")
+    parser.add_argument("--bits", type=int, choices=sorted(TOPS), default=ATT_BITS, help="width of the core")
+    options = parser.parse_args(arguments)
     try:
-        point = point_from_environment()
-        record = simulate(point)
+        point = point_from_environment(options.bits)
+        # the 6-bit run leaves out the unpowered state, whose ngspice run of its own would lengthen the longest bench
+        record = simulate(point, unpowered=options.bits == ATT_BITS)
         values = figures(record)
     except BenchError as error:
         sys.stderr.write(f"atten: {error}\n")

@@ -270,7 +270,7 @@ def sizes(name):
         model, values = found[names[0]]
         return model, values["w"], values["l"], len(names)
 
-    if name == "att_pi8":
+    if name in PI:
         arm, shunt = units("xr1p"), units("xr2p")
     else:
         arm, shunt = units("xr1p"), units("xr3p")
@@ -282,7 +282,9 @@ GATE_RESISTOR = ("rppd", 0.5, 19)
 UNIT_GAP = 1.0
 EDGE = 2.5
 BRIDGED_T = ["att_bt05", "att_bt1", "att_bt2", "att_bt4"]
-PI = ["att_pi8"]
+PI = ["att_pi8", "att_pi16"]
+# from one switch across the halves to the next, beyond the first switch and its gate resistor
+ACROSS_CLEARANCE = 6.0
 
 
 def nmos_name(width, fingers):
@@ -311,7 +313,7 @@ def requests():
     return wanted
 
 
-def row(drawing, kit, groups, x, y):
+def row(drawing, kit, groups, x, y, gap=UNIT_GAP):
     """Resistor units side by side with their low ends on y, a dummy at each end; returns each group's ends.
 
     Each dummy is shorted on itself and returned under the key None, so that the caller ties it to a net: a
@@ -326,8 +328,8 @@ def row(drawing, kit, groups, x, y):
         if key is None:
             drawing.metal(1, Box(low.x0, low.y0, low.x0 + 0.3, high.y1))
         found[key].append((low, high))
-        x += resistor.width + UNIT_GAP
-    return found, x - UNIT_GAP
+        x += resistor.width + gap
+    return found, x - gap
 
 
 def series_chain(drawing, units, first_join=1):
@@ -397,7 +399,7 @@ def upper(half, kit, name, spec, row_top, row_end, strap_in, strap_out):
 
     # substrate ties joined in metal: the switch's taps, the hold's tap and the VSS spine on the left edge
     tap = placed.at(series_switch.tap)
-    half.metal(1, Box(-1.5, tap.y0, tap.x1, tap.y1))
+    half.metal(1, Box(-1.5, tap.y0, max(tap.x1, hold_tap.x1), tap.y1))
     half.stack(Box(-1.5, tap.y0 - 0.05, -0.5, tap.y1 + 0.05), 1, 3)
     half.stack(Box(hold_tap.x0, tap.y0 - 0.05, hold_tap.x1, tap.y1 + 0.05), 1, 3)
     half.metal(3, Box(hold_tap.x0, tap.y0, hold_tap.x1, hold_tap.y1))
@@ -453,8 +455,12 @@ def pi_half(kit, name, spec, y0):
     arm = resistor_name(*spec["arm"][:3])
     shunt = resistor_name(*spec["shunt"][:3])
     y_row = y0 + spec["cap"] + 3.5
+
+    # a short row spreads its units so that the first switch across the halves and its gate resistor clear the last
+    units = spec["shunt"][3] + spec["arm"][3]
+    gap = max(UNIT_GAP, spec["reach"] / units - Resistor(kit, arm).width)
     groups, row_end = row(half, kit, [(shunt, "first", spec["shunt"][3]), (arm, "series", spec["arm"][3]),
-                                      (shunt, "last", spec["shunt"][3])], EDGE, y_row)
+                                      (shunt, "last", spec["shunt"][3])], EDGE, y_row, gap)
     first_shunt, first_in = series_chain(half, groups["first"])
     series_in, series_out = series_chain(half, groups["series"], first_join=0)
     last_shunt, last_out = series_chain(half, groups["last"])
@@ -466,7 +472,9 @@ def pi_half(kit, name, spec, y0):
     strap_out = strap(half, [series_out, last_out], Box(series_out.x0, top_y0, last_out.x1, top_y1))
     for shunt_end, rf in ((first_shunt, strap_in), (last_shunt, strap_out)):
         mim(half, kit, spec["cap"], drop(half, shunt_end, y0), rf, y0)
-    ports = upper(half, kit, name, spec, top_y1, row_end, strap_in, strap_out)
+    # the cell reaches past the last switch across the halves and its gate resistor, which then stays clear of the spines
+    reach = spec["reach"] - spec["across_width"] / 2
+    ports = upper(half, kit, name, spec, top_y1, max(row_end, last_shunt.cx + reach), strap_in, strap_out)
     for _, high in groups[None]:
         half.vias(1, high)
     return half, ports | dict(across=[first_shunt.cx, last_shunt.cx])
@@ -478,12 +486,13 @@ def differential(kit, name, build, spec):
     across = Switch(kit, f"{name}_across", nmos_name(*spec["across"]), exit_right=True)
     finger = across.finger
     y0 = max(finger / 2 + across.below, across.above - finger / 2) + 0.6
-    half, ports = build(kit, name, spec, y0)
+    gate = Resistor(kit, resistor_name(*GATE_RESISTOR))
+    reach = across.width + gate.length + ACROSS_CLEARANCE
+    half, ports = build(kit, name, dict(spec, across_width=across.width, reach=reach), y0)
     cell.place(half.cell)
     cell.place(half.cell, mirror=True)
 
     # each switch across the halves: drain up to the P shunt end, source down to the N one, gate resistor beside it
-    gate = Resistor(kit, resistor_name(*GATE_RESISTOR))
     controls = []
     for shunt_x in ports["across"]:
         placed = cell.place(across.cell, shunt_x - across.width / 2 - across.left, -finger / 2)
@@ -599,21 +608,22 @@ def att_drv(kit):
     return cell
 
 
-# core: cells in signal order, each with the bit that drives it
+# cores: cells in signal order, each with the bit that drives it
 ORDER = [("att_bt05", 0), ("att_bt4", 3), ("att_pi8", 4), ("att_bt2", 2), ("att_bt1", 1)]
+ORDER6 = [("att_bt05", 0), ("att_bt4", 3), ("att_pi8", 4), ("att_pi16", 5), ("att_bt2", 2), ("att_bt1", 1)]
 DRIVER_GAP = 2.0
 STAGE_GAP = 6.0
 
 
-def atten_core(cells, driver):
+def atten_core(cells, driver, order=ORDER, name="atten_core"):
     """The cells side by side on one centre line, a driver right of each, RAIL and VSS buses above and below."""
-    core = Drawing("atten_core")
-    bounds = [cells[name].cell.bounding_box() for name, _ in ORDER]
+    core = Drawing(name)
+    bounds = [cells[cell].cell.bounding_box() for cell, _ in order]
     top, bottom = max(box[1][1] for box in bounds) + 3.0, min(box[0][1] for box in bounds) - 3.0
     (_, _), (driver_width, driver_height) = driver.cell.bounding_box()
     x = 0.0
-    for stage, ((name, bit), bound) in enumerate(zip(ORDER, bounds)):
-        cell = cells[name]
+    for stage, ((cell_name, bit), bound) in enumerate(zip(order, bounds)):
+        cell = cells[cell_name]
         offset = x - bound[0][0]
         core.place(cell.cell, offset)
         pins = {key: box.moved(offset, 0) for key, box in cell.pins.items()}
@@ -682,7 +692,8 @@ def main(arguments):
     for name, cell in cells.items():
         library([cell.cell]).write_gds(str(BUILD / f"{name}.gds"))
     library([atten_core(cells, cells["att_drv"]).cell]).write_gds(str(BUILD / "atten_core.gds"))
-    print(f"layout: {len(cells)} cells and atten_core in {BUILD}")
+    library([atten_core(cells, cells["att_drv"], ORDER6, "atten_core6").cell]).write_gds(str(BUILD / "atten_core6.gds"))
+    print(f"layout: {len(cells)} cells, atten_core and atten_core6 in {BUILD}")
     if arguments[:1] == ["--picture"]:
         picture("atten_core", arguments[1])
         print(f"layout: {arguments[1]}")

@@ -11,17 +11,19 @@ from verta import args, metrics  # noqa: E402
 
 
 def main():
-    options = args.parse("One state's S-parameters through the whole top, after the trim.", temp=True, state=True)
-    folder = ROOT / "build" / "sim" / f"{options.corner}_{options.temp:g}C_state{options.state:02d}"
+    options = args.parse("One state's S-parameters through the whole top, after the trim.", temp=True, state=True,
+                         bits=True)
+    width = "" if options.bits == atten.ATT_BITS else f"_{options.bits}bit"
+    folder = ROOT / "build" / "sim" / f"{options.corner}_{options.temp:g}C_state{options.state:02d}{width}"
     try:
-        point = atten.point_from_kit(options.corner, folder, temp=options.temp)
+        point = atten.point_from_kit(options.corner, folder, temp=options.temp, bits=options.bits)
         record = atten.simulate(point, sorted({0, options.state}), unpowered=False)
     except atten.BenchError as error:
         sys.stderr.write(f"sim: {error}\n")
         return 1
 
     choice = record.choice
-    print(f"corner {options.corner}, {point.vdd:g} V, {point.temp:g} C, state {options.state}")
+    print(f"corner {options.corner}, {point.vdd:g} V, {point.temp:g} C, state {options.state} of {2 ** options.bits}")
     print(f"trim code {choice.code}{' (at its limit)' if choice.at_limit else ''}, "
           f"replica Ron over reference {choice.ratio:.4f} against {choice.target:.4f}, RAIL {record.rails[options.state]:.4f} V")
     reference, state = record.sdd[0], record.sdd[options.state]

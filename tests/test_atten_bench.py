@@ -20,7 +20,7 @@ def stand_in(tmp_path, temp=27.0, edit=None):
     """A project folder with the stand-in top, and the environment that signoff would give the bench."""
     circuits = tmp_path / "circuits"
     circuits.mkdir()
-    for name in ("rail_gen", "atten_core", "verta_top"):
+    for name in ("rail_gen", "atten_core", "verta_top", "atten_core6", "verta_top6"):
         text = (STAND_IN / f"{name}.sp").read_text()
         if edit and name in edit:
             text = text.replace(*edit[name])
@@ -37,9 +37,9 @@ def stand_in(tmp_path, temp=27.0, edit=None):
     }
 
 
-def run_bench(tmp_path, environment):
-    done = subprocess.run([sys.executable, str(BENCH)], cwd=tmp_path, env=environment, capture_output=True, text=True,
-                          timeout=300)
+def run_bench(tmp_path, environment, arguments=()):
+    done = subprocess.run([sys.executable, str(BENCH), *arguments], cwd=tmp_path, env=environment, capture_output=True,
+                          text=True, timeout=300)
     values = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -85,6 +85,41 @@ def test_known_error_in_one_bit(tmp_path):
     done, values = run_bench(tmp_path, environment)
     assert done.returncode == 0, done.stderr
     assert values["rms_error_db"] == pytest.approx(0.5 * (16 / 31) ** 0.5, abs=0.002)
+
+
+def test_six_bits_exact_pads_give_no_error(tmp_path):
+    done, values = run_bench(tmp_path, stand_in(tmp_path), ["--bits", "6"])
+    assert done.returncode == 0, done.stderr
+    assert values["rms_error_db"] < 0.01
+    assert values["rms_phase_deg"] < 0.1
+    assert values["return_loss_db"] > 40
+    assert values["ref_il_32g_db"] < 0.01
+    assert values["op_fallbacks"] == 0
+    # the 6-bit run has no unpowered state
+    assert "unpowered_atten_db" not in values and "unpowered_fallbacks" not in values
+    assert len(list((tmp_path / "run").glob("state*.data"))) == 64
+
+
+def test_six_bits_known_error_in_the_16db_bit(tmp_path):
+    # the 16 dB pad made 16.4 dB puts 0.4 dB on the 32 states that use it: 0.4 * sqrt(32 / 63)
+    environment = stand_in(tmp_path, edit={"atten_core6": ("standin_pad db = 16\n", "standin_pad db = 16.4\n")})
+    done, values = run_bench(tmp_path, environment, ["--bits", "6"])
+    assert done.returncode == 0, done.stderr
+    assert values["rms_error_db"] == pytest.approx(0.4 * (32 / 63) ** 0.5, abs=0.002)
+
+
+def test_six_bits_missing_top_fails(tmp_path):
+    environment = stand_in(tmp_path)
+    (tmp_path / "circuits" / "verta_top6.sp").unlink()
+    done, _ = run_bench(tmp_path, environment, ["--bits", "6"])
+    assert done.returncode != 0 and "verta_top6.sp" in done.stderr
+
+
+@pytest.mark.parametrize("width", ["7", "4", "six", ""])
+def test_other_widths_fail(tmp_path, width):
+    done, values = run_bench(tmp_path, stand_in(tmp_path), ["--bits", width])
+    assert done.returncode == 2 and not values
+    assert "--bits" in done.stderr
 
 
 def test_temperature_change_acts(tmp_path):
@@ -143,6 +178,13 @@ def test_fallbacks_are_counted(tmp_path, mode, count, unpowered):
     assert values["op_fallbacks"] == count and values["unpowered_fallbacks"] == unpowered
 
 
+@pytest.mark.parametrize("mode, count", [("gmin", 16 + 2 + 64), ("gmin_sp", 64)])
+def test_six_bits_fallbacks_are_counted(tmp_path, mode, count):
+    done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), mode), ["--bits", "6"])
+    assert done.returncode == 0, done.stderr
+    assert values["op_fallbacks"] == count
+
+
 @pytest.mark.parametrize("mode", ["exit", "silent", "word", "error", "empty", "garbled", "short", "nofile"])
 def test_missing_or_garbled_output_fails(tmp_path, mode):
     done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), mode))
@@ -157,10 +199,15 @@ def test_missing_or_garbled_output_fails(tmp_path, mode):
     ("sim.py", ["--corner", "ff", "--temp", "-46", "--state", "3"]),
     ("sim.py", ["--corner", "tt", "--state", "32"]),
     ("sim.py", ["--corner", "tt", "--state", "-1"]),
+    ("sim.py", ["--corner", "tt", "--state", "63"]),
+    ("sim.py", ["--corner", "tt", "--state", "64", "--bits", "6"]),
+    ("sim.py", ["--corner", "tt", "--state", "3", "--bits", "7"]),
+    ("sweep.py", ["--bits", "4"]),
+    ("touchstone.py", ["--corner", "tt", "--bits", "six"]),
     ("trim.py", ["--corner", "nokit"]),
 ])
 def test_scripts_refuse_bad_arguments(tmp_path, script, arguments):
-    outputs = [ROOT / "build" / "sim", ROOT / "build" / "trim"]
+    outputs = [ROOT / "build" / "sim", ROOT / "build" / "trim", ROOT / "build" / "sweep", ROOT / "build" / "touchstone"]
 
     def listing():
         return sorted(path for folder in outputs if folder.exists() for path in folder.rglob("*"))
@@ -170,5 +217,5 @@ def test_scripts_refuse_bad_arguments(tmp_path, script, arguments):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 2 and done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1
-    assert ("0 to 31" in done.stderr) or ("-45 to 85" in done.stderr) or ("tt, slow, fast" in done.stderr)
+    assert any(text in done.stderr for text in ("0 to 31", "0 to 63", "-45 to 85", "tt, slow, fast", "5 or 6 bits"))
     assert listing() == before

@@ -6,11 +6,11 @@ from verta import metrics
 FREQUENCIES = 3
 
 
-def transmission(errors_db, reference_loss_db=2.0, phases_deg=None):
-    """Sdd21 of 32 states whose attenuation errors against the 0.5 dB steps are known."""
-    errors = np.zeros((metrics.STATES, FREQUENCIES))
-    errors[1:] = np.broadcast_to(np.asarray(errors_db, dtype=float).reshape(31, -1), (31, FREQUENCIES))
-    loss = reference_loss_db + metrics.STEP_DB * np.arange(metrics.STATES)[:, None] + errors
+def transmission(errors_db, reference_loss_db=2.0, phases_deg=None, states=metrics.STATES):
+    """Sdd21 of 32 or 64 states whose attenuation errors against the 0.5 dB steps are known."""
+    errors = np.zeros((states, FREQUENCIES))
+    errors[1:] = np.broadcast_to(np.asarray(errors_db, dtype=float).reshape(states - 1, -1), (states - 1, FREQUENCIES))
+    loss = reference_loss_db + metrics.STEP_DB * np.arange(states)[:, None] + errors
     phases = np.zeros_like(loss) if phases_deg is None else np.asarray(phases_deg, dtype=float)
     return 10 ** (-loss / 20) * np.exp(1j * np.radians(phases))
 
@@ -103,5 +103,41 @@ def test_non_finite_values_fail():
     with pytest.raises(metrics.MetricError):
         metrics.rms_error(sdd21)
     sdd21[3, 1] = 0
+    with pytest.raises(metrics.MetricError):
+        metrics.rms_phase(sdd21)
+
+
+def test_64_states_take_their_steps_from_the_data():
+    exact, _ = metrics.rms_error(transmission(np.zeros(63), states=64))
+    assert exact == pytest.approx(0, abs=1e-9)
+    # the 16 dB bit made 16.4 dB puts 0.4 dB on the 32 states that use it: 0.4 * sqrt(32 / 63)
+    errors = np.zeros(63)
+    errors[31:] = 0.4
+    value, _ = metrics.rms_error(transmission(errors, states=64))
+    assert value == pytest.approx(0.4 * np.sqrt(32 / 63), abs=1e-6)
+    assert value == pytest.approx(0.285079, abs=1e-5)
+
+
+def test_64_states_step_of_the_last_state():
+    errors = np.zeros(63)
+    errors[62] = -0.25
+    found = metrics.state_errors(transmission(errors, states=64))
+    assert found.shape == (63, FREQUENCIES)
+    assert found[62, 0] == pytest.approx(-0.25, abs=1e-9)
+    assert found[61, 0] == pytest.approx(0, abs=1e-9)
+
+
+def test_64_states_phase():
+    phases = np.zeros((64, FREQUENCIES))
+    phases[32:] = 3.0
+    value, _ = metrics.rms_phase(transmission(np.zeros(63), phases_deg=phases, states=64))
+    assert value == pytest.approx(3.0 * np.sqrt(32 / 63), abs=1e-6)
+
+
+@pytest.mark.parametrize("count", [1, 16, 31, 33, 48, 63, 65, 128])
+def test_other_state_counts_fail(count):
+    sdd21 = np.full((count, FREQUENCIES), 0.5, dtype=complex)
+    with pytest.raises(metrics.MetricError):
+        metrics.rms_error(sdd21)
     with pytest.raises(metrics.MetricError):
         metrics.rms_phase(sdd21)

@@ -2,7 +2,8 @@ import argparse
 import sys
 
 from verta import kit
-from verta.metrics import STATES
+
+WIDTHS = (5, 6)
 
 
 class Parser(argparse.ArgumentParser):
@@ -15,16 +16,23 @@ def _given(text):
     return text is not None and text.strip() != ""
 
 
-def parse(description, argv=None, corner=True, temp=False, state=False):
-    """Corner, temperature and state where asked, checked before anything is written."""
+def parse(description, argv=None, corner=True, temp=False, state=False, bits=False):
+    """Corner, temperature, state and width where asked, checked before anything is written."""
     parser = Parser(description=description)
+    if bits:
+        parser.add_argument("--bits", default="5", help="5 or 6, the width of the core")
     if corner:
         parser.add_argument("--corner", default="tt", help="tt, slow or fast (ss and ff name slow and fast)")
     if temp:
         parser.add_argument("--temp", help="-45 to 85 C; the corner's own by default")
     if state:
-        parser.add_argument("--state", required=True, help="0 to 31")
+        parser.add_argument("--state", required=True, help="0 to 31, or to 63 with --bits 6")
     options = parser.parse_args(argv)
+    if bits:
+        given = options.bits.strip() if _given(options.bits) else "5"
+        if given not in map(str, WIDTHS):
+            parser.error(f"width {options.bits!r} is not one of {' or '.join(map(str, WIDTHS))} bits")
+        options.bits = int(given)
     if not corner:
         return options
 
@@ -43,13 +51,14 @@ def parse(description, argv=None, corner=True, temp=False, state=False):
             parser.error(str(error))
 
     if state:
+        states = 2 ** (options.bits if bits else WIDTHS[0])
         given = options.state
         try:
             options.state = int(given)
         except ValueError:
             options.state = None
         if not _given(given):
-            parser.error(f"no state given; use 0 to {STATES - 1}")
-        if options.state is None or not 0 <= options.state < STATES:
-            parser.error(f"state {given!r} is outside the range; use 0 to {STATES - 1}")
+            parser.error(f"no state given; use 0 to {states - 1}")
+        if options.state is None or not 0 <= options.state < states:
+            parser.error(f"state {given!r} is outside the range; use 0 to {states - 1}")
     return options

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "verta.limits.toml"
 CONFIG = ROOT / "signoff" / "verta.toml"
+CONFIG6 = ROOT / "signoff" / "verta6.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 TEMP_RANGE = (-45.0, 85.0)
@@ -18,6 +19,7 @@ LEAF_CELLS = [
     "att_bt05", "att_bt1", "att_bt2", "att_bt4", "att_pi8", "att_drv", "ind_q15", "replica",
     "gen_banba", "gen_opamp", "gen_startup", "gen_lvlshift", "gen_dac", "gen_follower",
 ]
+LEAF_CELLS6 = LEAF_CELLS + ["att_pi16"]
 
 
 class KitError(Exception):
@@ -83,14 +85,22 @@ def header(name, temp=None, vdd=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def drawn():
-    """The cells that signoff/verta.toml simulates from their layout."""
-    return {entry["name"] for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("layout")}
+def leaf_cells(bits=5):
+    return LEAF_CELLS6 if bits == 6 else LEAF_CELLS
 
 
-def netlist(cells=LEAF_CELLS):
+def config(bits=5):
+    return CONFIG6 if bits == 6 else CONFIG
+
+
+def drawn(path=CONFIG):
+    """The cells that a configuration simulates from their layout."""
+    return {entry["name"] for entry in tomllib.loads(path.read_text()).get("cell", []) if entry.get("layout")}
+
+
+def netlist(cells=LEAF_CELLS, path=CONFIG):
     """Leaf cells as signoff gives them: drawn ones from their extraction, the rest from circuits/."""
-    text, layouts = [], drawn()
+    text, layouts = [], drawn(path)
     for cell in cells:
         if cell in layouts:
             path = EXTRACTED / f"{cell}.spice"

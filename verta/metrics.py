@@ -1,6 +1,7 @@
 import numpy as np
 
 STATES = 32
+STATE_COUNTS = (32, 64)
 STEP_DB = 0.5
 
 
@@ -10,8 +11,9 @@ class MetricError(Exception):
 
 def _transmission(sdd21):
     values = np.asarray(sdd21, dtype=complex)
-    if values.ndim != 2 or values.shape[0] != STATES or values.shape[1] < 1:
-        raise MetricError(f"expected Sdd21 of {STATES} states by frequency, got shape {values.shape}")
+    if values.ndim != 2 or values.shape[0] not in STATE_COUNTS or values.shape[1] < 1:
+        counts = " or ".join(map(str, STATE_COUNTS))
+        raise MetricError(f"expected Sdd21 of {counts} states by frequency, got shape {values.shape}")
     if not np.all(np.isfinite(values)) or np.any(values == 0):
         raise MetricError("Sdd21 holds a zero or non-finite value")
     return values
@@ -22,14 +24,14 @@ def loss_db(sdd):
 
 
 def state_errors(sdd21):
-    """Attenuation error of states 1 to 31 against the reference, in dB, by frequency."""
+    """Attenuation error of every state but the reference against it, in dB, by frequency."""
     loss = loss_db(_transmission(sdd21))
-    steps = STEP_DB * np.arange(1, STATES)[:, None]
+    steps = STEP_DB * np.arange(1, len(loss))[:, None]
     return loss[1:] - loss[0] - steps
 
 
 def phase_errors(sdd21):
-    """Insertion phase of states 1 to 31 against the reference, in degrees within +-180."""
+    """Insertion phase of every state but the reference against it, in degrees within +-180."""
     values = _transmission(sdd21)
     return np.angle(values[1:] / values[0], deg=True)
 
@@ -44,12 +46,12 @@ def worst(values):
 
 
 def rms_error(sdd21):
-    """RMS attenuation error over the 31 states at the worst frequency, and that frequency's index."""
+    """RMS attenuation error over the states but the reference at the worst frequency, and that frequency's index."""
     return worst(np.sqrt(np.mean(state_errors(sdd21) ** 2, axis=0)))
 
 
 def rms_phase(sdd21):
-    """RMS phase error over the 31 states at the worst frequency, and that frequency's index."""
+    """RMS phase error over the states but the reference at the worst frequency, and that frequency's index."""
     return worst(np.sqrt(np.mean(phase_errors(sdd21) ** 2, axis=0)))
 
 
