@@ -3,7 +3,7 @@
 * every ratio-setting resistor is built from one 25.6 ohm rppd unit (w=7.8u l=0.5u)
 
 * series switches, 72 um (14 ohm)
-* Their Coff, about 23 fF with wiring, is 216 ohm at 32 GHz across a 103 ohm arm. The attenuation state leans on
+* Their Coff, about 24 fF with wiring, is 204 ohm at 32 GHz across a 103 ohm arm. The attenuation state leans on
 * the MIMs across the shunt arms, which balance that leakage in amplitude and phase.
 xm1p INP gp OUTP VSS sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
 xm1n INN gn OUTN VSS sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u

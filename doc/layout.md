@@ -4,8 +4,8 @@ The attenuator core is drawn by `make layout`, which runs `layout/draw.py`. The 
 the kit's PCells (nmos, pmos, rppd, rsil, cmim, ptap1 and ntap1, made static by one batch KLayout run in
 `layout/devices.py`) and draws the wiring, vias and labels with gdstk. It reads each cell's device sizes from its
 schematic in `circuits/`, so the layout follows any change there. The GDS files go to `build/layout/`, one for
-each leaf cell and one for `atten_core`, and are never committed. `make layout-picture` writes
-`doc/core_layout.png`.
+each leaf cell and one each for `atten_core` and `atten_core6`, and are never committed. `make layout-picture`
+writes `doc/core_layout.png`.
 
 ![Attenuator core](core_layout.png)
 
@@ -13,7 +13,8 @@ each leaf cell and one for `atten_core`, and are never committed. `make layout-p
 
 The five cells sit side by side in signal order (0.5, 4, 8, 2 and 1 dB) on one centre line, each with its
 driver at its right, between a RAIL bus above and a VSS bus below. The series inductors lie outside the core
-and join the RF ports A*k*P/N and B*k*P/N.
+and join the RF ports A*k*P/N and B*k*P/N. The 6-bit core, `atten_core6`, is drawn the same way with six cells
+in the order 0.5, 4, 8, 16, 2 and 1 dB, the 16 dB cell (att_pi16) driven from ATT5.
 
 Each cell is drawn as its P half, which is placed again mirrored about the centre line for the N half. The
 switches across the halves (the shunt switches) sit on the centre line with their gate resistors beside them.
@@ -30,6 +31,12 @@ switch and, furthest from the RF path, the dc hold and gate resistors.
 | GSER, GSH | a Metal3 spine at the right edge joins both halves' gate resistors; GSH is on the shunt gate resistor |
 | Driver (att_drv) | two lv inverters side by side, nmos over a VSS rail with a ptap1, pmos in one NWell under a RAIL rail with an ntap1 |
 
+A Pi cell with a short row, such as att_pi16 with four series units and one shunt unit a side, spreads the
+pitch of its units so that the first switch across the halves and its gate resistor clear the second switch.
+Its halves also reach past the second switch's gate resistor, which would otherwise cross the GSER spine at the
+right edge and short GSH to GSER. The rule leaves the other cells as they were drawn before (compared polygon
+by polygon).
+
 ## Checks
 
 `signoff run signoff/atten_core.toml` runs the kit's KLayout DRC deck and a Magic and netgen match on each
@@ -45,6 +52,7 @@ Extracted wiring capacitance at the RF ports, from `signoff extract signoff/atte
 | att_bt2 | 6748 | 47.6 | 54.5 | 21.3 |
 | att_bt4 | 5461 | 49.3 | 50.7 | 25.3 |
 | att_pi8 | 9833 | 44.1 | 57.1 | 15.8 |
+| att_pi16 | 6711 | 24.7 | 34.4 | 8.1 |
 | att_drv | 14 | | | |
 
 The capacitance across each series switch is mostly the fingers' own Metal1, about 0.11 fF per um of width.
