@@ -69,6 +69,11 @@ lengths with ERR raised. The Python model (`verta/model.py`) predicts each state
 from block runs at the same corner, and reads each cell from the netlist that signoff simulates, so the
 extracted wiring capacitance is in it. `doc/datasheet.md` is the datasheet.
 
+The 6-bit version (31.5 dB) adds a 16 dB Pi cell, att_pi16, after the 8 dB cell in a core and top of its own
+(`circuits/atten_core6.sp` and `circuits/verta_top6.sp`), with the same generator, trim and replica and
+series inductors fitted for its cascade. `signoff/verta6.toml` holds it to the limits of the 5-bit rows, and
+`doc/budgets.md` gives the choice of its 16 dB bit.
+
 ![Attenuator core](doc/core_layout.png)
 
 ## Use
@@ -101,22 +106,25 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make compare` | compares gates on a fixed supply, on the untrimmed rail and on the trimmed rail into `doc/compare.md` |
 | `make switching` | runs the state-switching transient at the three corners into `doc/switching.md` |
 | `make touchstone CORNER=tt TEMP=27` | writes each state's 4-port S-parameters as .s4p files into `build/touchstone/` |
+| `python3 scripts/bit16.py` | compares the 16 dB bit as one Pi cell and as two 8 dB cells over the 64 states; `--tune` fits the 6-bit inductors |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations |
 
-Every target that simulates the attenuator reads the extracted cells, so it runs `make extract` first.
+`make sim`, `make sweep` and `make touchstone` take `BITS=6` for the 6-bit circuit, whose states run from 0
+to 63 (`make sim BITS=6 STATE=63`); its sweep goes into `doc/sweep6.md`. Every target that simulates the
+attenuator reads the extracted cells, so it runs `make extract` first.
 `make datasheet` runs `signoff run` on both configurations when their results are missing. CI runs `.ci/run`,
-which draws the core and runs `signoff run` on both configurations in `signoff/`.
+which draws the cores and runs `signoff run` on every configuration in `signoff/`.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
-| circuits | attenuator cells, drivers, inductor model, replica, generator blocks, core and top |
+| circuits | attenuator cells, drivers, inductor model, replica, generator blocks, the 5-bit and 6-bit cores and tops |
 | benches | the attenuator, core, model, logic, flow, switching and co-simulation benches and the generator decks |
 | rtl, tb, flow | verta_ctrl, its Icarus testbench, and its flow configuration and constraints |
 | layout | the core's gdstk script and its two KLayout helpers |
-| verta | the model, reduction, figures, trim choice, settling and envelope measurements, and kit set-up |
+| verta | the model, reduction, figures, cell cascade, trim choice, settling and envelope measurements, and kit set-up |
 | scripts | size, sim, sweep, trim, reference, crossings, mismatch, model, compare, switching, touchstone and datasheet |
-| signoff | the two configurations, their copied limits and the pending list |
+| signoff | the three configurations, the copied limits and the pending list |
 | tests | unit tests, their inputs in tests/cases, the planted faults in tests/faults |
 | doc | datasheet, design review, design failures, budgets, layout, sizing, and the records of the make targets |

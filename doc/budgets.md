@@ -36,6 +36,51 @@ drawn. The extracted switches are simulated finger by finger. The slowest runs a
 Newton misses more often and ngspice falls back to gmin stepping. The spec check of that run took 938 s on
 8 cores, and the whole of `.ci/run` about 18 minutes.
 
+One 6-bit run (trim search and 64 states, without the unpowered state) takes 42 to 68 s of ngspice CPU, and
+the 27 runs of `signoff run signoff/verta6.toml -j 2` on commit ecc26a5 took 1444 s together, with a spec
+check of 756 s on two cores.
+
+## 16 dB bit
+
+The 6-bit core takes its 16 dB bit from one Pi cell, att_pi16, placed after the 8 dB cell, so that the signal
+order is 0.5, 4, 8, 16, 2 and 1 dB. The other choice was att_pi8 twice on one bit. At the fast corner att_pi8
+falls about 0.3 dB short of its typical attenuation and leads it by about 3 deg. Two copies on one bit double
+that, which no choice of series inductors takes back at the other corners as well, and the third series switch
+adds 1.3 to 1.5 dB to the reference-state loss.
+
+A single 16 dB Pi cell loses attenuation through its off series switch. att_pi16's series switch of 72 um has
+about 24 fF of Coff with its wiring, which is 204 ohm at 32 GHz across a 103 ohm series arm. The MIMs across its
+shunt arms (235 fF each) balance that leakage in amplitude and phase. The same cascade with those MIMs removed
+gives 0.96 to 1.24 dB of RMS error and 21 deg of RMS phase error at every point.
+
+Each figure below is the worst over -45, 27 and 85 C at its corner, without mismatch. For two 8 dB cells the
+better of the two orders tried is given (0.5, 8, 4, 2, 8, 8 and 1 dB).
+
+| 16 dB bit | Corner | RMS error (dB) | RMS phase (deg) | Return loss (dB) | Reference loss at 32 GHz (dB) |
+|---|---|---|---|---|---|
+| one Pi cell | tt | 0.379 | 1.41 | 14.24 | 8.11 |
+| one Pi cell | slow | 0.460 | 2.65 | 13.54 | 8.33 |
+| one Pi cell | fast | 0.553 | 2.98 | 14.25 | 7.96 |
+| two 8 dB cells | tt | 0.639 | 1.50 | 10.96 | 9.50 |
+| two 8 dB cells | slow | 0.530 | 4.47 | 10.96 | 9.59 |
+| two 8 dB cells | fast | 0.842 | 4.85 | 10.82 | 9.48 |
+| one Pi cell without its MIMs | tt | 1.189 | 21.73 | 13.81 | 8.51 |
+| one Pi cell without its MIMs | slow | 1.239 | 21.88 | 13.63 | 8.78 |
+| one Pi cell without its MIMs | fast | 1.163 | 21.77 | 13.48 | 8.29 |
+
+The table comes from `python3 scripts/bit16.py` on commit a70f9ee, from the extracted cells. Each cell is
+simulated in ngspice behind its driver, with its gates on the rail that the trim sets at that corner and
+temperature, and the cells are cascaded in Python with the inductor model of `ind_q15`. The inductors of the
+two-cell options are fitted by the same routine (`verta/cascade.py`) that fitted those of `verta_top6`
+(`python3 scripts/bit16.py --tune`). On the whole circuit the chosen design agrees with the cascade within
+0.005 dB and 0.01 deg (`signoff sim signoff/verta6.toml atten6 --corner tt --samples 0 --at temp=27` and the
+same at the slow corner, -45 C, and the fast corner, 85 C, on commit a70f9ee).
+
+att_pi16's four sizes (series switch, unit width, the switch across the halves and the MIM) were fitted by a
+Nelder-Mead search over its extraction at five points (tt at 27 C, slow and fast at -45 and 85 C), with the
+cell drawn and extracted at every step and the inductors refitted each time. That search is not kept as a
+script.
+
 ## Op-amp offset
 
 The op-amp's input pair is unequal by design, 24 fingers on INP against 20 on INN, so the loop settles with VB

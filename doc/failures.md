@@ -217,3 +217,29 @@ and the nine points without mismatch.
 **Return-loss retune (commit e7b0d6e, kept).** The end cells and inductors were refitted for return loss,
 and in the CI run of commit 50f50d0 the worst RMS error is 0.4025 dB (fast, 85 C, sample 9) and the worst RMS
 phase error 2.60 deg (slow, 27 C, sample 6), so both stretch rows are met, with return loss at least 13.27 dB.
+
+## 6-bit core
+
+**Two 8 dB cells on the 16 dB bit missed the fast corner.** Three att_pi8 cells in the cascade, two on ATT5 and
+one on ATT4, gave at best 0.84 dB of RMS error and 4.85 deg of RMS phase error at the fast corner, 85 C, over two
+orders with their inductors fitted for each, and 9.6 dB of reference-state loss at the slow corner, 85 C. att_pi8
+is about 0.3 dB short and 3 deg ahead at the fast corner, and two copies on one bit double that. The 16 dB bit is
+now one Pi cell, att_pi16, sized for the 6-bit cascade (`doc/budgets.md`, 16 dB bit).
+
+**The first inductor fits left the reference state near 10 dB.** Fitting the six or seven series inductors for the
+errors and return loss alone put the reference-state loss at 32 GHz at 10.0 to 11.2 dB at the slow corner, 85 C,
+with either form of the 16 dB bit, because the fit lengthened the line wherever that bought accuracy. The fit now
+charges the loss above 9 dB at that point, and att_pi16's series switch was widened from 36 to 72 um, which took
+about 0.9 dB off the cell's own loss.
+
+**att_pi16 sized on its schematic lost its accuracy when drawn.** The schematic fit (a 77 um series switch,
+7.0 um units, a 51 um switch across the halves and 9.7 um MIMs) gave at worst 0.44 dB, 2.7 deg and 14.3 dB of
+return loss over five points of the cascade. Drawn and extracted, it gave 0.69 dB, 4.8 deg and 9.3 dB, with the
+inductors refitted, since the extraction adds about 25 and 34 fF at the ports and 8 fF across the series switch.
+The cell was fitted again with its layout drawn and extracted at every step.
+
+**The first drawn att_pi16 shorted GSH to GSER and to VSS.** Its row holds four series units and one shunt unit a
+side, so the gate resistor of the first switch across the halves ran into the second switch, and the second
+switch's gate resistor crossed the GSER spine at the cell's edge (`signoff extract signoff/atten_core.toml
+att_pi16`). A short row now spreads its unit pitch, and the halves reach past the last gate resistor
+(`doc/layout.md`).
