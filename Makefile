@@ -47,7 +47,7 @@ crossings:
 	$(PYTHON) scripts/crossings.py
 
 mismatch:
-	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)"
+	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)" --bits "$(BITS)"
 
 layout:
 	$(PYTHON) layout/draw.py

@@ -102,3 +102,20 @@ def test_bad_sample_count_is_refused_before_any_run(count):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "mismatch.md" not in done.stdout
+
+
+def test_six_bit_record_reads_its_own_configuration():
+    width = mismatch.WIDTHS[6]
+    rows = mismatch.limits(width)
+    assert rows["rms_atten_error"]["figure"] == "atten6.rms_error_db"
+    assert "phase_margin" not in rows
+    assert 'figure = "atten6.trim_code"' in mismatch.configuration(width)
+    assert all(bench == "atten6" for bench, *_ in width.runs)
+    assert mismatch.limits(mismatch.WIDTHS[5])["phase_margin"]["figure"] == "loop.phase_margin_deg"
+
+
+def test_unknown_width_is_refused_before_any_run():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "mismatch.py"), "--bits", "7"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "mismatch" not in done.stdout
