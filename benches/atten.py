@@ -461,8 +461,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         point = point_from_environment(options.bits)
-        # the 6-bit run leaves out the unpowered state, whose ngspice run of its own would lengthen the longest bench
-        record = simulate(point, unpowered=options.bits == ATT_BITS)
+        record = simulate(point)
         values = figures(record)
     except BenchError as error:
         sys.stderr.write(f"atten: {error}\n")
