@@ -28,7 +28,9 @@ UNPOWERED_SHUNT_OHMS = 1e10
 FREQUENCIES = np.linspace(25e9, 32e9, 15)
 SWEEP = "sp lin 15 25G 32G"
 OP_PLOT = "op1."
-PARENTS = ("rail_gen", "atten_core", "verta_top")
+# subcircuits above the leaf cells, which signoff leaves to the bench
+GENERATOR_PARENTS = ("gen_banba", "gen_opamp", "gen_dac", "rail_gen")
+PARENTS = GENERATOR_PARENTS + ("atten_core", "verta_top")
 ATT_BITS = 5
 TRIM_BITS = 4
 
@@ -41,6 +43,9 @@ TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xa
 # benches use, finds no matrix element there for a nodeset.
 GENERATOR = ("rail_gen",)
 RAIL_NODE = "rail"
+# the npn13G2 dummy ring, a bank of diodes fed by a current, is left to Newton: at 85 C it fails from a start near
+# its own solution, and finds it from none
+FREE_NODES = ("xtop.xgen.xcore.dum",)
 # continuation from the trim's solution to the point's own supply and temperature
 SUPPLY_STEP = 0.05
 TEMP_STEP = 5.0
@@ -138,7 +143,7 @@ def generator_nodes(point):
             if not paths:
                 raise BenchError(f"verta_top holds no {child}")
             for path in paths:
-                names += nodes.internal_nodes(found, child, path)
+                names += [node for node in nodes.internal_nodes(found, child, path) if node not in FREE_NODES]
     except nodes.NetlistError as error:
         raise BenchError(f"the netlist does not read: {error}") from None
     return names

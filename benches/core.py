@@ -7,10 +7,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import atten  # noqa: E402
-from verta import kit  # noqa: E402
 
-# leaves that stay schematic: the rail generator, the replica and the inductor model
-SCHEMATIC_CELLS = ("ind_q15", "replica", "gen_banba", "gen_opamp", "gen_startup", "gen_lvlshift", "gen_dac", "gen_follower")
+# leaves that stay schematic here: the rail generator, whose drawn cells this configuration does not extract, the
+# replica and the inductor model
+SCHEMATIC_CELLS = ("ind_q15", "replica", "gen_npn", "gen_pair", "gen_mirror", "gen_startup", "gen_lvlshift", "gen_follower")
 FIGURES = ("rms_error_db", "rms_error_freq_ghz", "rms_phase_deg", "return_loss_db", "ref_il_32g_db", "trim_code",
            "trim_at_limit", "rail_v", "ngspice_cpu_s")
 
@@ -20,7 +20,7 @@ def netlist(point):
     if not point.netlist.is_file():
         raise atten.BenchError(f"{point.netlist} is missing")
     try:
-        schematics = kit.netlist(SCHEMATIC_CELLS)
+        schematics = "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in SCHEMATIC_CELLS)
     except OSError as error:
         raise atten.BenchError(f"a leaf cell is missing: {error.filename}") from None
     path = point.folder / "core_cells.spice"

@@ -1,4 +1,7 @@
 Verta rail generator: loop gain of the Banba amplifier, broken at its output
+.include ../circuits/gen_banba.sp
+.include ../circuits/gen_opamp.sp
+.include ../circuits/gen_dac.sp
 .include rail_load.sp
 
 * supplies, with their final value for the operating point of the ac analyses

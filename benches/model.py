@@ -186,10 +186,11 @@ def reduce_blocks(currents, sections, temp):
 
 def noise_deck(point, code, start):
     """The rail generator at its trimmed code, loaded by the replica and the five drivers, and a lone rppd."""
-    path = point.circuits / "rail_gen.sp"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = ["* verta rail noise", *includes(point), f".include {path.resolve()}", "",
+    paths = [point.circuits / f"{name}.sp" for name in atten.GENERATOR_PARENTS]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    lines = ["* verta rail noise", *includes(point), *(f".include {path.resolve()}" for path in paths), "",
              "xgen trim0 trim1 trim2 trim3 rail vdda vddd 0 rail_gen",
              "xrep rep_f rep_s rail 0 replica", "rforce rep_f 0 1k"]
     lines += [f"xdrv{bit} att{bit} gser{bit} gsh{bit} rail 0 att_drv" for bit in range(ATT_BITS)]

@@ -1,4 +1,7 @@
 Verta rail generator: start-up from a 10 us supply ramp
+.include ../circuits/gen_banba.sp
+.include ../circuits/gen_opamp.sp
+.include ../circuits/gen_dac.sp
 .include ../circuits/rail_gen.sp
 .include rail_load.sp
 

@@ -1,15 +1,9 @@
 .subckt gen_dac TRIM0 TRIM1 TRIM2 TRIM3 GP VG VDDA VDDD VSS
 
-* fixed part, 66 units of 0.18 uA
-xmf VG GP VDDA VDDA sg13_hv_pmos w=16u l=5.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-
-* code units
+* mirror array: the fixed part and the code units
 * One unit moves RAIL by 19 mV, which spans 0.80 to 1.08 V at tt and 27 C. The crossings of MOS against passives
 * then trim at codes 1 and 14, and code 15 stays below 1.2 V with fast MOS and slow HBT at 85 C.
-xmu0 D0 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmu1 D1 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=2 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmu2 D2 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmu3 D3 GP VDDA VDDA sg13_hv_pmos w=0.6u l=14u ng=1 m=8 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmir GP VG D0 D1 D2 D3 VDDA VSS gen_mirror
 
 * bit switches, on with their gate low
 xsw0 VG S0 D0 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,8 +17,8 @@ xls1 TRIM1 H1 S1 VDDA VDDD VSS gen_lvlshift
 xls2 TRIM2 H2 S2 VDDA VDDD VSS gen_lvlshift
 xls3 TRIM3 H3 S3 VDDA VDDD VSS gen_lvlshift
 
-* load, fitted with R1 of the core
-xrl VG VSS VSS rppd w=2u l=40.08u b=23
+* load, fitted with R1 of the core: 15.5 kohm for a unit current 8.5 times the earlier code unit's
+xrl VG VSS VSS rppd w=2u l=38.18u b=2
 
 * wire load estimate
 cwg VG VSS 10f

@@ -10,11 +10,8 @@ xmb3 PB PB VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * input stage
 * tail 10 uA
 xmt T PB VDDA VDDA sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 400 um2 a side, because the offset reaches RAIL ten times larger
-* INP has 24 fingers against 20, so the loop settles with INP 9 mV above INN. A core whose npn13G2 barely
-* conduct gives two equal branch voltages, and this offset drives it on to its operating point.
-xm1 X1 INN T T sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xm2 X2 INP T T sg13_hv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+* input pair, 20 fingers on INN against 24 on INP, interdigitated
+xp X1 X2 INN INP T VSS gen_pair
 xm3 X1 X1 VSS VSS sg13_hv_nmos w=40u l=5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xm4 X2 X1 VSS VSS sg13_hv_nmos w=40u l=5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
@@ -23,9 +20,9 @@ xm4 X2 X1 VSS VSS sg13_hv_nmos w=40u l=5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.
 xm6 OUT X2 VSS VSS sg13_hv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 xm7 OUT PB VDDA VDDA sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* miller compensation, 2.9 pF and 6 kohm
+* miller compensation, 2.9 pF and 13 kohm, whose zero sits near the output pole of the gate load on GP
 xcc X2 Z cap_cmim w=44u l=44u
-xrz Z OUT VSS rppd w=1u l=23u b=0
+xrz Z OUT VSS rppd w=1u l=50u b=0
 
 * wire load estimate
 cwx X2 VSS 5f

@@ -49,6 +49,9 @@ SLOW_EDITS = (
     ("pwl(0 0 10u {vdd})", "pwl(0 0 1m {vdd})"),
     ("tran 10n 100u", "tran 100n 1.09m"),
     ("at=100u", "at=1.09m"),
+    (".include ../circuits/gen_banba.sp", ".include ../../circuits/gen_banba.sp"),
+    (".include ../circuits/gen_opamp.sp", ".include ../../circuits/gen_opamp.sp"),
+    (".include ../circuits/gen_dac.sp", ".include ../../circuits/gen_dac.sp"),
     (".include ../circuits/rail_gen.sp", ".include ../../circuits/rail_gen.sp"),
     (".include rail_load.sp", ".include ../../benches/rail_load.sp"),
 )

@@ -20,7 +20,7 @@ def stand_in(tmp_path, temp=27.0, edit=None):
     """A project folder with the stand-in top, and the environment that signoff would give the bench."""
     circuits = tmp_path / "circuits"
     circuits.mkdir()
-    for name in ("rail_gen", "atten_core", "verta_top"):
+    for name in atten.PARENTS:
         text = (STAND_IN / f"{name}.sp").read_text()
         if edit and name in edit:
             text = text.replace(*edit[name])

@@ -16,7 +16,7 @@ PROCESS_NAMES = {"ss": "slow", "ff": "fast"}
 
 LEAF_CELLS = [
     "att_bt05", "att_bt1", "att_bt2", "att_bt4", "att_pi8", "att_drv", "ind_q15", "replica",
-    "gen_banba", "gen_opamp", "gen_startup", "gen_lvlshift", "gen_dac", "gen_follower",
+    "gen_npn", "gen_pair", "gen_mirror", "gen_startup", "gen_lvlshift", "gen_follower",
 ]
 
 
@@ -84,8 +84,9 @@ def header(name, temp=None, vdd=None, seed=None):
 
 
 def drawn():
-    """The cells that signoff/verta.toml simulates from their layout."""
-    return {entry["name"] for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("layout")}
+    """The cells that signoff/verta.toml simulates from their layout, each with the project's own netlist if any."""
+    return {entry["name"]: entry.get("extracted") for entry in tomllib.loads(CONFIG.read_text()).get("cell", [])
+            if entry.get("layout")}
 
 
 def netlist(cells=LEAF_CELLS):
@@ -93,7 +94,7 @@ def netlist(cells=LEAF_CELLS):
     text, layouts = [], drawn()
     for cell in cells:
         if cell in layouts:
-            path = EXTRACTED / f"{cell}.spice"
+            path = ROOT / layouts[cell] if layouts[cell] else EXTRACTED / f"{cell}.spice"
             if not path.is_file():
                 raise KitError(f"{path} is missing; run make extract")
         else:

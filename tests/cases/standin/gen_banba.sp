@@ -1,0 +1,1 @@
+* stand-in: the stand-in rail_gen holds no Banba core
