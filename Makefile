@@ -48,16 +48,16 @@ crossings:
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)"
 
-# Magic's netlist of the npn array, with the npn13G2 self-heating that its extraction turns back on switched off
+# Magic's netlist of the npn array with the npn13G2 self-heating off, which its extraction turns back on. An array
+# that does not match its schematic leaves no netlist, and lvs says why.
 layout:
 	$(PYTHON) layout/draw.py
 	$(PYTHON) layout/generator.py
-	signoff extract signoff/gen_npn.toml gen_npn
-	sed 's/ npn13g2 .*/& selft=0/' build/extracted/gen_npn.spice > build/layout/gen_npn.spice
+	rm -f build/layout/gen_npn.spice
+	-signoff extract -D netlist= signoff/gen_npn.toml gen_npn && sed 's/ npn13g2 .*/& selft=0/' build/extracted/gen_npn.spice > build/layout/gen_npn.spice
 
 extract: layout
 	signoff extract signoff/atten_core.toml
-	signoff extract signoff/gen_npn.toml
 	signoff extract signoff/gen_pair.toml
 	signoff extract signoff/gen_mirror.toml
 
