@@ -63,3 +63,4 @@ extract: layout
 
 layout-picture:
 	$(PYTHON) layout/draw.py --picture doc/core_layout.png
+	$(PYTHON) layout/generator.py --picture doc

@@ -669,9 +669,10 @@ def library(cells):
     return found
 
 
-def picture(name, out):
+def picture(name, out, width=1600):
     Path(out).unlink(missing_ok=True)
-    klayout("picture.py", out, f"draw {out}", gds=f"{BUILD / name}.gds", lyp=KLAYOUT_TECH / "tech" / "sg13g2.lyp", out=out)
+    klayout("picture.py", out, f"draw {out}", gds=f"{BUILD / name}.gds", lyp=KLAYOUT_TECH / "tech" / "sg13g2.lyp", out=out,
+            width=width)
 
 
 def main(arguments):

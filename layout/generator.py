@@ -273,18 +273,20 @@ def gen_mirror(kit):
     return cell
 
 
-CELLS = {"gen_npn": gen_npn, "gen_pair": gen_pair, "gen_mirror": gen_mirror}
+# each cell's drawing function, and the width of its picture in pixels, which keeps each file under 200 kB
+CELLS = {"gen_npn": (gen_npn, 800), "gen_pair": (gen_pair, 1200), "gen_mirror": (gen_mirror, 800)}
 
 
 def main(arguments):
     kit = Kit(GENERATOR_DEVICES)
-    for name, draw in CELLS.items():
+    for name, (draw, _) in CELLS.items():
         library([draw(kit).cell]).write_gds(str(BUILD / f"{name}.gds"))
     print(f"layout: {', '.join(CELLS)} in {BUILD}")
     if arguments[:1] == ["--picture"]:
-        for name in CELLS:
-            picture(name, f"{arguments[1]}/{name}.png")
-            print(f"layout: {arguments[1]}/{name}.png")
+        for name, (_, width) in CELLS.items():
+            out = f"{arguments[1]}/{name}_layout.png"
+            picture(name, out, width)
+            print(f"layout: {out}")
 
 
 if __name__ == "__main__":

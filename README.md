@@ -50,6 +50,8 @@ plots of the main curves, from the same run. The drawn cells pass DRC and LVS. T
 `fault_startup` (the start-up injector removed, caught by startup_settling), `fault_model` (the 8 dB cell's series
 switches drawn at a tenth of their width, caught by function_typical), `fault_logic` (SDO retimed on the rising
 edge, caught by the logic bench) and `fault_layout` (a hold-resistor via dropped, caught by LVS of the core).
+The generator's three drawn cells have configurations of their own, and `fault_npn_unit` (one A unit of the
+npn13G2 array wired to C2) is caught by LVS of the array.
 signoff labels every row of signoff/verta.toml "on the schematic" because the generator is schematic, although
 the drawn cells in those runs are extracted. The crossings of process, passives, supply and temperature are
 recorded in `doc/crossings.md`, the longer mismatch record in `doc/mismatch.md`, the model against the
@@ -62,7 +64,9 @@ The 0.5, 1, 2 and 4 dB cells are bridged-T cells and the 8 dB cell is a Pi cell,
 with low temperature and process variations for Ka-band phased-array applications" (Lei et al., Section 2).
 Every circuit is hand-written SPICE in `circuits/`, one subcircuit a file. The attenuator core is drawn with
 gdstk from the kit's device cells (`make layout`, described in `doc/layout.md`), and every attenuator row
-simulates its extraction, capacitance only. The rail generator, the replica and the inductors stay schematic.
+simulates its extraction, capacitance only. The rail generator's matched devices, the npn13G2 array, the
+op-amp's input pair and the DAC's mirror, are drawn and extracted too; the rest of the generator, the replica and
+the inductors stay schematic.
 The control logic verta_ctrl (`rtl/verta_ctrl.sv`) is synthesisable SystemVerilog on the kit's 1.2 V cells. It
 loads ATT[4:0] from an 8-bit serial frame on LE, or from D[4:0] in parallel mode, and discards frames of other
 lengths with ERR raised. The Python model (`verta/model.py`) predicts each state's S-parameters and noise figure
@@ -92,9 +96,9 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make sweep` | runs all 32 states at every corner and temperature into `doc/sweep.md` |
 | `make trim CORNER=ff` | prints the trim search of one corner |
 | `make reference` | runs the sensitivity of the errors to Ron and to each material, and the trim reference at the resistor corners, into `doc/reference.md` |
-| `make layout` | draws the core into `build/layout/` (KLayout makes the kit's device cells) |
+| `make layout` | draws the core and the generator's three cells into `build/layout/` (KLayout makes the kit's device cells) |
 | `make extract` | extracts the drawn cells into `build/extracted/` |
-| `make layout-picture` | draws `doc/core_layout.png` |
+| `make layout-picture` | draws `doc/core_layout.png` and a picture of each generator cell |
 | `make crossings` | runs the benches at the crossings of process, passives, supply and temperature into `doc/crossings.md` |
 | `make mismatch` | runs 100 mismatch samples a point into `doc/mismatch.md` |
 | `make model` | runs the model beside the transistors at the typical corner into `doc/model.md`, with a 1000-die estimate |
@@ -105,7 +109,7 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 
 Every target that simulates the attenuator reads the extracted cells, so it runs `make extract` first.
 `make datasheet` runs `signoff run` on both configurations when their results are missing. CI runs `.ci/run`,
-which draws the core and runs `signoff run` on both configurations in `signoff/`.
+which draws the core and the generator cells and runs `signoff run` on every configuration in `signoff/`.
 
 ## Files
 
@@ -114,9 +118,9 @@ which draws the core and runs `signoff run` on both configurations in `signoff/`
 | circuits | attenuator cells, drivers, inductor model, replica, generator blocks, core and top |
 | benches | the attenuator, core, model, logic, flow, switching and co-simulation benches and the generator decks |
 | rtl, tb, flow | verta_ctrl, its Icarus testbench, and its flow configuration and constraints |
-| layout | the core's gdstk script and its two KLayout helpers |
+| layout | the core's and the generator cells' gdstk scripts and their two KLayout helpers |
 | verta | the model, reduction, figures, trim choice, settling and envelope measurements, and kit set-up |
 | scripts | size, sim, sweep, trim, reference, crossings, mismatch, model, compare, switching, touchstone and datasheet |
-| signoff | the two configurations, their copied limits and the pending list |
+| signoff | the configurations, the copied limits and the pending list |
 | tests | unit tests, their inputs in tests/cases, the planted faults in tests/faults |
 | doc | datasheet, design review, design failures, budgets, layout, sizing, and the records of the make targets |

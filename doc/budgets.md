@@ -14,6 +14,14 @@ nominal code. At the typical corner and 3.3 V the rail reads 0.932, 0.950 and 0.
 The shallow slope leaves the 85 C rail near 0.97 V instead of the plan's 1.05 V, which is the main reason the
 1.2 V ceiling holds with margin even for fast MOS with slow HBT, and no ceiling clamp was needed.
 
+## Generator current
+
+The DAC's mirror is built of one 3u/7.5u unit of 1.5 uA, 8.5 times the earlier code unit's current, because a
+unit narrow enough to carry the old current at a sensible area no longer followed the core's current sources over
+temperature. Its load was cut to 15.5 kohm to keep the same rail, so the generator draws 240 uA at the typical
+corner, 3.3 V and 27 C (`signoff sim signoff/verta.toml idle --corner tt --samples 0`), against the plan's 200 uA
+and a limit of 400 uA. The larger gate area on GP moved the op-amp's Miller zero resistor from 6 to 13 kohm.
+
 | Trim | Value | Run |
 |---|---|---|
 | step | 19.1 mV a code | `signoff sim signoff/verta.toml rail --corner tt --at temp=27 --samples 0`, commit dea65de |

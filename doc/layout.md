@@ -68,3 +68,45 @@ held at its trimmed value, and the series inductors were retuned for the typical
 | att_pi8 shunt switches | 36.6 um | 54.9 um |
 | att_pi8 MIMs | 6.27 um square | 8.66 um square |
 | series inductors, input to output | 20, 226, 219, 234, 253, 23 pH | 22, 260, 186, 234, 234, 22 pH |
+
+# Generator cells
+
+The generator's matched devices are three leaf cells, drawn by `layout/generator.py` with the core's drawing
+helpers and the kit's PCells, and sized from their schematics in `circuits/`. `make layout` runs it after the
+core's script. The Banba core, the op-amp and the DAC stay schematic and instantiate them; the benches include
+these three as parents. Each cell has a configuration of kind analog (`signoff/gen_npn.toml`,
+`signoff/gen_pair.toml`, `signoff/gen_mirror.toml`) with one row on the cell alone, and its layout key in
+`signoff/verta.toml`, so that every whole-circuit row simulates its extraction.
+
+| Cell | Ports | Devices | Plan | Area (um²) |
+|---|---|---|---|---|
+| gen_npn | A C2 DUM VSS | 16 npn13G2 on A and 128 on C2, each diode-connected with its emitter on VSS; 52 dummies diode-connected on DUM | 14 by 14 units abutted: A at rows and columns 1, 4, 7 and 10 of the 12 by 12 core, a ring of dummies around it; each row has a VSS strip on Metal3 through its emitters and Metal2 tracks for its diode nets, joined by Metal3 spines at the right | 9207 |
+| gen_pair | X1 X2 INN INP T VSS | 10 units on INN and 12 on INP, each two hv PMOS fingers of 10u/2u about one drain; a dummy unit at each end | one row, B A B A B ... B mirrored about the middle; gate buses below the row, drain buses above it, the well tap (T) over them and a substrate tie (VSS) below | 2384 |
+| gen_mirror | GP VG D0 D1 D2 D3 VDDA VSS | 81 hv PMOS of 3u/7.5u, 66 into VG and 1, 2, 4 and 8 into D0 to D3; 40 dummies | 11 by 11: each code bit point-symmetric about the middle unit, which is D0, and a ring of dummies; each row's well tap is its VDDA strap, its Metal2 tracks carry GP and the drains of its units to Metal3 spines at the right | 11543 |
+
+| Configuration | Row | Limit | Worst, 10 mismatch samples at tt, slow and fast |
+|---|---|---|---|
+| gen_npn | npn_ptat_error: PTAT slope of ΔV_BE at 10 uA a side, against the A units alone at an eighth of the current | mean ± 3 sigma within ±4.5 % | -3.82 % |
+| gen_pair | pair_offset_sigma: input offset on the op-amp's mirror load, held free of mismatch | sigma at most 0.5 mV | 0.330 mV |
+| gen_mirror | mirror_ratio_error: worst code bit against the fixed part, per unit | mean + 3 sigma at most 2 % | 1.20 % |
+
+The npn row compares the pair with its own devices at a 1:8 current ratio, because the kit's emission coefficient
+(1.018, rising with temperature) puts the slope of every 1:8 pair 7.2 % above k/q·ln 8; the bench prints that
+figure too (`kq_error_pct`). Its spread comes from the kit's 10 % area mismatch of each npn13G2 unit, 1.3 % sigma
+for 16 against 128 units, and 4.5 % of ΔV_BE is the plan's 25 mV line for mismatch at RAIL.
+
+Magic's netlist of an npn13G2 carries no selft, so self-heating comes back on in the extraction, and the
+start-up transient then stalls at 85 C. `make layout` therefore writes the project's netlist of gen_npn,
+`build/layout/gen_npn.spice`, as Magic's with selft=0 on every unit, and both configurations that simulate the
+array name it under `extracted`. An npn13G2 with no bias stops Newton at 27 and 85 C, so the dummies are
+diode-connected on DUM and fed 3.8 uA by a PMOS from GP in gen_banba; the attenuator bench leaves DUM without a
+starting value, because Newton from a start near its own solution fails there at 85 C.
+
+The planted fault `fault_npn_unit` wires one A unit of the array to C2, 15 units against 129, and is caught by
+the match of gen_npn.
+
+![npn13G2 array](gen_npn_layout.png)
+
+![Input pair](gen_pair_layout.png)
+
+![DAC mirror](gen_mirror_layout.png)
