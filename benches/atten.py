@@ -29,6 +29,8 @@ UNPOWERED_SHUNT_OHMS = 1e10
 FREQUENCIES = np.linspace(25e9, 32e9, 15)
 SWEEP = "sp lin 15 25G 32G"
 OP_PLOT = "op1."
+# subcircuits above the leaf cells, which signoff leaves to the bench
+GENERATOR_PARENTS = ("gen_banba", "gen_opamp", "gen_dac", "rail_gen")
 ATT_BITS = 5
 # core and top of each width; the 5-bit ones are the default everywhere
 TOPS = {5: ("atten_core", "verta_top"), 6: ("atten_core6", "verta_top6")}
@@ -43,6 +45,9 @@ TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xa
 # benches use, finds no matrix element there for a nodeset.
 GENERATOR = ("rail_gen",)
 RAIL_NODE = "rail"
+# the npn13G2 dummy ring, a bank of diodes fed by a current, is left to Newton: at 85 C it fails from a start near
+# its own solution, and finds it from none
+FREE_NODES = ("xtop.xgen.xcore.dum",)
 # continuation from the trim's solution to the point's own supply and temperature
 SUPPLY_STEP = 0.05
 TEMP_STEP = 5.0
@@ -131,7 +136,7 @@ def widths(bits):
 
 
 def parents(point):
-    return ["rail_gen", *widths(point.bits)]
+    return [*GENERATOR_PARENTS, *widths(point.bits)]
 
 
 def parent_texts(point):
@@ -154,7 +159,7 @@ def generator_nodes(point):
             if not paths:
                 raise BenchError(f"{top} holds no {child}")
             for path in paths:
-                names += nodes.internal_nodes(found, child, path)
+                names += [node for node in nodes.internal_nodes(found, child, path) if node not in FREE_NODES]
     except nodes.NetlistError as error:
         raise BenchError(f"the netlist does not read: {error}") from None
     return names

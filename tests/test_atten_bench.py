@@ -20,7 +20,7 @@ def stand_in(tmp_path, temp=27.0, edit=None):
     """A project folder with the stand-in top, and the environment that signoff would give the bench."""
     circuits = tmp_path / "circuits"
     circuits.mkdir()
-    for name in ("rail_gen", "atten_core", "verta_top", "atten_core6", "verta_top6"):
+    for name in (*atten.GENERATOR_PARENTS, "atten_core", "verta_top", "atten_core6", "verta_top6"):
         text = (STAND_IN / f"{name}.sp").read_text()
         if edit and name in edit:
             text = text.replace(*edit[name])
@@ -95,8 +95,9 @@ def test_six_bits_exact_pads_give_no_error(tmp_path):
     assert values["return_loss_db"] > 40
     assert values["ref_il_32g_db"] < 0.01
     assert values["op_fallbacks"] == 0
-    # the 6-bit run has no unpowered state
-    assert "unpowered_atten_db" not in values and "unpowered_fallbacks" not in values
+    # the stand-in pads hold their state without a rail, so the unpowered state reads the top state's 31.5 dB
+    assert values["unpowered_atten_db"] == pytest.approx(31.5, abs=0.01)
+    assert values["unpowered_fallbacks"] == 0
     assert len(list((tmp_path / "run").glob("state*.data"))) == 64
 
 

@@ -17,7 +17,7 @@ PROCESS_NAMES = {"ss": "slow", "ff": "fast"}
 
 LEAF_CELLS = [
     "att_bt05", "att_bt1", "att_bt2", "att_bt4", "att_pi8", "att_drv", "ind_q15", "replica",
-    "gen_banba", "gen_opamp", "gen_startup", "gen_lvlshift", "gen_dac", "gen_follower",
+    "gen_npn", "gen_pair", "gen_mirror", "gen_startup", "gen_lvlshift", "gen_follower",
 ]
 LEAF_CELLS6 = LEAF_CELLS + ["att_pi16"]
 
@@ -94,8 +94,9 @@ def config(bits=5):
 
 
 def drawn(path=CONFIG):
-    """The cells that a configuration simulates from their layout."""
-    return {entry["name"] for entry in tomllib.loads(path.read_text()).get("cell", []) if entry.get("layout")}
+    """The cells that a configuration simulates from their layout, each with the project's own netlist if any."""
+    return {entry["name"]: entry.get("extracted") for entry in tomllib.loads(path.read_text()).get("cell", [])
+            if entry.get("layout")}
 
 
 def netlist(cells=LEAF_CELLS, path=CONFIG):
@@ -103,12 +104,12 @@ def netlist(cells=LEAF_CELLS, path=CONFIG):
     text, layouts = [], drawn(path)
     for cell in cells:
         if cell in layouts:
-            path = EXTRACTED / f"{cell}.spice"
-            if not path.is_file():
-                raise KitError(f"{path} is missing; run make extract")
+            source = ROOT / layouts[cell] if layouts[cell] else EXTRACTED / f"{cell}.spice"
+            if not source.is_file():
+                raise KitError(f"{source} is missing; run make extract")
         else:
-            path = ROOT / "circuits" / f"{cell}.sp"
-        text.append(path.read_text() + "\n")
+            source = ROOT / "circuits" / f"{cell}.sp"
+        text.append(source.read_text() + "\n")
     return "".join(text)
 
 
