@@ -28,7 +28,9 @@ test:
 model: extract
 	$(PYTHON) scripts/model.py
 
-datasheet: extract build/signoff/verta/spec/values.csv build/signoff/atten_core/spec/values.csv
+SIGNED = verta atten_core verta6 gen_npn gen_pair gen_mirror
+
+datasheet: extract $(foreach name,$(SIGNED),build/signoff/$(name)/spec/values.csv)
 	$(PYTHON) scripts/datasheet.py
 
 build/signoff/%/spec/values.csv:

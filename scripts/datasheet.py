@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -19,17 +20,25 @@ SHEET = DOC / "datasheet.md"
 README = ROOT / "README.md"
 README_START = "<!-- binding rows, written by make datasheet -->"
 README_END = "<!-- end of binding rows -->"
-CONFIGS = {"verta": ROOT / "signoff" / "verta.toml", "atten_core": ROOT / "signoff" / "atten_core.toml"}
+CONFIGS = {name: ROOT / "signoff" / f"{name}.toml"
+           for name in ("verta", "atten_core", "verta6", "gen_npn", "gen_pair", "gen_mirror")}
+# configurations whose rows are the project's own, with no locked limits file
+OWN_ROWS = ("verta6", "gen_npn", "gen_pair", "gen_mirror")
+GENERATOR_CELLS = ("gen_npn", "gen_pair", "gen_mirror")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # signoff names a configuration's netlist schematic while any block in it is, so each row's source is named by its bench
 SOURCES = {
-    "atten": "extracted core, schematic generator",
-    "core": "extracted core",
-    "model": "model, and the extracted core",
-    "cosim": "extracted core, RTL in Icarus",
-    "switching": "extracted core, schematic generator",
-    "loop": "schematic", "startup": "schematic", "rail": "schematic", "idle": "schematic",
+    "atten": "extracted core and generator cells",
+    "atten6": "extracted core and generator cells",
+    "core": "extracted core, schematic generator",
+    "model": "model, and the extracted core and generator cells",
+    "cosim": "extracted core and generator cells, RTL in Icarus",
+    "cosim6": "extracted core and generator cells, RTL in Icarus",
+    "switching": "extracted core and generator cells",
+    "loop": "generator, its cells extracted", "startup": "generator, its cells extracted",
+    "rail": "generator, its cells extracted", "idle": "generator, its cells extracted",
+    "npn": "extracted cell", "pair": "extracted cell", "mirror": "extracted cell",
     "logic": "RTL in Icarus",
     "flow": "routed block",
 }
@@ -116,10 +125,10 @@ def row_table(config, values):
 
 
 def binding_table(config, values):
-    """The specification's own rows of a configuration, stretch rows left out, for README."""
+    """The rows of a configuration's locked limits, or its own rows where it has none, stretch rows left out."""
     table = tomllib.loads(Path(config).read_text())
     lines = []
-    for name, row in rows(ROOT / table["include"]).items():
+    for name, row in (rows(ROOT / table["include"]) if "include" in table else rows(config)).items():
         if row.get("stretch"):
             continue
         if name not in values:
@@ -133,17 +142,23 @@ def binding_table(config, values):
     return lines
 
 
-def write_readme(label, values, core_values):
-    """README's table of binding rows, between its two marker lines."""
+def write_readme(label, values):
+    """README's tables of binding rows, between its two marker lines, from the values of each configuration."""
     text = README.read_text()
     head, start, rest = text.partition(README_START)
     _, end, tail = rest.partition(README_END)
     if not start or not end:
         raise SheetError(f"README.md lacks the lines {README_START!r} and {README_END!r}")
+    columns = ["| Row | Limit | Worst | Margin | Simulated on |", "|---|---|---|---|---|"]
     table = [f"Every binding row, worst over the corners, temperatures and mismatch samples that it names, from {label}. "
-             "The margin is positive where the row is met.", "",
-             "| Row | Limit | Worst | Margin | Simulated on |", "|---|---|---|---|---|",
-             *binding_table(CONFIGS["verta"], values), *binding_table(CONFIGS["atten_core"], core_values)]
+             "The margin is positive where the row is met.", "", *columns]
+    for name in ("verta", "atten_core"):
+        table += binding_table(CONFIGS[name], values[name])
+    table += ["", "The 6-bit circuit and the drawn generator cells are held by the project's own rows, at the limits of "
+              "the specification's rows where one applies, from the same run.", "",
+              "| Configuration | Row | Limit | Worst | Margin | Simulated on |", "|---|---|---|---|---|---|"]
+    for name in OWN_ROWS:
+        table += [f"| {name} {line}" for line in binding_table(CONFIGS[name], values[name])]
     README.write_text(head + start + "\n" + "\n".join(table) + "\n" + end + tail)
 
 
@@ -160,6 +175,19 @@ def run_figures(run, bench):
             raise SheetError(f"{log} holds no figures")
         found[log.parent.name] = figures
     return found
+
+
+def drawn_checks(run, checks=("drc", "lvs")):
+    """Whether each of a configuration's drawn checks passed in its last run, as words for the datasheet."""
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise SheetError(f"{path} is missing; run signoff run on its configuration first")
+    try:
+        found = json.loads(path.read_text())["checks"]
+        states = {check: found[check]["status"] for check in checks}
+    except (ValueError, KeyError, TypeError):
+        raise SheetError(f"{path} does not give the status of {' and '.join(checks)}") from None
+    return states
 
 
 def corner_figures(found, corners):
@@ -281,23 +309,25 @@ CONDITIONS = """| Condition | Range |
 | Junction temperature | -45 to 85 C |"""
 
 
-def document(label, core_label, values, core_values, atten_runs, extras):
+def document(label, values, atten_runs, extras):
     low_unpowered, _ = figure_range(atten_runs, "unpowered_atten_db")
+    low_unpowered6, _ = figure_range(extras["atten6"], "unpowered_atten_db")
     codes = sorted({int(figures["trim_code"]) for figures in atten_runs.values() if "trim_code" in figures})
     at_limit = sum(int(figures.get("trim_at_limit", 0)) for figures in atten_runs.values())
-    start = worst(rows(CONFIGS["verta"])["startup_supply"], values["startup_supply"])
+    start = worst(rows(CONFIGS["verta"])["startup_supply"], values["verta"]["startup_supply"])
     lines = [
         "# Verta datasheet",
         "",
         "Verta is a 5-bit differential step attenuator for 25 to 32 GHz in IHP SG13G2, with 0.5 dB steps over a "
-        "15.5 dB range, for the amplitude taper of one transmit element of a Ka-band phased array. Its NMOS switches "
-        "are driven from a gate rail that follows temperature so that their on-resistance stays flat, and one trim "
-        "at 27 C sets the rail for the process of each die. The control logic verta_ctrl loads the state over a "
-        "serial chain or a parallel bus.",
+        "15.5 dB range, for the amplitude taper of one transmit element of a Ka-band phased array. A 6-bit version "
+        "adds a 16 dB cell for 31.5 dB. Its NMOS switches are driven from a gate rail that follows temperature so "
+        "that their on-resistance stays flat, and one trim at 27 C sets the rail for the process of each die. The "
+        "control logic verta_ctrl loads the state over a serial chain or a parallel bus.",
         "",
-        f"This file is generated by `make datasheet` (scripts/datasheet.py). Rows and figures come from {label}, "
-        f"the core row from {core_label}; the attenuator figures there simulate the extracted core with the "
-        "schematic generator. The curves come from the runs that each caption names.",
+        f"This file is generated by `make datasheet` (scripts/datasheet.py). Rows and figures come from {label}. "
+        "The attenuator figures there simulate the extracted core and the extracted matched devices of the generator "
+        "(the npn13G2 array, the op-amp's input pair and the DAC's mirror), with the rest of the generator, the "
+        "replica and the inductors from their schematics. The curves come from the runs that each caption names.",
         "",
         "## Pins",
         "",
@@ -309,12 +339,16 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "",
         "## Power-up",
         "",
-        "RST_N is held low until VDDD is up, which sets the highest state. Until RAIL "
-        "is up every switch is off, and the core then gives only the loss of its bridge and series resistors, at "
-        f"least {low_unpowered:.2f} dB over the band at every corner (the attenuator bench with VDDA at 0 V), "
-        f"not the 15.5 dB of state 31. RAIL starts once VDDA passes {start[1]:.2f} V at worst ({start[0]}) and "
-        "settles within 1% 5 us after the end of a 10 us supply ramp. The transmit chain is therefore enabled no "
-        "sooner than 5 us after VDDA has reached 3.0 V.",
+        "VDDD comes up first, with RST_N held low, which sets the highest state of the die's width, and VDDA "
+        "follows. With VDDD off the switch drivers read their inputs as low, so once RAIL is up the core would rest "
+        "in state 0, its least attenuation. MODE6 is tied on the die, to VDDD with the 6-bit core and to VSS with "
+        "the 5-bit core, and is never left open: low on a 6-bit die it holds ATT[5] low and removes the 16 dB bit. "
+        "Until RAIL is up every switch is off, and the core then gives only the loss of its bridge and series "
+        f"resistors, at least {low_unpowered:.2f} dB over the band at every corner of the 5-bit core, not the "
+        f"15.5 dB of state 31, and at least {low_unpowered6:.2f} dB with the 6-bit core, not the 31.5 dB of state "
+        f"63 (the attenuator benches with VDDA at 0 V). RAIL starts once VDDA passes {start[1]:.2f} V at worst "
+        f"({start[0]}) and settles within 1% 5 us after the end of a 10 us supply ramp. The transmit chain is "
+        "therefore enabled no sooner than 5 us after VDDA has reached 3.0 V.",
         "",
         "![Start-up and loop gain](datasheet_generator.png)",
         "",
@@ -367,11 +401,11 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         "and mismatch samples that the row names. The margin is positive where the row is met. Stretch rows gate "
         "nothing.",
         "",
-        *row_table(CONFIGS["verta"], values),
+        *row_table(CONFIGS["verta"], values["verta"]),
         "",
         "The drawn core alone, with the same drivers on a rail from the generator's schematic:",
         "",
-        *row_table(CONFIGS["atten_core"], core_values),
+        *row_table(CONFIGS["atten_core"], values["atten_core"]),
         "",
         "![Attenuation and error](datasheet_attenuation.png)",
         "",
@@ -418,42 +452,71 @@ def document(label, core_label, values, core_values, atten_runs, extras):
         f"{model_bench.NOISE_BAND[0] / 1e3:g} kHz to {model_bench.NOISE_BAND[1] / 1e6:g} MHz, it is {extras['rail_noise'][0]:.0f} to {extras['rail_noise'][1]:.0f} uV rms.",
         "",
         *extras.get("sections", []),
+        "## 6-bit version",
+        "",
+        "The 6-bit core places a 16 dB Pi cell, att_pi16, after the 8 dB cell, for the signal order 0.5, 4, 8, 16, 2 "
+        "and 1 dB, with series inductors fitted for its cascade, on the same generator, trim and replica. Its rows "
+        "are the project's own, at the limits of the specification's 5-bit rows, with two mismatch samples a point "
+        "in the signoff run; `make mismatch BITS=6` records 100 (doc/mismatch6.md). verta_ctrl with MODE6 high "
+        "loads it over the serial port in one mixed-signal run at the typical corner (cosim6 rows), and "
+        "`make switching BITS=6` records its switching time (doc/switching6.md).",
+        "",
+        *row_table(CONFIGS["verta6"], values["verta6"]),
+        "",
+        "## Generator cells",
+        "",
+        "The generator's matched devices are drawn as three leaf cells, each judged alone in a configuration of its "
+        "own on its extraction and simulated extracted in every whole-circuit run. " + extras["drawn"],
+        "",
+        "| Cell | Row | Limit | Worst | Margin | Where | From |",
+        "|---|---|---|---|---|---|---|",
+        *(f"| {name} {line}" for name in GENERATOR_CELLS
+          for line in row_table(CONFIGS[name], values[name])[2:]),
+        "",
         "## Layout",
         "",
         "![Attenuator core](core_layout.png)",
         "",
         "*The drawn attenuator core (`make layout-picture`).*",
+        "",
+        *(line for name in GENERATOR_CELLS for line in (
+            f"![{name}]({name}_layout.png)", "", f"*{name}, drawn by layout/generator.py (`make layout-picture`).*",
+            "")),
     ]
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description="The datasheet, from one signoff run of each configuration.")
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "verta"), help="signoff output of verta")
-    parser.add_argument("--core-run", default=str(ROOT / "build" / "signoff" / "atten_core"),
-                        help="signoff output of atten_core")
-    parser.add_argument("--label", default="`signoff run signoff/verta.toml`",
-                        help="words that name the verta run, such as the commit it ran on")
-    parser.add_argument("--core-label", default="`signoff run signoff/atten_core.toml`")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"),
+                        help="folder of the signoff output of every configuration")
+    parser.add_argument("--label", default="`signoff run` on each configuration",
+                        help="words that name the runs, such as the commit they ran on")
     options = parser.parse_args()
+    runs = {name: Path(options.runs) / name for name in CONFIGS}
     try:
-        values = read_values(Path(options.run) / "spec" / "values.csv")
-        core_values = read_values(Path(options.core_run) / "spec" / "values.csv")
-        atten_runs = run_figures(options.run, "atten")
-        model_runs = run_figures(options.run, "model")
-        plot_generator(options.run)
+        values = {name: read_values(run / "spec" / "values.csv") for name, run in runs.items()}
+        atten_runs = run_figures(runs["verta"], "atten")
+        model_runs = run_figures(runs["verta"], "model")
+        states = {name: drawn_checks(runs[name]) for name in GENERATOR_CELLS}
+        passed = all(state == "pass" for checks in states.values() for state in checks.values())
+        plot_generator(runs["verta"])
         point = atten.point_from_kit("tt", ROOT / "build" / "datasheet" / "tt")
         record = atten.simulate(point, unpowered=False)
         plot_states(record)
         extras = {"curves": f"typical corner, {point.vdd:g} V, {point.temp:g} C, trim code {record.choice.code}, "
-                            "extracted core (`make datasheet`)",
+                            "extracted core and generator cells (`make datasheet`)",
                   "nf_reference": figure_range(model_runs, "model_nf_reference_db"),
                   "nf_worst": figure_range(model_runs, "model_nf_worst_db"),
                   "rail_noise": figure_range(model_runs, "rail_noise_uv_est"),
-                  "switching": corner_figures(run_figures(options.run, "switching"), ("tt", "slow", "fast")),
-                  "flow": corner_figures(run_figures(options.run, "flow"), (None,))[None]}
-        SHEET.write_text(document(options.label, options.core_label, values, core_values, atten_runs, extras))
-        write_readme(options.label, values, core_values)
+                  "switching": corner_figures(run_figures(runs["verta"], "switching"), ("tt", "slow", "fast")),
+                  "flow": corner_figures(run_figures(runs["verta"], "flow"), (None,))[None],
+                  "atten6": run_figures(runs["verta6"], "atten6"),
+                  "drawn": "In the same run all three passed the kit's DRC and matched their schematics in LVS."
+                  if passed else "In the same run DRC and LVS gave " + ", ".join(
+                      f"{name} {checks['drc']} and {checks['lvs']}" for name, checks in states.items()) + "."}
+        SHEET.write_text(document(options.label, values, atten_runs, extras))
+        write_readme(options.label, values)
     except (SheetError, atten.BenchError, OSError) as error:
         sys.stderr.write(f"datasheet: {error}\n")
         return 1

@@ -91,10 +91,34 @@ def test_readme_table_goes_between_its_markers(tmp_path, monkeypatch):
     readme.write_text(f"# top\n{datasheet.README_START}\nold table\n{datasheet.README_END}\nrest\n")
     monkeypatch.setattr(datasheet, "README", readme)
     monkeypatch.setattr(datasheet, "binding_table", lambda config, values: [f"| {values} |"])
-    datasheet.write_readme("the run of commit abc", "v", "c")
+    values = {name: name[:3] + name[-1] for name in datasheet.CONFIGS}
+    datasheet.write_readme("the run of commit abc", values)
     text = readme.read_text()
     assert "old table" not in text and text.startswith("# top\n") and text.endswith(f"{datasheet.README_END}\nrest\n")
-    assert "| v |\n| c |\n" in text and "the run of commit abc" in text
+    assert "| vera |\n| atte |\n" in text and "the run of commit abc" in text
+    assert "| verta6 | ver6 |\n| gen_npn | genn |\n| gen_pair | genr |\n| gen_mirror | genr |\n" in text
     readme.write_text("# top\nno markers\n")
     with pytest.raises(datasheet.SheetError, match="lacks"):
-        datasheet.write_readme("run", "v", "c")
+        datasheet.write_readme("run", values)
+
+
+def test_own_rows_stand_where_no_limits_are_locked(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "npn.x"\nmax = 2\n\n'
+                      '[[spec]]\nname = "b"\nfigure = "npn.y"\nmax = 1\nstretch = true\n')
+    lines = datasheet.binding_table(config, {"a": [("tt", 1.5, "layout"), ("slow", 0.5, "layout")]})
+    assert lines == ["| a | at most 2 | 1.5 | +0.5 | extracted cell |"]
+
+
+def test_drawn_checks_read_the_report(tmp_path):
+    report = tmp_path / "report.json"
+    with pytest.raises(datasheet.SheetError, match="missing"):
+        datasheet.drawn_checks(tmp_path)
+    report.write_text('{"checks": {"drc": {"status": "pass"}, "lvs": {"status": "fail"}, "spec": {"status": "pass"}}}')
+    assert datasheet.drawn_checks(tmp_path) == {"drc": "pass", "lvs": "fail"}
+    report.write_text('{"checks": {"drc": {"status": "pass"}}}')
+    with pytest.raises(datasheet.SheetError, match="status"):
+        datasheet.drawn_checks(tmp_path)
+    report.write_text("not json")
+    with pytest.raises(datasheet.SheetError, match="status"):
+        datasheet.drawn_checks(tmp_path)

@@ -243,3 +243,41 @@ side, so the gate resistor of the first switch across the halves ran into the se
 switch's gate resistor crossed the GSER spine at the cell's edge (`signoff extract signoff/atten_core.toml
 att_pi16`). A short row now spreads its unit pitch, and the halves reach past the last gate resistor
 (`doc/layout.md`).
+
+## Generator layout
+
+**Magic's netlist of the npn array turned self-heating back on.** Magic writes each unit as `npn13g2 nx=1`, so the
+kit's default `selft=1` returned with its thermal node in every unit. The attenuator run at the fast corner, 85 C,
+then fell back to gmin stepping at every operating point and ran past its limit, and the start-up transient at
+85 C stalled. `make layout` now writes the project's netlist of the array, Magic's own with `selft=0` added to
+every unit as the schematic has it, and both configurations name it under `extracted`, so signoff matches it
+against the schematic before any bench runs it.
+
+**Dummy npn13G2 with every terminal on VSS stopped Newton.** With the ring of 52 dummies shorted to VSS, the
+attenuator run at 27 and 85 C gave 20 fallbacks even with self-heating off. The dummies are now diode-connected on
+their own net, DUM, fed 3.8 uA by a PMOS from GP, and DUM is left out of the bench's starting guesses, because
+Newton from a start near its own solution failed twice at 85 C where it converged from none.
+
+**Narrow mirror units flattened the rail's slope.** Units of 0.6u/14u and 1u/22u, at the old W/L, stopped
+following the core's 10u/5u current sources over temperature, and with 1u/22u the rail's slope fell from +0.28 to
+-0.03 mV/K at code 8. The unit is now 3u/7.5u at 8.5 times the current, with the DAC load cut to 15.5 kohm, and
+the fixed part stays 66 units; 2u/5u units had followed too but gave 2.38 % mirror error at 3 sigma against the
+row's 2 %.
+
+**The mirror's gate area cost phase margin.** The larger gate load on GP took the op-amp loop to 47 deg at the fast
+corner, -45 C. The Miller zero resistor went from 6 to 13 kohm, and the worst corner is now 58.8 deg at fast MOS
+with slow HBT, -45 C (`signoff sim signoff/verta.toml loop`). A 1.5 times stronger output stage instead broke the
+loop bench's operating point.
+
+**Slips while drawing.** The first npn array left its top row of dummies unconnected, the pair had a Metal1 notch
+at its well tap, and a mirror row carrying five tracks shorted D3 to VDDA. The row pitch now follows the track
+count, and each was found by `signoff extract` on the cell.
+
+**The drawn generator more than doubled the CPU of its transient benches.** With the three cells extracted the
+generator has 3492 circuit equations against 1882, and the rail bench at tt, 85 C took 47.9 s of CPU against
+18.2 s, four fifths of it in device evaluation (ngspice's `rusage`), over 7957 time points in 65 us, because the
+10 ns print step also capped the solver's step. The generator decks now cap the step at 100 ns: the rail bench
+takes 19.1 s with every figure the same to 0.1 mV, and the start-up bench 6.4 s against 44.4 s with its peak
+within 0.05 mV and its start within 0.4 mV (ngspice on the decks that `signoff sim` wrote, one after another).
+A trim search as one dc sweep of the code, tried for the attenuator bench, took 0.63 s a code against 0.55 s for an
+operating point from the starting guesses, and was dropped.
