@@ -196,3 +196,71 @@ outside CI. Its findings follow.
      - low
      - None while it is positive; the datasheet's serial timing states both slacks.
      - ``logic_hold_slack``.
+
+The 6-bit version was reviewed in the same way before it landed, by reading its cells, core, top, logic and
+configuration and by hand arithmetic, with no simulation. The runs named below were made afterwards on the
+extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - att_pi16's four 238 fF MIMs are simulated as cap_cmim, a capacitor and 55 mohm, and the
+       extraction gives capacitance only. The kit's cap_rfcmim of the same plate carries about 5 pH of
+       plate inductance and 13 pH with its feed and skin terms, which makes the MIM act 3 to 17 % larger
+       at 32 GHz, beyond the wcs points that the cell was fitted at.
+     - high
+     - Open. A series inductor ahead of every MIM of the extracted cells, scaled by plate length from the
+       kit's cap_rfcmim, moved the 6-bit core at slow, -45 C from 0.409 dB and 2.28 deg to 0.559 dB
+       and 2.98 deg with the plate term alone (4.9 pH on att_pi16) and to 0.853 dB and 4.28 deg with
+       13 pH, and at fast, 85 C from 0.558 to 0.526 and 0.474 dB; the 5-bit core at slow, -45 C moved
+       from 0.249 to 0.291 dB. The cells' phase compensation is to be refitted with the MIMs' plate
+       inductance modelled. These runs edited the extracted netlists by hand and are not kept as a script.
+     - ``mim_inductance`` in signoff/pending.
+   * - S2
+     - The 6-bit rows run at the nine points that its inductors and att_pi16 were fitted at, with two
+       mismatch samples a point, and the configuration has no locked limits, no crossings, no model row
+       and no planted fault.
+     - medium
+     - The rows are the project's own, at the limits of the specification's 5-bit rows, and README says
+       so. The longer mismatch record is a make target. Crossings, the model and a planted fault stay with
+       the 5-bit circuit, whose cells and generator the 6-bit one shares.
+     - ``make mismatch BITS=6`` (doc/mismatch6.md); the verta6 rows in every CI run.
+   * - S3
+     - VDDA up while VDDD is still off: verta_ctrl drives nothing, the drivers read their inputs as low,
+       and once RAIL is up the core rests in state 0, 15.5 dB (5-bit) or 31.5 dB (6-bit) above the
+       reset state.
+     - medium
+     - The datasheet gives the supply order: VDDD first with RST_N low, then VDDA.
+     - The datasheet's power-up section.
+   * - S4
+     - The 6-bit bench left out the unpowered state, so its attenuation before RAIL is up was never
+       shown, and the datasheet quoted the 5-bit figure alone.
+     - medium
+     - The 6-bit bench measures the unpowered state as the 5-bit one does, and the datasheet gives the
+       figure of each width (at tt, 27 C the 6-bit core passes the band with at least 21.4 dB of loss
+       unpowered, where state 63 adds 31.5 dB to the reference state's 7.9 dB).
+     - ``unpowered_atten_db`` of every atten6 run.
+   * - S5
+     - A 6-bit die with MODE6 low or open holds ATT[5] low, so reset gives 15.5 dB and a frame for state
+       40 loads state 8, with ERR low, and no row drives verta_ctrl into the 6-bit core.
+     - medium
+     - The datasheet states that MODE6 is tied on the die, to VDDD with the 6-bit core and to VSS with
+       the 5-bit core, and never left open. A mixed-signal run loads state 42 from reset into the 6-bit
+       core with MODE6 high.
+     - ``cosim_state`` and ``cosim_step`` of signoff/verta6.toml at tt.
+   * - S6
+     - The 6-bit switching time was not run. On the carry from state 32 to 31 the 16 dB cell lets go
+       within about 2 ns while the wide series switches of the small bits take 3 to 4 ns, so the output may
+       pass near state 0 for a moment, and the rail carries one more driver.
+     - low
+     - The switching bench takes the 6-bit core, steps 63 to 0 and back and the carry 32 to 31 and back,
+       and records the carry's excursion beyond both end states. Equal gate time constants across the cells
+       are not tried.
+     - ``make switching BITS=6`` (doc/switching6.md).
