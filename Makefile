@@ -5,7 +5,7 @@ STATE ?=
 BITS ?= 5
 SAMPLES ?= 100
 
-.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching
+.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching cosim
 
 size:
 	$(PYTHON) scripts/size.py
@@ -35,7 +35,14 @@ build/signoff/%/spec/values.csv:
 	signoff run signoff/$*.toml
 
 switching: extract
-	$(PYTHON) scripts/switching.py --jobs 3
+	$(PYTHON) scripts/switching.py --jobs 2 --bits "$(BITS)"
+
+# the co-simulation of either width at the three corners
+COSIM_5 = signoff/verta.toml cosim
+COSIM_6 = signoff/verta6.toml cosim6
+
+cosim: extract
+	for corner in tt slow fast; do signoff sim $(COSIM_$(BITS)) --corner $$corner --samples 0 || exit 1; done
 
 compare: extract
 	$(PYTHON) scripts/compare.py

@@ -1,3 +1,4 @@
+import argparse
 import subprocess
 import sys
 from dataclasses import replace
@@ -11,9 +12,8 @@ from benches import atten, switching  # noqa: E402
 from verta import envelope, kit, metrics  # noqa: E402
 
 RTL = ROOT / "rtl" / "verta_ctrl.sv"
-STATE = 21
-START_STATE = 2 ** atten.ATT_BITS - 1
-EXPECTED_STEP_DB = metrics.STEP_DB * (STATE - START_STATE)
+# the state loaded over the serial port at each width, from reset at all bits set
+STATES = {5: 21, 6: 42}
 FRAME_BITS = 8
 
 # logic timing: inputs from 1 kohm sources with 1 ns edges, SCLK at 50 MHz
@@ -21,8 +21,8 @@ SOURCE_OHMS = 1e3
 LOGIC_EDGE_S = 1e-9
 SCLK_PERIOD_S = 20e-9
 RESET_RELEASE_S = 10e-9
-# The ATT pins read 0 at the operating point, before Icarus has run, and the reset then steps them to 31. The frame
-# waits until the rail has recovered from that step.
+# The ATT pins read 0 at the operating point, before Icarus has run, and the reset then steps them to 31, or 63 with
+# the 6-bit core. The frame waits until the rail has recovered from that step.
 FRAME_START_S = 500e-9
 SEGMENT_S = 300e-9
 
@@ -30,6 +30,8 @@ SEGMENT_S = 300e-9
 # first node of a port to its top bit
 INPUTS = ["sclk", "sdi", "le", "ps", "d4", "d3", "d2", "d1", "d0", "rst_n"]
 OUTPUTS = ["att4", "att3", "att2", "att1", "att0", "sdo", "err"]
+INPUTS6 = ["sclk", "sdi", "le", "ps", "d5", "d4", "d3", "d2", "d1", "d0", "rst_n"]
+OUTPUTS6 = ["att5", "att4", "att3", "att2", "att1", "att0", "sdo", "err"]
 
 # The whole circuit is the 5-bit one, so the wrapper straps MODE6 and D[5] low and leaves ATT[5] open.
 WRAPPER = """`timescale 1ns/1ps
@@ -41,21 +43,39 @@ module verta_cosim (input [9:0] pins_in, output [6:0] pins_out);
 endmodule
 """
 
+# The 6-bit circuit takes all six bits, with MODE6 strapped high.
+WRAPPER6 = """`timescale 1ns/1ps
+module verta_cosim (input [10:0] pins_in, output [7:0] pins_out);
+    verta_ctrl ctrl (.SCLK(pins_in[10]), .SDI(pins_in[9]), .LE(pins_in[8]), .PS(pins_in[7]), .MODE6(1'b1),
+                     .D(pins_in[6:1]), .RST_N(pins_in[0]), .ATT(pins_out[7:2]), .SDO(pins_out[1]),
+                     .ERR(pins_out[0]));
+endmodule
+"""
+
 WAVEFORM = "cosim.data"
-ATT_PINS = switching.ATT_PINS
-SAVED = ["vout", "v(rail)", "v(le_in)", *(f"v({pin})" for pin in ATT_PINS)]
+# pins and wrapper of each width
+PORTS = {5: (INPUTS, OUTPUTS, WRAPPER), 6: (INPUTS6, OUTPUTS6, WRAPPER6)}
+
+
+def saved(bits):
+    return ["vout", "v(rail)", "v(le_in)", *(f"v({pin})" for pin in switching.att_pins(bits))]
+
+
+def expected_step_db(bits):
+    """Nominal change of the output from reset, all bits set, to the loaded state."""
+    return metrics.STEP_DB * (STATES[bits] - (2 ** bits - 1))
 
 
 class BenchError(Exception):
     pass
 
 
-def compile_logic(folder):
+def compile_logic(folder, bits=atten.ATT_BITS):
     """The wrapper and verta_ctrl in one Icarus image; returns its path."""
     if not RTL.is_file():
         raise BenchError(f"{RTL} is missing")
     wrapper = folder / "verta_cosim.v"
-    wrapper.write_text(WRAPPER)
+    wrapper.write_text(PORTS[bits][2])
     image = folder / "verta_cosim.vvp"
     try:
         done = subprocess.run(["iverilog", "-g2012", "-s", "verta_cosim", "-o", str(image), str(wrapper), str(RTL)],
@@ -84,9 +104,11 @@ def pwl(name, node, level, changes):
     return f"{name} {node} 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
 
-def logic_lines(image, vddd):
+def logic_lines(image, vddd, bits=atten.ATT_BITS):
+    inputs, outputs, _ = PORTS[bits]
+    att_pins = switching.att_pins(bits)
     rises, latch = frame_times()
-    frame = [(STATE >> (FRAME_BITS - 1 - bit)) & 1 for bit in range(FRAME_BITS)]
+    frame = [(STATES[bits] >> (FRAME_BITS - 1 - bit)) & 1 for bit in range(FRAME_BITS)]
     half = SCLK_PERIOD_S / 2
     sources = {
         "rst_n": [(RESET_RELEASE_S, 1)],
@@ -97,7 +119,7 @@ def logic_lines(image, vddd):
         "ps": [(0.0, 1)],
     }
     lines = ["", "* control logic inputs"]
-    for name in INPUTS:
+    for name in inputs:
         changes = sources.get(name, [])
         if not changes or changes[0][0] == 0.0:
             lines.append(f"v{name} {name}_source 0 dc {vddd if changes else 0:g}")
@@ -105,8 +127,8 @@ def logic_lines(image, vddd):
             lines.append(pwl(f"v{name}", f"{name}_source", vddd, changes))
         lines.append(f"r{name} {name}_source {name}_in {SOURCE_OHMS:g}")
 
-    digital_in = " ".join(f"{name}_d" for name in INPUTS)
-    digital_out = " ".join(f"{name}_d" for name in OUTPUTS)
+    digital_in = " ".join(f"{name}_d" for name in inputs)
+    digital_out = " ".join(f"{name}_d" for name in outputs)
     return lines + [
         "",
         "* verta_ctrl in Icarus",
@@ -115,33 +137,34 @@ def logic_lines(image, vddd):
         f".model logic_out dac_bridge out_low=0 out_high={vddd:g} out_undef={vddd / 2:g} "
         f"t_rise={switching.ATT_EDGE_S:g} t_fall={switching.ATT_EDGE_S:g}",
         f'.model verta_ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p',
-        f"ainputs [{' '.join(f'{name}_in' for name in INPUTS)}] [{digital_in}] logic_in",
+        f"ainputs [{' '.join(f'{name}_in' for name in inputs)}] [{digital_in}] logic_in",
         f"actrl [{digital_in}] [{digital_out}] verta_ctrl",
-        f"aatt [{' '.join(f'{pin}_d' for pin in reversed(ATT_PINS))}] "
-        f"[{' '.join(f'{pin}_logic' for pin in reversed(ATT_PINS))}] logic_out",
+        f"aatt [{' '.join(f'{pin}_d' for pin in reversed(att_pins))}] "
+        f"[{' '.join(f'{pin}_logic' for pin in reversed(att_pins))}] logic_out",
     ]
 
 
-def without_att_sources(deck):
+def without_att_sources(deck, bits=atten.ATT_BITS):
     """The attenuator deck with its ATT sources taken out, so that the bridges drive the 1 kohm resistors."""
     lines = deck.splitlines()
-    sources = {f"v{pin} {pin}_logic 0 dc {{vddd}}" for pin in ATT_PINS}
+    sources = {f"v{pin} {pin}_logic 0 dc {{vddd}}" for pin in switching.att_pins(bits)}
     kept = [line for line in lines if line.strip() not in sources]
     if len(lines) - len(kept) != len(sources):
-        raise BenchError("the attenuator deck does not hold its five ATT sources as expected")
+        raise BenchError(f"the attenuator deck does not hold its {len(sources)} ATT sources as expected")
     return "\n".join(kept) + "\n"
 
 
 def simulate(point):
     # the trim search runs in a process of its own, because an Icarus image runs once in an ngspice process
     record = atten.simulate(replace(point, folder=point.folder / "trim"), states=(), unpowered=False)
-    image = compile_logic(point.folder)
+    image = compile_logic(point.folder, point.bits)
+    att_pins = switching.att_pins(point.bits)
     _, latch = frame_times()
     edge = latch + LOGIC_EDGE_S / 2
     stop = edge + SEGMENT_S
     windows = switching.carrier_windows([edge], stop)
-    deck = switching.with_lines(without_att_sources(atten.deck(point)),
-                                logic_lines(image, point.vddd) + switching.carrier_lines(
+    deck = switching.with_lines(without_att_sources(atten.deck(point), point.bits),
+                                logic_lines(image, point.vddd, point.bits) + switching.carrier_lines(
                                     switching.gate_source(windows)))
 
     # the header already holds the point's temperature and supply, so this run needs no change of either
@@ -152,24 +175,24 @@ def simulate(point):
         # ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points of every burst;
         # xtrtol keeps the default of 7 that the switching bench runs with
         session.send(f"option {switching.TRAN_OPTIONS} xtrtol=7",
-                     f"save v(rfout_p) v(rfout_n) v(rail) v(le_in) {' '.join(ATT_PINS)}")
+                     f"save v(rfout_p) v(rfout_n) v(rail) v(le_in) {' '.join(att_pins)}")
         atten.operating_point(session, record, f"tran {switching.TRAN_STEP_S:g} {stop:g}")
-        session.send("let vout = v(rfout_p) - v(rfout_n)", f"wrdata {WAVEFORM} {' '.join(SAVED)}")
+        session.send("let vout = v(rfout_p) - v(rfout_n)", f"wrdata {WAVEFORM} {' '.join(saved(point.bits))}")
         cpu_seconds = session.close()
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     finally:
         session.abort()
-    values = measure(point.folder / WAVEFORM, windows, point.vddd)
+    values = measure(point.folder / WAVEFORM, windows, point.vddd, point.bits)
     values["trim_code"] = record.choice.code
     values["op_fallbacks"] = record.fallbacks
     values["ngspice_cpu_s"] = record.cpu_seconds + cpu_seconds
     return values
 
 
-def measure(path, windows, vddd):
+def measure(path, windows, vddd, bits=atten.ATT_BITS):
     try:
-        wave = envelope.read(path, SAVED)
+        wave = envelope.read(path, saved(bits))
         carrier = envelope.amplitude(wave["time"], wave["vout"], switching.CARRIER_HZ, windows, switching.GUARD_S,
                                      switching.DFT_PERIODS)
     except envelope.EnvelopeError as error:
@@ -190,21 +213,24 @@ def measure(path, windows, vddd):
         after = envelope.final(carrier, switching.FINAL_SPAN_S)
     except envelope.EnvelopeError as error:
         raise BenchError(str(error)) from None
-    code = sum(1 << bit for bit, pin in enumerate(ATT_PINS) if wave[f"v({pin})"][-1] > vddd / 2)
+    code = sum(1 << bit for bit, pin in enumerate(switching.att_pins(bits)) if wave[f"v({pin})"][-1] > vddd / 2)
     step = envelope.step_db(before, after)
     return {
         "att_code": code,
         "step_db": step,
-        "step_error_db": step - EXPECTED_STEP_DB,
+        "step_error_db": step - expected_step_db(bits),
         "settle_ns": settle * 1e9,
         "rail_dip_mv": (rail_before - float(rail[time > edge].min())) * 1e3,
         "rail_v": rail_before,
     }
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="verta_ctrl in Icarus loading one state into the whole circuit.")
+    parser.add_argument("--bits", type=int, choices=sorted(STATES), default=atten.ATT_BITS, help="width of the core")
+    options = parser.parse_args(arguments)
     try:
-        point = atten.point_from_environment()
+        point = atten.point_from_environment(options.bits)
         values = simulate(point)
     except (atten.BenchError, switching.BenchError, BenchError) as error:
         sys.stderr.write(f"cosim: {error}\n")

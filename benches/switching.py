@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -20,6 +21,9 @@ ATT_EDGE_S = 100e-12
 ALL_BITS = 2 ** atten.ATT_BITS - 1
 
 # timeline: state 31, all five bits to 0 at the first edge, back to 31 at the second
+# The 6-bit circuit runs a second transient in the same run for the carry from the 16 dB bit to the five below it,
+# 32 to 31 and back, in which the output can pass near state 0 or state 63 while the gates cross.
+SEQUENCES = {5: [(31, 0, 31)], 6: [(63, 0, 63), (32, 31, 32)]}
 FIRST_EDGE_S = 2e-9
 SEGMENT_S = 300e-9
 FINAL_SPAN_S = 50e-9
@@ -31,6 +35,9 @@ FINAL_SPAN_S = 50e-9
 # smoothstep shaped, because a linear ramp rings the output by 0.02 dB for the rest of a burst.
 AHEAD_S = 1.5e-9
 HOLD_S = 2e-9
+# The carry's excursion lasts several ns, while the 16 dB cell's gates cross, and must end inside the continuous
+# carrier, so the 6-bit bench holds it longer after every edge.
+HOLDS = {5: HOLD_S, 6: 15e-9}
 BURST_EVERY_S = 10e-9
 TAIL_AFTER_S = 100e-9
 TAIL_EVERY_S = 25e-9
@@ -47,8 +54,19 @@ TRAN_OPTIONS = "klu method=trap reltol=3e-4"
 TRAN_STEP_S = 0.25e-9
 
 WAVEFORM = "switching.data"
-ATT_PINS = [f"att{bit}" for bit in range(atten.ATT_BITS)]
-SAVED = ["vout", "v(rail)", *(f"v({pin})" for pin in ATT_PINS)]
+WAVEFORMS = (WAVEFORM, "carry.data")
+
+
+def att_pins(bits):
+    return [f"att{bit}" for bit in range(bits)]
+
+
+def saved(bits):
+    return ["vout", "v(rail)", *(f"v({pin})" for pin in att_pins(bits))]
+
+
+ATT_PINS = att_pins(atten.ATT_BITS)
+SAVED = saved(atten.ATT_BITS)
 
 
 class BenchError(Exception):
@@ -64,6 +82,7 @@ class Step:
     dip: float = None
     level_before: float = None
     level_after: float = None
+    excursion: float = None
 
 
 @dataclass
@@ -74,13 +93,13 @@ class Result:
     cpu_seconds: float = None
 
 
-def carrier_windows(edges, stop):
+def carrier_windows(edges, stop, hold=HOLD_S):
     """Times of full carrier drive: around each edge, then bursts until the next edge or the end."""
     windows = []
     for number, edge in enumerate(edges):
-        windows.append((edge - AHEAD_S, edge + HOLD_S))
+        windows.append((edge - AHEAD_S, edge + hold))
         limit = edges[number + 1] - AHEAD_S - RAMP_S if number + 1 < len(edges) else stop
-        burst = edge + HOLD_S + BURST_EVERY_S
+        burst = edge + hold + BURST_EVERY_S
         while burst + BURST_FLAT_S + RAMP_DOWN_S <= limit:
             windows.append((burst, burst + BURST_FLAT_S))
             burst += BURST_EVERY_S if burst - edge < TAIL_AFTER_S else TAIL_EVERY_S
@@ -141,23 +160,31 @@ def att_source(level, edges, states):
     return " ".join(f"{value:.6g}" for value in points)
 
 
-def simulate(point):
+def timeline(bits):
+    """Edge times, end and carrier windows of each transient."""
     edges = [FIRST_EDGE_S, FIRST_EDGE_S + SEGMENT_S]
-    states = [ALL_BITS, 0, ALL_BITS]
     stop = edges[-1] + SEGMENT_S
-    windows = carrier_windows(edges, stop)
-    deck = with_lines(atten.deck(point), carrier_lines(gate_source(windows)))
+    return edges, stop, carrier_windows(edges, stop, HOLDS[bits])
 
-    record = atten.Record()
+
+def simulate(point):
+    edges, stop, windows = timeline(point.bits)
+    deck = with_lines(atten.deck(point), carrier_lines(gate_source(windows)))
+    pins = att_pins(point.bits)
+    sequences = SEQUENCES[point.bits]
+
+    record = atten.Record(bits=point.bits)
     session = atten.open_deck(deck, point.folder)
     try:
         result = Result(record, settle_point(session, point, record))
-        for bit, pin in enumerate(ATT_PINS):
-            levels = [(state >> bit) & 1 for state in states]
-            session.send(f"alter @v{pin}[pwl] = [ {att_source(point.vddd, edges, levels)} ]")
-        session.send(f"option {TRAN_OPTIONS}", f"save v(rfout_p) v(rfout_n) v(rail) {' '.join(ATT_PINS)}")
-        atten.operating_point(session, record, f"tran {TRAN_STEP_S:g} {stop:g}")
-        session.send("let vout = v(rfout_p) - v(rfout_n)", f"wrdata {WAVEFORM} {' '.join(SAVED)}")
+        for number, (states, waveform) in enumerate(zip(sequences, WAVEFORMS)):
+            for bit, pin in enumerate(pins):
+                levels = [(state >> bit) & 1 for state in states]
+                session.send(f"alter @v{pin}[pwl] = [ {att_source(point.vddd, edges, levels)} ]")
+            if number == 0:
+                session.send(f"option {TRAN_OPTIONS}", f"save v(rfout_p) v(rfout_n) v(rail) {' '.join(pins)}")
+            atten.operating_point(session, record, f"tran {TRAN_STEP_S:g} {stop:g}")
+            session.send("let vout = v(rfout_p) - v(rfout_n)", f"wrdata {waveform} {' '.join(saved(point.bits))}")
         result.cpu_seconds = session.close()
     except kit.KitError as error:
         raise BenchError(str(error)) from None
@@ -166,8 +193,12 @@ def simulate(point):
     finally:
         session.abort()
 
-    result.steps = [Step(before, after) for before, after in zip(states, states[1:])]
-    measure(result, point.folder / WAVEFORM, edges, windows, point.vddd)
+    for number, (states, waveform) in enumerate(zip(sequences, WAVEFORMS)):
+        steps = [Step(before, after) for before, after in zip(states, states[1:])]
+        # the carry alone is looked at for an excursion beyond its end states
+        hold = HOLDS[point.bits] if number else None
+        measure(steps, point.folder / waveform, edges, windows, point.vddd, point.bits, hold)
+        result.steps += steps
     return result
 
 
@@ -181,17 +212,42 @@ def crossing(time, volts, level, after):
     return float(time[first] + share * (time[first + 1] - time[first]))
 
 
-def measure(result, path, edges, windows, vddd):
+def excursion(segment, edge, hold, low, high):
+    """Largest distance in dB of the amplitude beyond the band from low to high, while the carrier is continuous
+    after the edge; 0 when it stays inside.
+
+    An excursion must have fallen from its peak by BAND_DB when the continuous carrier stops, and no burst after
+    may lie further out, or the peak may lie where the carrier is off. The rail's slow settling can leave the
+    output a little beyond the louder end for tens of ns, which is left to the switching time.
+    """
+    if not 0 < low <= high:
+        raise BenchError("the end states' levels are not positive")
+    level = 20 * np.log10(np.maximum(segment.amplitude, 1e-300))
+    beyond = np.maximum(level - 20 * np.log10(high), 20 * np.log10(low) - level)
+    near = segment.valid & (segment.time >= edge) & (segment.time <= edge + hold)
+    later = segment.valid & (segment.time > edge + hold)
+    if not np.any(near):
+        raise BenchError("no carrier after the edge to look for an excursion")
+    peak = float(beyond[near].max())
+    if peak > envelope.BAND_DB and (beyond[near][-1] > peak - envelope.BAND_DB or np.any(beyond[later] > peak)):
+        raise BenchError(f"the excursion beyond the end states has not passed its peak when the continuous carrier "
+                         f"stops, {hold * 1e9:g} ns after the edge")
+    return max(peak, 0.0)
+
+
+def measure(steps, path, edges, windows, vddd, bits=atten.ATT_BITS, hold=None):
+    """Each step's edge, settling, rail dip and levels, and with a hold its excursion beyond the end states."""
+    pins = att_pins(bits)
     try:
-        wave = envelope.read(path, SAVED)
+        wave = envelope.read(path, saved(bits))
         carrier = envelope.amplitude(wave["time"], wave["vout"], CARRIER_HZ, windows, GUARD_S, DFT_PERIODS)
     except envelope.EnvelopeError as error:
         raise BenchError(str(error)) from None
     time, rail = wave["time"], wave["v(rail)"]
     ends = [edge - ATT_EDGE_S for edge in edges[1:]] + [time[-1]]
-    for step, edge, end in zip(result.steps, edges, ends):
-        # the earliest of the five pins, which gives the longest switching time
-        moving = [pin for bit, pin in enumerate(ATT_PINS) if (step.state_from ^ step.state_to) >> bit & 1]
+    for step, edge, end in zip(steps, edges, ends):
+        # the earliest of the moving pins, which gives the longest switching time
+        moving = [pin for bit, pin in enumerate(pins) if (step.state_from ^ step.state_to) >> bit & 1]
         step.edge = min(crossing(time, wave[f"v({pin})"], vddd / 2, edge - ATT_EDGE_S) for pin in moving)
         quiet = (time > step.edge - AHEAD_S + GUARD_S) & (time < step.edge - ATT_EDGE_S)
         after = (time > step.edge) & (time <= end)
@@ -204,15 +260,31 @@ def measure(result, path, edges, windows, vddd):
             step.level_after = envelope.final(segment, FINAL_SPAN_S)
         except envelope.EnvelopeError as error:
             raise BenchError(f"step {step.state_from} to {step.state_to}: {error}") from None
+        if hold is not None:
+            try:
+                step.excursion = excursion(segment, step.edge - ATT_EDGE_S, hold,
+                                           *sorted((step.level_before, step.level_after)))
+            except BenchError as error:
+                raise BenchError(f"step {step.state_from} to {step.state_to}: {error}") from None
 
 
 def figures(result):
-    down, up = result.steps
-    return {
-        "switching_time_ns": max(down.settle, up.settle) * 1e9,
+    down, up, *carry = result.steps
+    values = {
+        "switching_time_ns": max(step.settle for step in result.steps) * 1e9,
         "switching_down_ns": down.settle * 1e9,
         "switching_up_ns": up.settle * 1e9,
-        "rail_dip_mv": max(down.dip, up.dip) * 1e3,
+    }
+    if carry:
+        there, back = carry
+        values |= {
+            "carry_ns": there.settle * 1e9,
+            "carry_back_ns": back.settle * 1e9,
+            "carry_step_db": envelope.step_db(there.level_before, there.level_after),
+            "carry_excursion_db": max(there.excursion, back.excursion),
+        }
+    return values | {
+        "rail_dip_mv": max(step.dip for step in result.steps) * 1e3,
         "step_db": envelope.step_db(down.level_before, down.level_after),
         "return_db": envelope.step_db(down.level_before, up.level_after),
         "trim_code": result.record.choice.code,
@@ -222,9 +294,12 @@ def figures(result):
     }
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="State-switching time of the whole circuit at one signoff point.")
+    parser.add_argument("--bits", type=int, choices=sorted(SEQUENCES), default=atten.ATT_BITS, help="width of the core")
+    options = parser.parse_args(arguments)
     try:
-        point = atten.point_from_environment()
+        point = atten.point_from_environment(options.bits)
         values = figures(simulate(point))
     except (atten.BenchError, BenchError) as error:
         sys.stderr.write(f"switching: {error}\n")

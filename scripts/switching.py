@@ -15,6 +15,11 @@ from verta import envelope, kit  # noqa: E402
 BUILD = ROOT / "build" / "switching"
 RECORD = ROOT / "doc" / "switching.md"
 PLOT = ROOT / "doc" / "switching.png"
+# run folder, record and plot of each width
+OUTPUTS = {
+    5: (BUILD, RECORD, PLOT),
+    6: (ROOT / "build" / "switching6", ROOT / "doc" / "switching6.md", ROOT / "doc" / "switching6.png"),
+}
 CORNERS = ("tt", "slow", "fast")
 WIDTH = 115
 
@@ -24,6 +29,21 @@ COLUMNS = (
     ("rail_dip_mv", "Rail dip (mV)", "{:.0f}"),
     ("step_db", "Step 31 to 0 (dB)", "{:.3f}"),
     ("return_db", "Back at 31 (dB)", "{:.3f}"),
+    ("trim_code", "Trim code", "{:.0f}"),
+    ("rail_v", "Rail before (V)", "{:.3f}"),
+    ("ngspice_cpu_s", "ngspice CPU (s)", "{:.0f}"),
+)
+
+COLUMNS6 = (
+    ("switching_down_ns", "63 to 0 (ns)", "{:.1f}"),
+    ("switching_up_ns", "0 to 63 (ns)", "{:.1f}"),
+    ("carry_ns", "32 to 31 (ns)", "{:.1f}"),
+    ("carry_back_ns", "31 to 32 (ns)", "{:.1f}"),
+    ("rail_dip_mv", "Rail dip (mV)", "{:.0f}"),
+    ("carry_excursion_db", "Carry excursion (dB)", "{:.2f}"),
+    ("step_db", "Step 63 to 0 (dB)", "{:.3f}"),
+    ("carry_step_db", "Step 32 to 31 (dB)", "{:.3f}"),
+    ("return_db", "Back at 63 (dB)", "{:.3f}"),
     ("trim_code", "Trim code", "{:.0f}"),
     ("rail_v", "Rail before (V)", "{:.3f}"),
     ("ngspice_cpu_s", "ngspice CPU (s)", "{:.0f}"),
@@ -77,6 +97,47 @@ schematics, with the kit's corner models and no mismatch. `signoff sim signoff/v
 CORNER` runs the same bench under signoff.
 """
 
+TEXT6 = """# State switching, 6 bits
+
+The 6-bit circuit switches as the 5-bit one does (State switching): a state change moves the gates of up to six
+switch pairs through 10 kohm gate resistors, the series gates that turn on draw their charge from RAIL, and the
+rail sags and recovers on the generator's loop. The switching time is taken from the 50% point of the ATT edge to
+the last moment at which the RF output lies outside {band} dB of its final value. State 63 to state 0 is the
+largest change of level. The carry from state 32 to state 31 moves all six bits as well: the 16 dB cell lets go
+while the five small cells take over, and whichever side is faster, the output passes for a moment towards state 0
+or towards state 63. The carry excursion is the largest distance of the output level beyond both end states, over
+the carry and its return.
+
+## Bench
+
+`benches/switching.py --bits 6` runs the whole 6-bit circuit in one ngspice run at a point, with the trim, ports,
+carrier, bursts, envelope and solver settings of the 5-bit bench (State switching, Bench). After the trim and the
+point's start come two transients of {stop:g} ns: the first from state 63 to state 0 at {first:g} ns and back at
+{second:g} ns, the second from state 32 to state 31 and back at the same times, each from its own operating point.
+The six ATT pins are driven through 1 kohm from sources at the point's VDDD level with {edge_ps:g} ps edges, all at
+the same instant, so that the carry excursion comes from the drivers and cells alone. The carrier is continuous
+from {ahead:g} ns before to {hold:g} ns after each edge, longer than in the 5-bit bench, and the run fails when an
+excursion has not passed its peak by then or a later burst lies further out. The excursion is the largest distance
+of the output level above the louder end state or below the quieter one, over both carry steps.
+
+## Results
+
+{table}
+
+The switching time of a corner is the longest of its four steps, and the rail dip the largest of the four steps',
+from the rail before the edge to its lowest point. A step column is the settled attenuation of the later state
+less that of the earlier, and the back-at-63 column compares state 63 at the end of the first transient with
+state 63 before its first edge.
+
+![Output level and RAIL after a state change, 6 bits](switching6.png)
+
+## Run
+
+Made by `python3 scripts/switching.py --bits 6` (`make switching BITS=6`) outside signoff, on {commit}. The
+attenuator cells come from their extraction in build/extracted, and the rail generator, the replica and the
+inductors from their schematics, with the kit's corner models and no mismatch.
+"""
+
 
 def wrap(document):
     blocks = []
@@ -89,39 +150,40 @@ def wrap(document):
     return "\n\n".join(blocks) + "\n"
 
 
-def text(results):
+def text(results, bits=atten.ATT_BITS):
     nano = 1e9
-    return wrap(TEXT.format(
+    template, columns = (TEXT, COLUMNS) if bits == atten.ATT_BITS else (TEXT6, COLUMNS6)
+    return wrap(template.format(
         band=envelope.BAND_DB, edge_ps=switching.ATT_EDGE_S * 1e12, first=switching.FIRST_EDGE_S * nano,
         second=(switching.FIRST_EDGE_S + switching.SEGMENT_S) * nano,
         stop=(switching.FIRST_EDGE_S + 2 * switching.SEGMENT_S) * nano, carrier=switching.CARRIER_HZ / 1e9,
-        volts=switching.CARRIER_VOLTS, ahead=switching.AHEAD_S * nano, hold=switching.HOLD_S * nano,
+        volts=switching.CARRIER_VOLTS, ahead=switching.AHEAD_S * nano, hold=switching.HOLDS[bits] * nano,
         flat=switching.BURST_FLAT_S * nano, ramp=switching.RAMP_S * nano, every=switching.BURST_EVERY_S * nano,
         dense=switching.TAIL_AFTER_S * nano, tail=switching.TAIL_EVERY_S * nano, periods=switching.DFT_PERIODS,
         guard=switching.GUARD_S * nano, final=switching.FINAL_SPAN_S * nano, flat_db=envelope.FLAT_DB,
-        table=table(results), commit=kit.revision()))
+        table=table(results, columns), commit=kit.revision()))
 
 
-def run(corner):
+def run(corner, bits=atten.ATT_BITS):
     try:
-        point = atten.point_from_kit(corner, BUILD / corner)
+        point = atten.point_from_kit(corner, OUTPUTS[bits][0] / corner, bits=bits)
         return corner, point, switching.figures(switching.simulate(point)), None
     except (atten.BenchError, switching.BenchError) as error:
         return corner, None, None, str(error)
 
 
-def table(results):
+def table(results, columns=COLUMNS):
     head = ["Corner", "VDDA (V)", "VDDD (V)", "Temperature (C)"]
-    head += [title for _, title, _ in COLUMNS]
+    head += [title for _, title, _ in columns]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for corner, point, values, error in results:
         if error:
             entry = kit.corner(corner)
             lines.append(f"| {corner} | {entry['vdd']:.1f} | {entry['params']['vddd']:.2f} | {entry['temp']:g} | "
-                         f"failed: {error} |" + " |" * len(COLUMNS))
+                         f"failed: {error} |" + " |" * len(columns))
             continue
         cells = [corner, f"{point.vdd:.1f}", f"{point.vddd:.2f}", f"{point.temp:g}"]
-        cells += [form.format(values[name]) for name, _, form in COLUMNS]
+        cells += [form.format(values[name]) for name, _, form in columns]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -162,22 +224,85 @@ def plot(corners):
     plt.close(figure)
 
 
+def carried(path, bits, windows):
+    """The run's waveforms, and the output level in dB at each valid carrier sample."""
+    wave = envelope.read(path, switching.saved(bits))
+    carrier = envelope.amplitude(wave["time"], wave["vout"], switching.CARRIER_HZ, windows, switching.GUARD_S,
+                                 switching.DFT_PERIODS)
+    return wave, carrier.time[carrier.valid], 20 * np.log10(carrier.amplitude[carrier.valid])
+
+
+def plot6(corners, path):
+    """Output level after 63 to 0 and back, RAIL in both transients, and the carry close up, at each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    edges, _, windows = switching.timeline(6)
+    folder = OUTPUTS[6][0]
+    figure = plt.figure(figsize=(8, 7.5))
+    top, middle = figure.add_subplot(3, 1, 1), figure.add_subplot(3, 1, 2)
+    there, back = figure.add_subplot(3, 2, 5), figure.add_subplot(3, 2, 6)
+    for corner in corners:
+        wave, time, level = carried(folder / corner / switching.WAVEFORMS[0], 6, windows)
+        ends = edges[1:] + [time[-1]]
+        deviation = np.full(len(time), np.nan)
+        for start, end in zip(edges, ends):
+            inside = (time > start) & (time <= end)
+            settled = inside & (time > end - switching.FINAL_SPAN_S)
+            deviation[inside] = level[inside] - level[settled].mean()
+        line, = top.plot(time * 1e9, deviation, ".", markersize=2, label=corner)
+        middle.plot(wave["time"] * 1e9, wave["v(rail)"], color=line.get_color(), linewidth=0.8,
+                    label=f"{corner}, 63 to 0")
+
+        carry, time, level = carried(folder / corner / switching.WAVEFORMS[1], 6, windows)
+        middle.plot(carry["time"] * 1e9, carry["v(rail)"], "--", color=line.get_color(), linewidth=0.8,
+                    label=f"{corner}, carry")
+        # each carry edge against state 31, the level at the end of the first step
+        settled = (time > edges[1] - switching.FINAL_SPAN_S) & (time < edges[1] - switching.AHEAD_S)
+        reference = level[settled].mean()
+        for axis, edge in ((there, edges[0]), (back, edges[1])):
+            near = (time > edge - 1e-9) & (time < edge + 3e-9)
+            axis.plot((time[near] - edge) * 1e9, level[near] - reference, color=line.get_color(), linewidth=0.8,
+                      label=corner)
+    for band in (-envelope.BAND_DB, envelope.BAND_DB):
+        top.axhline(band, color="black", linewidth=0.6)
+    top.set(ylabel="Output less final (dB)", ylim=(-1, 1),
+            title="State 63 to 0 at 2 ns and back at 302 ns, 28.5 GHz")
+    middle.set(xlabel="Time (ns)", ylabel="RAIL (V)")
+    there.set(title="32 to 31", xlabel="Time from edge (ns)", ylabel="Output less state 31 (dB)")
+    back.set(title="31 to 32", xlabel="Time from edge (ns)")
+    for axis in (top, middle, there, back):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="State-switching time at tt, slow and fast, into doc/switching.md.")
+    parser = argparse.ArgumentParser(description="State-switching time at tt, slow and fast, into doc/switching.md, "
+                                                 "or doc/switching6.md for 6 bits.")
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once, one ngspice thread each")
+    parser.add_argument("--bits", type=int, choices=sorted(OUTPUTS), default=atten.ATT_BITS, help="width of the core")
     options = parser.parse_args(argv)
+    _, record, plot_path = OUTPUTS[options.bits]
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
-        results = list(pool.map(run, CORNERS))
+        results = list(pool.map(lambda corner: run(corner, options.bits), CORNERS))
 
     for corner, _, values, error in results:
         if error:
             print(f"{corner}: failed: {error}")
         else:
             print(f"{corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
-    RECORD.write_text(text(results))
-    print(f"wrote {RECORD.relative_to(ROOT)}")
+    record.write_text(text(results, options.bits))
+    print(f"wrote {record.relative_to(ROOT)}")
     try:
-        plot([corner for corner, *_, error in results if not error])
+        corners = [corner for corner, *_, error in results if not error]
+        if options.bits == atten.ATT_BITS:
+            plot(corners)
+        else:
+            plot6(corners, plot_path)
     except envelope.EnvelopeError as error:
         print(f"switching: no plot: {error}")
         return 1

@@ -54,7 +54,7 @@ signoff labels every row of signoff/verta.toml "on the schematic" because the ge
 the drawn cells in those runs are extracted. The crossings of process, passives, supply and temperature are
 recorded in `doc/crossings.md`, the longer mismatch record in `doc/mismatch.md`, the model against the
 transistors in `doc/model.md`, the gate supplies compared in `doc/compare.md` and the state-switching time in
-`doc/switching.md`.
+`doc/switching.md`, and in `doc/switching6.md` for the 6-bit circuit.
 
 ## Design
 
@@ -107,13 +107,15 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make model` | runs the model beside the transistors at the typical corner into `doc/model.md`, with a 1000-die estimate |
 | `make compare` | compares gates on a fixed supply, on the untrimmed rail and on the trimmed rail into `doc/compare.md` |
 | `make switching` | runs the state-switching transient at the three corners into `doc/switching.md` |
+| `make cosim` | runs the co-simulation of verta_ctrl and the whole circuit at the three corners with `signoff sim` |
 | `make touchstone CORNER=tt TEMP=27` | writes each state's 4-port S-parameters as .s4p files into `build/touchstone/` |
 | `python3 scripts/bit16.py` | compares the 16 dB bit as one Pi cell and as two 8 dB cells over the 64 states; `--tune` fits the 6-bit inductors |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations |
 
-`make sim`, `make sweep` and `make touchstone` take `BITS=6` for the 6-bit circuit, whose states run from 0
-to 63 (`make sim BITS=6 STATE=63`); its sweep goes into `doc/sweep6.md`. Every target that simulates the
-attenuator reads the extracted cells, so it runs `make extract` first.
+`make sim`, `make sweep`, `make touchstone`, `make switching` and `make cosim` take `BITS=6` for the 6-bit
+circuit, whose states run from 0 to 63 (`make sim BITS=6 STATE=63`); its sweep goes into `doc/sweep6.md` and its
+switching record into `doc/switching6.md`. Every target that simulates the attenuator reads the extracted cells,
+so it runs `make extract` first.
 `make datasheet` runs `signoff run` on both configurations when their results are missing. CI runs `.ci/run`,
 which draws the cores and runs `signoff run` on every configuration in `signoff/`.
 
