@@ -262,7 +262,7 @@ def plot6(corners, path):
         settled = (time > edges[1] - switching.FINAL_SPAN_S) & (time < edges[1] - switching.AHEAD_S)
         reference = level[settled].mean()
         for axis, edge in ((there, edges[0]), (back, edges[1])):
-            near = (time > edge - 1e-9) & (time < edge + 3e-9)
+            near = (time > edge - 1e-9) & (time < edge + switching.HOLDS[6])
             axis.plot((time[near] - edge) * 1e9, level[near] - reference, color=line.get_color(), linewidth=0.8,
                       label=corner)
     for band in (-envelope.BAND_DB, envelope.BAND_DB):

@@ -74,7 +74,8 @@ reads each cell from the netlist that signoff simulates, so the extracted wiring
 The 6-bit version (31.5 dB) adds a 16 dB Pi cell, att_pi16, after the 8 dB cell in a core and top of its own
 (`circuits/atten_core6.sp` and `circuits/verta_top6.sp`), with the same generator, trim and replica and
 series inductors fitted for its cascade. `signoff/verta6.toml` holds it to the limits of the 5-bit rows, and
-`doc/budgets.md` gives the choice of its 16 dB bit.
+to verta_ctrl, strapped for 6 bits, loading state 42 into it at the typical corner. `doc/budgets.md` gives the
+choice of its 16 dB bit.
 
 ![Attenuator core](doc/core_layout.png)
 
