@@ -45,15 +45,15 @@ Every binding row, worst over the corners, temperatures and mismatch samples tha
 | core_rms_atten_error | at most 0.8 dB | 0.3559 dB | +0.444 dB | extracted core |
 <!-- end of binding rows -->
 
-`doc/datasheet.md` gives every row of both configurations, the project's own rows too, with its point and the
+`doc/datasheet.md` gives every row of every configuration, the project's own rows too, with its point and the
 plots of the main curves, from the same run. The drawn cells pass DRC and LVS. The four planted faults are caught:
 `fault_startup` (the start-up injector removed, caught by startup_settling), `fault_model` (the 8 dB cell's series
 switches drawn at a tenth of their width, caught by function_typical), `fault_logic` (SDO retimed on the rising
 edge, caught by the logic bench) and `fault_layout` (a hold-resistor via dropped, caught by LVS of the core).
 The generator's three drawn cells have configurations of their own, and `fault_npn_unit` (one A unit of the
 npn13G2 array wired to C2) is caught by LVS of the array.
-signoff labels every row of signoff/verta.toml "on the schematic" because the generator is schematic, although
-the drawn cells in those runs are extracted. The crossings of process, passives, supply and temperature are
+signoff labels every row of signoff/verta.toml and signoff/verta6.toml "on the schematic" because part of the
+generator stays schematic, although the core and the generator's drawn cells in those runs are extracted. The crossings of process, passives, supply and temperature are
 recorded in `doc/crossings.md`, the longer mismatch record in `doc/mismatch.md`, the model against the
 transistors in `doc/model.md`, the gate supplies compared in `doc/compare.md` and the state-switching time in
 `doc/switching.md`, and in `doc/switching6.md` for the 6-bit circuit.
@@ -108,20 +108,20 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make extract` | extracts the drawn cells into `build/extracted/` |
 | `make layout-picture` | draws `doc/core_layout.png` and a picture of each generator cell |
 | `make crossings` | runs the benches at the crossings of process, passives, supply and temperature into `doc/crossings.md` |
-| `make mismatch` | runs 100 mismatch samples a point into `doc/mismatch.md` |
+| `make mismatch` | runs 100 mismatch samples a point into `doc/mismatch.md`, or the 6-bit attenuator's into `doc/mismatch6.md` with `BITS=6` |
 | `make model` | runs the model beside the transistors at the typical corner into `doc/model.md`, with a 1000-die estimate |
 | `make compare` | compares gates on a fixed supply, on the untrimmed rail and on the trimmed rail into `doc/compare.md` |
 | `make switching` | runs the state-switching transient at the three corners into `doc/switching.md` |
 | `make cosim` | runs the co-simulation of verta_ctrl and the whole circuit at the three corners with `signoff sim` |
 | `make touchstone CORNER=tt TEMP=27` | writes each state's 4-port S-parameters as .s4p files into `build/touchstone/` |
 | `python3 scripts/bit16.py` | compares the 16 dB bit as one Pi cell and as two 8 dB cells over the 64 states; `--tune` fits the 6-bit inductors |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and the results tables above from the last `signoff run` of every configuration |
 
-`make sim`, `make sweep`, `make touchstone`, `make switching` and `make cosim` take `BITS=6` for the 6-bit
+`make sim`, `make sweep`, `make touchstone`, `make switching`, `make cosim` and `make mismatch` take `BITS=6` for the 6-bit
 circuit, whose states run from 0 to 63 (`make sim BITS=6 STATE=63`); its sweep goes into `doc/sweep6.md` and its
 switching record into `doc/switching6.md`. Every target that simulates the attenuator reads the extracted cells,
 so it runs `make extract` first.
-`make datasheet` runs `signoff run` on both configurations when their results are missing. CI runs `.ci/run`,
+`make datasheet` runs `signoff run` on each configuration whose results are missing. CI runs `.ci/run`,
 which draws the core and the generator cells and runs `signoff run` on every configuration in `signoff/`.
 
 ## Files
