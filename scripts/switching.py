@@ -198,18 +198,8 @@ def plot(corners):
     windows = switching.carrier_windows(edges, edges[-1] + switching.SEGMENT_S)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
     for corner in corners:
-        wave = envelope.read(BUILD / corner / switching.WAVEFORM, switching.SAVED)
-        carrier = envelope.amplitude(wave["time"], wave["vout"], switching.CARRIER_HZ, windows, switching.GUARD_S,
-                                     switching.DFT_PERIODS)
-        # each step against its own final level, the mean over its last stretch
-        time, level = carrier.time[carrier.valid], 20 * np.log10(carrier.amplitude[carrier.valid])
-        ends = edges[1:] + [time[-1]]
-        deviation = np.full(len(time), np.nan)
-        for start, end in zip(edges, ends):
-            inside = (time > start) & (time <= end)
-            settled = inside & (time > end - switching.FINAL_SPAN_S)
-            deviation[inside] = level[inside] - level[settled].mean()
-        line, = top.plot(time * 1e9, deviation, ".", markersize=2, label=corner)
+        wave, time, level = carried(BUILD / corner / switching.WAVEFORM, atten.ATT_BITS, windows)
+        line, = top.plot(time * 1e9, from_final(time, level, edges), ".", markersize=2, label=corner)
         bottom.plot(wave["time"] * 1e9, wave["v(rail)"], color=line.get_color(), linewidth=0.8, label=corner)
     for band in (-envelope.BAND_DB, envelope.BAND_DB):
         top.axhline(band, color="black", linewidth=0.6)
@@ -222,6 +212,17 @@ def plot(corners):
     figure.tight_layout()
     figure.savefig(PLOT, dpi=80)
     plt.close(figure)
+
+
+def from_final(time, level, edges):
+    """Each step's output level against its own final level, the mean over its last stretch."""
+    ends = edges[1:] + [time[-1]]
+    deviation = np.full(len(time), np.nan)
+    for start, end in zip(edges, ends):
+        inside = (time > start) & (time <= end)
+        settled = inside & (time > end - switching.FINAL_SPAN_S)
+        deviation[inside] = level[inside] - level[settled].mean()
+    return deviation
 
 
 def carried(path, bits, windows):
@@ -245,13 +246,7 @@ def plot6(corners, path):
     there, back = figure.add_subplot(3, 2, 5), figure.add_subplot(3, 2, 6)
     for corner in corners:
         wave, time, level = carried(folder / corner / switching.WAVEFORMS[0], 6, windows)
-        ends = edges[1:] + [time[-1]]
-        deviation = np.full(len(time), np.nan)
-        for start, end in zip(edges, ends):
-            inside = (time > start) & (time <= end)
-            settled = inside & (time > end - switching.FINAL_SPAN_S)
-            deviation[inside] = level[inside] - level[settled].mean()
-        line, = top.plot(time * 1e9, deviation, ".", markersize=2, label=corner)
+        line, = top.plot(time * 1e9, from_final(time, level, edges), ".", markersize=2, label=corner)
         middle.plot(wave["time"] * 1e9, wave["v(rail)"], color=line.get_color(), linewidth=0.8,
                     label=f"{corner}, 63 to 0")
 

@@ -106,11 +106,27 @@ module verta_ctrl_tb;
         #(HALF);
     endtask
 
+    // every code through two chained elements, the first element's frame sent last
+    task automatic chain_codes(input logic late);
+        logic [5:0] first;
+        logic [5:0] second;
+        string      skew;
+        second_late = late;
+        skew = late ? "late" : "early";
+        for (int i = 0; i < 64; i++) begin
+            first  = i;
+            second = 63 - i;
+            frame({2'b00, second, 2'b00, first}, 16);
+            expect_first($sformatf("chain, second %s, code %0d, first", skew, i), loaded(first), 1'b0);
+            check($sformatf("chain, second %s, code %0d, second, ATT", skew, i), att_second, loaded(second));
+            check($sformatf("chain, second %s, code %0d, second, ERR", skew, i), err_second, 1'b0);
+        end
+    endtask
+
     // Every code from 0 to 63 is sent in both modes, so that the 5-bit mode is shown to drop bit 5.
     task automatic run_mode(input logic wide);
         logic [15:0] pattern;
         logic [5:0]  code;
-        logic [5:0]  other;
 
         // reset with every other input unknown; MODE6 is strapped, so it is known throughout
         mode6 = wide;
@@ -182,26 +198,9 @@ module verta_ctrl_tb;
             expect_first($sformatf("serial code %0d", i), loaded(code), 1'b0);
         end
 
-        // two elements, second clocked late
-        for (int i = 0; i < 64; i++) begin
-            code  = i;
-            other = 63 - i;
-            frame({2'b00, other, 2'b00, code}, 16);
-            expect_first($sformatf("chain, second late, code %0d, first", i), loaded(code), 1'b0);
-            check($sformatf("chain, second late, code %0d, second, ATT", i), att_second, loaded(other));
-            check($sformatf("chain, second late, code %0d, second, ERR", i), err_second, 1'b0);
-        end
-
-        // two elements, second clocked early
-        second_late = 1'b0;
-        for (int i = 0; i < 64; i++) begin
-            code  = i;
-            other = 63 - i;
-            frame({2'b00, code, 2'b00, other}, 16);
-            expect_first($sformatf("chain, second early, code %0d, first", i), loaded(other), 1'b0);
-            check($sformatf("chain, second early, code %0d, second, ATT", i), att_second, loaded(code));
-            check($sformatf("chain, second early, code %0d, second, ERR", i), err_second, 1'b0);
-        end
+        // two elements, second clocked late, then early
+        chain_codes(1'b1);
+        chain_codes(1'b0);
         second_late = 1'b1;
 
         // reset in the middle of a frame, SCLK high

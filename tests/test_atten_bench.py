@@ -37,9 +37,9 @@ def stand_in(tmp_path, temp=27.0, edit=None):
     }
 
 
-def run_bench(tmp_path, environment, arguments=()):
-    done = subprocess.run([sys.executable, str(BENCH), *arguments], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True, timeout=300)
+def run_bench(tmp_path, environment, arguments=(), bench=BENCH):
+    done = subprocess.run([sys.executable, str(bench), *arguments], cwd=tmp_path, env=environment, capture_output=True,
+                          text=True, timeout=600)
     values = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")

@@ -1,12 +1,10 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import cosim
-from test_atten_bench import stand_in
+from test_atten_bench import run_bench as run_atten_bench, stand_in
 from test_switching import PROBE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,13 +12,7 @@ BENCH = ROOT / "benches" / "cosim.py"
 
 
 def run_bench(tmp_path, environment, arguments=()):
-    done = subprocess.run([sys.executable, str(BENCH), *arguments], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True, timeout=600)
-    values = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name.strip()] = float(value)
-    return done, values
+    return run_atten_bench(tmp_path, environment, arguments, BENCH)
 
 
 def test_nominal_steps():

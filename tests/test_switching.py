@@ -1,6 +1,4 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +6,7 @@ import pytest
 
 from benches import switching
 from verta import envelope
-from test_atten_bench import stand_in
+from test_atten_bench import run_bench as run_atten_bench, stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "switching.py"
@@ -23,13 +21,7 @@ SLOW_ATT5 = PROBE | {"atten_core6": ("rrail RAIL VSS 10k\n", "catt5 ATT5 VSS 1p\
 
 
 def run_bench(tmp_path, environment, arguments=()):
-    done = subprocess.run([sys.executable, str(BENCH), *arguments], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True, timeout=600)
-    values = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name.strip()] = float(value)
-    return done, values
+    return run_atten_bench(tmp_path, environment, arguments, BENCH)
 
 
 def test_six_bits_stand_in_steps_by_its_pads(tmp_path):
