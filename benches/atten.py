@@ -37,17 +37,22 @@ TOPS = {5: ("atten_core", "verta_top"), 6: ("atten_core6", "verta_top6")}
 TRIM_BITS = 4
 
 # Newton starting guesses for the generator loop at 27 C and 3.3 V, from typical runs
-TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xamp.x1", 0.664),
-                ("xtop.xgen.xamp.x2", 0.733), ("xtop.xgen.xcore.c2", 0.598), ("xtop.xgen.gp", 2.12),
-                ("xtop.xgen.vg", 1.7), ("rail", 0.9))
+TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xcore.c2", 0.598),
+                ("xtop.xgen.gp", 2.12), ("xtop.xgen.vg", 1.7), ("rail", 0.9))
+# The op-amp's mirror nodes sit one thick-oxide NMOS gate voltage above VSS, which moves by about 40 mV with the MOS
+# corner; from the typical guess Newton missed at fast dies with mismatch, so each MOS corner has its own.
+MIRROR_NODES = ("xtop.xgen.xamp.x1", "xtop.xgen.xamp.x2")
+MIRROR_GUESSES = {"tt": (0.664, 0.733), "ss": (0.702, 0.770), "ff": (0.624, 0.694)}
+HV_CORNER = re.compile(r"^\.lib \S*cornerMOShv\.lib mos_([a-z]+)", re.M)
 # the generator, whose nodes start every operating point away from the trim
 # The replica's nodes are left out: its reference nodes join only kit resistors, and KLU, which the transient
 # benches use, finds no matrix element there for a nodeset.
 GENERATOR = ("rail_gen",)
 RAIL_NODE = "rail"
-# the npn13G2 dummy ring, a bank of diodes fed by a current, is left to Newton: at 85 C it fails from a start near
-# its own solution, and finds it from none
-FREE_NODES = ("xtop.xgen.xcore.dum",)
+# The npn13G2 dummy ring, a bank of diodes fed by a small current, starts 0.1 V above its own solution. From at or
+# below it Newton missed at the fast corner, 85 C, and with no nodeset at one slow die at 85 C; from above, the
+# diodes' current falls monotonically to the solution.
+LIFTED_NODES = {"xtop.xgen.xcore.dum": 0.1}
 # continuation from the trim's solution to the point's own supply and temperature
 SUPPLY_STEP = 0.05
 TEMP_STEP = 5.0
@@ -159,19 +164,28 @@ def generator_nodes(point):
             if not paths:
                 raise BenchError(f"{top} holds no {child}")
             for path in paths:
-                names += [node for node in nodes.internal_nodes(found, child, path) if node not in FREE_NODES]
+                names += nodes.internal_nodes(found, child, path)
     except nodes.NetlistError as error:
         raise BenchError(f"the netlist does not read: {error}") from None
     return names
 
 
-def nodeset_lines(names):
+def trim_guesses(header):
+    """The trim's starting guesses, the mirror nodes' at the header's thick-oxide MOS corner (typical if it names
+    none)."""
+    found = HV_CORNER.findall(Path(header).read_text())
+    if len(set(found)) > 1 or (found and found[0] not in MIRROR_GUESSES):
+        raise BenchError(f"the header's thick-oxide MOS corner {', '.join(sorted(set(found)))} has no starting guesses")
+    return TRIM_GUESSES + tuple(zip(MIRROR_NODES, MIRROR_GUESSES[found[0] if found else "tt"]))
+
+
+def nodeset_lines(names, guesses):
     """Nodesets of the generator: the trim's guesses, or each node from the point's own solution."""
     # .if is evaluated again on reset, so alterparam point_start=1 switches from one set to the other
     lines = [".param point_start=0", *(f".param start{index}=0" for index in range(len(names))),
              ".if (point_start == 1)"]
     lines += [f".nodeset v({name})={{start{index}}}" for index, name in enumerate(names)]
-    lines += [".else", *(f".nodeset v({name})={volts}" for name, volts in TRIM_GUESSES), ".endif"]
+    lines += [".else", *(f".nodeset v({name})={volts}" for name, volts in guesses), ".endif"]
     return lines
 
 
@@ -202,7 +216,7 @@ def deck(point, powered=True, rail=None):
         lines += ["", "* starting guesses for the generator",
                   "* Newton from the trim's guesses alone misses hot at 3.0 V, so away from the trim every node of the",
                   "* generator starts from the point's own solution, reached by dc sweeps from the trim.",
-                  *nodeset_lines(generator_nodes(point))]
+                  *nodeset_lines(generator_nodes(point), trim_guesses(point.header))]
     if rail is not None:
         lines += ["", "* gates on a fixed supply in place of the generator's rail", f"vfixed rail 0 dc {rail:.4f}"]
     lines += [
@@ -316,7 +330,8 @@ def solution(session, names, swept):
 def restart(session, start):
     # reset returns the circuit to the deck, at the point's own temperature and supply, with its mismatch draw kept
     session.send("alterparam point_start=1",
-                 *(f"alterparam start{index}={volts:.6f}" for index, volts in enumerate(start.values())), "reset")
+                 *(f"alterparam start{index}={volts + LIFTED_NODES.get(name, 0.0):.6f}"
+                   for index, (name, volts) in enumerate(start.items())), "reset")
 
 
 def continuation(session, record, names, variable, start, stop, step):

@@ -220,3 +220,27 @@ def test_scripts_refuse_bad_arguments(tmp_path, script, arguments):
     assert len(done.stderr.strip().splitlines()) == 1
     assert any(text in done.stderr for text in ("0 to 31", "0 to 63", "-45 to 85", "tt, slow, fast", "5 or 6 bits"))
     assert listing() == before
+
+
+@pytest.mark.parametrize("corner, process", [("tt", "tt"), ("slow", "ss"), ("fast", "ff")])
+def test_mirror_guesses_follow_the_mos_corner(tmp_path, corner, process):
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header(corner).replace(f"mos_{process}", f"mos_{process}_mismatch"))
+    guesses = dict(atten.trim_guesses(header))
+    assert [guesses[node] for node in atten.MIRROR_NODES] == list(atten.MIRROR_GUESSES[process])
+    assert guesses["rail"] == dict(atten.TRIM_GUESSES)["rail"]
+
+
+def test_mirror_guesses_without_a_mos_corner_are_typical(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    guesses = dict(atten.trim_guesses(header))
+    assert [guesses[node] for node in atten.MIRROR_NODES] == list(atten.MIRROR_GUESSES["tt"])
+
+
+@pytest.mark.parametrize("lines", [["mos_sf"], ["mos_ss", "mos_ff"], ["mos_ff", "mos_ss"]])
+def test_unknown_or_mixed_mos_corner_fails(tmp_path, lines):
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".lib /kit/cornerMOShv.lib {line}\n" for line in lines))
+    with pytest.raises(atten.BenchError, match="no starting guesses"):
+        atten.trim_guesses(header)

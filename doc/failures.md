@@ -255,8 +255,22 @@ against the schematic before any bench runs it.
 
 **Dummy npn13G2 with every terminal on VSS stopped Newton.** With the ring of 52 dummies shorted to VSS, the
 attenuator run at 27 and 85 C gave 20 fallbacks even with self-heating off. The dummies are now diode-connected on
-their own net, DUM, fed 3.8 uA by a PMOS from GP, and DUM is left out of the bench's starting guesses, because
-Newton from a start near its own solution failed twice at 85 C where it converged from none.
+their own net, DUM, fed 3.8 uA by a PMOS from GP.
+
+**The drawn generator's mismatch sent Newton away at 7 of the 90 mismatch runs.** The first CI run with all three
+cells drawn (commit b986667) failed op_fallbacks: fast samples 1 and 2 needed gmin stepping at every trim code at
+all three temperatures, and slow sample 3 at 85 C in every state. The op-amp's mirror nodes X1 and X2 sit one
+thick-oxide NMOS gate voltage above VSS, 0.624 V at the fast corner against the typical guess of 0.664 V, and
+the fast dies' draws took them 4 mV further; with X1 and X2 set to their solution the rest of the typical guesses
+converged. Each MOS corner now has its own guess for the two nodes. DUM had been left out of the nodesets that
+start each state, since from its own solution Newton missed at the fast corner, 85 C; left free, it missed at
+slow sample 3. A scan of DUM's start around its solution showed every start at least 30 mV above it converging
+at both, and every start at or below it failing at the fast corner: the diodes' current then falls
+monotonically to the solution. DUM now starts 0.1 V above its own solution. The trim, the carry to the point and
+the reference and end states then converged directly in all 108 attenuator runs of that CI (90 of the 5-bit
+circuit and 18 of the 6-bit), each run again from its folder's header and netlist. With the bank on VSS again
+every one of five runs tried fell back at every code; a 100 kohm resistor across the bank, or four times its feed
+current, still failed at slow sample 3.
 
 **Narrow mirror units flattened the rail's slope.** Units of 0.6u/14u and 1u/22u, at the old W/L, stopped
 following the core's 10u/5u current sources over temperature, and with 1u/22u the rail's slope fell from +0.28 to
