@@ -327,11 +327,16 @@ def solution(session, names, swept):
     return dict(zip(names, volts))
 
 
+def lifted(start):
+    """A point's solution as the nodesets that start Newton from it."""
+    return {name: volts + LIFTED_NODES.get(name, 0.0) for name, volts in start.items()}
+
+
 def restart(session, start):
     # reset returns the circuit to the deck, at the point's own temperature and supply, with its mismatch draw kept
     session.send("alterparam point_start=1",
-                 *(f"alterparam start{index}={volts + LIFTED_NODES.get(name, 0.0):.6f}"
-                   for index, (name, volts) in enumerate(start.items())), "reset")
+                 *(f"alterparam start{index}={volts:.6f}" for index, volts in enumerate(lifted(start).values())),
+                 "reset")
 
 
 def continuation(session, record, names, variable, start, stop, step):

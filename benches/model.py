@@ -203,7 +203,8 @@ def noise_deck(point, code, start):
 
     # the generator's dc path has a fold, so Newton starts from the attenuator run's solution at this point
     lines += ["", "* starting point of the generator",
-              *(f".nodeset v({node.removeprefix('xtop.')})={volts:.6f}" for node, volts in start.items())]
+              *(f".nodeset v({node.removeprefix('xtop.')})={volts:.6f}"
+                for node, volts in atten.lifted(start).items())]
     lines += ["", "* lone rppd, fed through a capacitor that adds no noise",
               "vcheck check_in 0 dc 0 ac 1", "ccheck check_in check 1f", f"icheck 0 check dc {NOISE_CHECK_CURRENT:g}",
               f"xrcheck check 0 0 {NOISE_CHECK_RESISTOR}"]

@@ -244,6 +244,26 @@ switch's gate resistor crossed the GSER spine at the cell's edge (`signoff extra
 att_pi16`). A short row now spreads its unit pitch, and the halves reach past the last gate resistor
 (`doc/layout.md`).
 
+**The 6-bit stretch rows are missed at the fast corner, 85 C.** In the cascade of the extracted cells that
+`scripts/bit16.py` builds, with each point's trimmed rail and no mismatch, the 6-bit core gives 0.559 dB and
+2.99 deg there and at most 0.452 dB and 2.63 deg at the other eight points. Every cell falls short of its
+typical attenuation there (each alone between 50 ohm ports, against the typical corner at 27 C), att_pi16 by
+about 0.5 dB and att_pi8 by about 0.3 dB, and a higher rail there takes most of it back. Three attempts, each in
+that cascade, with the cells' networks simulated again at the changed rail and the series inductors of
+atten_core6 unless said:
+
+1. The trim target one code lower, the rail 19 mV higher at every point (rejected). The fast corner, 85 C, gives
+   0.444 dB and 2.66 deg, but the slow corner, 27 C, rises to 0.694 dB and 3.51 deg.
+2. The rail 19 mV higher at 85 C alone, as a curvature term would first give (rejected). The fast corner, 85 C,
+   gives 0.444 dB and 2.66 deg, and the slow corner, 85 C, rises from 0.318 to 0.510 dB. With 19 mV at the fast
+   corner, 85 C, alone every point meets both rows (at most 0.452 dB and 2.66 deg), so the remedy is a rail that
+   rises at fast MOS and high temperature only.
+3. The series inductors refitted against the worst point, the fit's soft maximum raised from order 8 to 32
+   (rejected). The fast corner, 85 C, gives 0.505 dB and 2.99 deg, with the slow corner, 27 C, at 0.493 dB, and
+   the least return loss falls from 13.54 to 12.51 dB; the three figures sit at their aims together.
+
+The rows stay listed in signoff/pending with their best figures from CI.
+
 ## Generator layout
 
 **Magic's netlist of the npn array turned self-heating back on.** Magic writes each unit as `npn13g2 nx=1`, so the
