@@ -352,8 +352,8 @@ def document(label, values, atten_runs, extras):
         "",
         "![Start-up and loop gain](datasheet_generator.png)",
         "",
-        "*Start-up of RAIL on a 10 us VDDA ramp and the op-amp loop gain, typical corner, schematic generator, "
-        f"from {label}.*",
+        "*Start-up of RAIL on a 10 us VDDA ramp and the op-amp loop gain, typical corner, generator with its drawn "
+        f"cells extracted, from {label}.*",
         "",
         "## Control",
         "",

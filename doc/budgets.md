@@ -37,16 +37,15 @@ corner's phase error over its mismatch samples.
 
 ## Simulation time
 
-With the drawn cells extracted, one attenuator run (trim search, 32 states and the unpowered state in its own
-run) takes 24 to 270 s of ngspice CPU, 43 s at the median of the 106 runs of the CI run of `signoff run
-signoff/verta.toml` on commit 9d3a300 (`ngspice_cpu_s`), against 4 to 15 s on the schematic before the core was
-drawn. The extracted switches are simulated finger by finger. The slowest runs are at the slow corner, where
-Newton misses more often and ngspice falls back to gmin stepping. The spec check of that run took 938 s on
-8 cores, and the whole of `.ci/run` about 18 minutes.
+With the core and the generator's matched devices extracted, one attenuator run (trim search, 32 states and the
+unpowered state in its own run) takes 36 to 65 s of ngspice CPU, 50 s at the median of the 106 runs of
+`signoff run signoff/verta.toml` in the CI run of commit 6559194 (`ngspice_cpu_s`), against 4 to 15 s on the
+schematic before the core was drawn. The extracted switches are simulated finger by finger.
 
-One 6-bit run (trim search and 64 states, without the unpowered state) takes 42 to 68 s of ngspice CPU, and
-the 27 runs of `signoff run signoff/verta6.toml -j 2` on commit ecc26a5 took 1444 s together, with a spec
-check of 756 s on two cores.
+One 6-bit run (trim search and 64 states, without the unpowered state) takes 69 to 88 s of ngspice CPU over the
+19 runs of the same CI run. There the whole circuit's configuration runs on all 8 cores and the others one after
+another on three jobs beside it: the spec check of signoff/verta.toml took 1565 s, that of signoff/verta6.toml
+1059 s, and the whole of `.ci/run` 1660 s.
 
 ## 16 dB bit
 

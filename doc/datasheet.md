@@ -36,7 +36,7 @@ VDDD comes up first, with RST_N held low, which sets the highest state of the di
 
 ![Start-up and loop gain](datasheet_generator.png)
 
-*Start-up of RAIL on a 10 us VDDA ramp and the op-amp loop gain, typical corner, schematic generator, from the CI run of commit 6559194 (`.ci/run` on a clean clone, empty HOME, 8 cores).*
+*Start-up of RAIL on a 10 us VDDA ramp and the op-amp loop gain, typical corner, generator with its drawn cells extracted, from the CI run of commit 6559194 (`.ci/run` on a clean clone, empty HOME, 8 cores).*
 
 ## Control
 
