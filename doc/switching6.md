@@ -39,5 +39,6 @@ before its first edge.
 ## Run
 
 Made by `python3 scripts/switching.py --bits 6` (`make switching BITS=6`) outside signoff, on commit d1849e3. The
-attenuator cells come from their extraction in build/extracted, and the rail generator, the replica and the
-inductors from their schematics, with the kit's corner models and no mismatch.
+attenuator cells and the generator's npn13G2 array, input pair and mirror come from their extraction (`make
+extract`), and the rest of the generator, the replica and the inductors from their schematics, with the kit's
+corner models and no mismatch.
