@@ -219,6 +219,9 @@ def deck(point, powered=True, rail=None):
                   *nodeset_lines(generator_nodes(point), trim_guesses(point.header))]
     if rail is not None:
         lines += ["", "* gates on a fixed supply in place of the generator's rail", f"vfixed rail 0 dc {rail:.4f}"]
+    if powered:
+        # KLU gives the figures of Sparse to nine digits at a quarter less CPU; unpowered, it needed gmin stepping
+        lines += ["", ".option klu"]
     lines += [
         "",
         "* rsil alone, to show that a temperature change acts",

@@ -26,13 +26,16 @@ class KitError(Exception):
     pass
 
 
-def corners():
-    table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+def corners(every=False):
+    """The specification's corners, and with every the whole circuit's own beside them."""
+    entries = tomllib.loads(LIMITS.read_text())["corner"]
+    if every:
+        entries += tomllib.loads(CONFIG.read_text()).get("corner", [])
+    return {entry["name"]: entry for entry in entries}
 
 
 def corner(name):
-    known = corners()
+    known = corners(every=True)
     name = PROCESS_NAMES.get(name, name)
     if name not in known:
         aliases = ", ".join(f"{process} for {corner}" for process, corner in PROCESS_NAMES.items())
