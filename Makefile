@@ -5,9 +5,19 @@ STATE ?=
 BITS ?= 5
 SAMPLES ?= 100
 
+# the Python packages, installed once into whatever PYTHON names (a user site where the system one is read-only)
+PACKAGES = build/requirements.stamp
+
+# the Python packages, installed once into whatever PYTHON names (a user site where the system one is read-only)
+PACKAGES = build/requirements.stamp
+
 .PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching cosim
 
-size:
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	mkdir -p $(@D) && touch $@
+
+size: $(PACKAGES)
 	$(PYTHON) scripts/size.py
 
 sim: extract
@@ -22,7 +32,7 @@ trim: extract
 reference: extract
 	$(PYTHON) scripts/reference.py
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 model: extract
@@ -33,7 +43,7 @@ SIGNED = verta atten_core verta6 gen_npn gen_pair gen_mirror
 datasheet: extract $(foreach name,$(SIGNED),build/signoff/$(name)/spec/values.csv)
 	$(PYTHON) scripts/datasheet.py
 
-build/signoff/%/spec/values.csv:
+build/signoff/%/spec/values.csv: $(PACKAGES)
 	signoff run signoff/$*.toml
 
 switching: extract
@@ -52,15 +62,15 @@ compare: extract
 touchstone: extract
 	$(PYTHON) scripts/touchstone.py --corner "$(CORNER)" --temp "$(TEMP)" --bits "$(BITS)"
 
-crossings:
+crossings: $(PACKAGES)
 	$(PYTHON) scripts/crossings.py
 
-mismatch:
+mismatch: $(PACKAGES)
 	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)" --bits "$(BITS)"
 
 # Magic's netlist of the npn array with the npn13G2 self-heating off, which its extraction turns back on. An array
 # that does not match its schematic leaves no netlist, and lvs says why.
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/draw.py
 	$(PYTHON) layout/generator.py
 	rm -f build/layout/gen_npn.spice
@@ -71,6 +81,6 @@ extract: layout
 	signoff extract signoff/gen_pair.toml
 	signoff extract signoff/gen_mirror.toml
 
-layout-picture:
+layout-picture: $(PACKAGES)
 	$(PYTHON) layout/draw.py --picture doc/core_layout.png
 	$(PYTHON) layout/generator.py --picture doc
