@@ -34,13 +34,18 @@ class Width:
     runs: tuple
 
 
+# the two splits of resistors and MIM with the largest errors, as in the split stretch rows
+SPLITS = ("fast_rbcs_cwcs", "tt_rbcs_cwcs")
+
 # the 6-bit configuration holds the generator to nothing, so its record has the attenuator alone
 WIDTHS = {
     5: Width(ROOT / "signoff" / "verta.toml", ROOT / "doc" / "mismatch.md", "atten",
              (("atten", "slow", 27, ATTEN_ROWS), ("atten", "fast", 85, ATTEN_ROWS),
+              *(("atten", split, 27, ATTEN_ROWS) for split in SPLITS),
               ("rail", "fast", 85, ("rail_max", "collector_max")))),
     6: Width(ROOT / "signoff" / "verta6.toml", ROOT / "doc" / "mismatch6.md", "atten6",
-             (("atten6", "slow", 27, ATTEN_ROWS), ("atten6", "fast", 85, ATTEN_ROWS))),
+             (("atten6", "slow", 27, ATTEN_ROWS), ("atten6", "fast", 85, ATTEN_ROWS),
+              *(("atten6", split, 27, ATTEN_ROWS) for split in SPLITS))),
 }
 
 SAMPLE = re.compile(r"^(\S+) temp=(\S+) sample (\d+)$")

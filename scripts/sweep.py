@@ -94,7 +94,7 @@ def main():
     options = args.parse("Every state at every corner and at -45, 27 and 85 C, recorded in doc/sweep.md, or in "
                          "doc/sweep6.md for 6 bits.", corner=False, bits=True)
     bars = limits()
-    points = [(corner, temp) for corner in kit.corners() for temp in TEMPS]
+    points = [(corner, temp) for corner in kit.corners(every=True) for temp in TEMPS]
     revision = kit.revision()
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda point: run(*point, options.bits), points))

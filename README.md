@@ -117,7 +117,7 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | Target | Does |
 |---|---|
 | `make size` | measures Ron and Coff of the switch against width and V_GS into `doc/sizing.md` |
-| `make sweep` | runs all 32 states at every corner and temperature into `doc/sweep.md` |
+| `make sweep` | runs all 32 states at every corner of `signoff/verta.toml`, the split corners among them, and at -45, 27 and 85 C into `doc/sweep.md` |
 | `make trim CORNER=ff` | prints the trim search of one corner |
 | `make reference` | runs the sensitivity of the errors to Ron and to each material, and the trim reference at the resistor corners, into `doc/reference.md` |
 | `make layout` | draws the core and the generator's three cells into `build/layout/` (KLayout makes the kit's device cells) |
