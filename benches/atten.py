@@ -44,6 +44,9 @@ TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xc
 MIRROR_NODES = ("xtop.xgen.xamp.x1", "xtop.xgen.xamp.x2")
 MIRROR_GUESSES = {"tt": (0.664, 0.733), "ss": (0.702, 0.770), "ff": (0.624, 0.694)}
 HV_CORNER = re.compile(r"^\.lib \S*cornerMOShv\.lib mos_([a-z]+)", re.M)
+# The level shifters' latch outputs both start at VDDA, so that the pull-down that each trim pin turns on settles its
+# latch. From 0 V Newton fell back to gmin stepping at the eight codes with TRIM1 low on one fast die.
+LATCH_GUESSES = tuple((f"xtop.xgen.xdac.{side}{bit}", TRIM_VDD) for bit in range(TRIM_BITS) for side in "hs")
 # the generator, whose nodes start every operating point away from the trim
 # The replica's nodes are left out: its reference nodes join only kit resistors, and KLU, which the transient
 # benches use, finds no matrix element there for a nodeset.
@@ -176,7 +179,7 @@ def trim_guesses(header):
     found = HV_CORNER.findall(Path(header).read_text())
     if len(set(found)) > 1 or (found and found[0] not in MIRROR_GUESSES):
         raise BenchError(f"the header's thick-oxide MOS corner {', '.join(sorted(set(found)))} has no starting guesses")
-    return TRIM_GUESSES + tuple(zip(MIRROR_NODES, MIRROR_GUESSES[found[0] if found else "tt"]))
+    return TRIM_GUESSES + LATCH_GUESSES + tuple(zip(MIRROR_NODES, MIRROR_GUESSES[found[0] if found else "tt"]))
 
 
 def nodeset_lines(names, guesses):

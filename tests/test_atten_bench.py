@@ -238,6 +238,14 @@ def test_mirror_guesses_without_a_mos_corner_are_typical(tmp_path):
     assert [guesses[node] for node in atten.MIRROR_NODES] == list(atten.MIRROR_GUESSES["tt"])
 
 
+def test_every_latch_output_starts_at_the_trim_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    guesses = dict(atten.trim_guesses(header))
+    latches = [f"xtop.xgen.xdac.{side}{bit}" for bit in range(atten.TRIM_BITS) for side in "hs"]
+    assert [guesses[node] for node in latches] == [atten.TRIM_VDD] * 2 * atten.TRIM_BITS
+
+
 @pytest.mark.parametrize("lines", [["mos_sf"], ["mos_ss", "mos_ff"], ["mos_ff", "mos_ss"]])
 def test_unknown_or_mixed_mos_corner_fails(tmp_path, lines):
     header = tmp_path / "header.spice"
