@@ -32,9 +32,4 @@ xm drain gate VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u 
 
 * sense wire from the drain, through a resistor that carries no current while REP_S is read
 xrs drain REP_S VSS rppd w=0.5u l=1.5u
-
-* wire load estimate
-c1 gate VSS 2f
-c2 drain VSS 3f
-c3 REP_F VSS 3f
 .ends replica

@@ -245,10 +245,11 @@ def mim_top_drop(drawing, pad):
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 
 
-def schematic(name):
+def schematic(name, text=None):
     """The instances of a cell's schematic in circuits/: {name: (model, {parameter: value in um or a count})}."""
     found = {}
-    for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+    text = (ROOT / "circuits" / f"{name}.sp").read_text() if text is None else text
+    for line in text.splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
@@ -308,6 +309,10 @@ def requests():
             wanted[nmos_name(width, fingers)] = ("nmos", {"w": f"{width:g}u", "l": "0.13u", "ng": fingers})
         resistors |= {spec["arm"][:3], spec["shunt"][:3]}
         wanted[cap_name(spec["cap"])] = ("cmim", {"w": f"{spec['cap']:g}u", "l": f"{spec['cap']:g}u"})
+    replica_spec = replica_sizes()
+    wanted[nmos_name(*replica_spec["switch"])] = ("nmos", {"w": f"{replica_spec['switch'][0]:g}u", "l": "0.13u",
+                                                          "ng": replica_spec["switch"][1]})
+    resistors |= {replica_spec["sense"]} | {unit for stage in replica_spec["stages"] for unit in stage}
     for kind, width, length in resistors:
         wanted[resistor_name(kind, width, length)] = (kind, {"w": f"{width:g}u", "l": f"{length:g}u"})
     return wanted
@@ -549,15 +554,17 @@ def outline(cell, layer):
                max(box.x1 for box in found), max(box.y1 for box in found))
 
 
-def att_drv(kit):
-    """Two inverters side by side: nmos over a VSS rail, pmos in one NWell under a RAIL rail, gates contacted between."""
-    cell = Drawing("att_drv")
+def inverters(cell, kit, count):
+    """Inverters side by side: nmos over a VSS rail, pmos in one NWell under a RAIL rail, gates contacted between.
+
+    Returns the gate pads, the output strips and both rails.
+    """
     nmos, pmos, ptap, ntap = kit[DRIVER_NMOS], kit[DRIVER_PMOS], kit["ptap"], kit[DRIVER_NTAP]
     n_active, p_active = outline(nmos, ACTIV), outline(pmos, ACTIV)
     gate = shapes(nmos, GATPOLY)[0]
     source, drain = sorted({box.x0: box for box in shapes(nmos, METAL[1])}.values(), key=lambda box: box.x0)
     pitch = n_active.width + ACTIV_SPACE
-    width = 2 * DRIVER_EDGE + pitch + n_active.width
+    width = 2 * DRIVER_EDGE + (count - 1) * pitch + n_active.width
 
     # rows from the bottom: ptap1, nmos, gate pads, pmos, ntap1
     y_n = outline(ptap, ACTIV).height + CHANNEL_SPACE
@@ -577,7 +584,7 @@ def att_drv(kit):
 
     # inverters
     pads, drains = [], []
-    for index in range(2):
+    for index in range(count):
         x = DRIVER_EDGE + index * pitch
         cell.place(nmos, x, y_n)
         cell.place(pmos, x, y_p)
@@ -590,21 +597,129 @@ def att_drv(kit):
         cell.metal(1, Box(x + source.x0, y_p, x + source.x1, rail.y0 + 0.1))
         drains.append(cell.metal(1, Box(x + drain.x0, y_n, x + drain.x1, y_p + p_active.height)))
         pads.append(pad)
-    gser = cell.metal(1, Box(drains[0].x0, y_pad, pads[1].x1, y_pad + PAD[1]))
 
-    # one NWell over both pmos and the ntap1
-    wells = [outline(pmos, NWELL).moved(DRIVER_EDGE + index * pitch, y_p) for index in range(2)]
+    # one NWell over every pmos and the ntap1
+    wells = [outline(pmos, NWELL).moved(DRIVER_EDGE + index * pitch, y_p) for index in range(count)]
     wells.append(outline(ntap, NWELL).moved(x_ntap, y_tap))
     cell.box(NWELL, Box(min(box.x0 for box in wells), min(box.y0 for box in wells),
                         max(box.x1 for box in wells), max(box.y1 for box in wells)))
+    return dict(pads=pads, drains=drains, rail=rail, vss=vss, p_middle=y_p + p_active.height / 2)
+
+
+def att_drv(kit):
+    """Two inverters, the first's output into the second's gate."""
+    cell = Drawing("att_drv")
+    found = inverters(cell, kit, 2)
+    pads, drains, rail, vss = found["pads"], found["drains"], found["rail"], found["vss"]
+    gser = cell.metal(1, Box(drains[0].x0, pads[0].y0, pads[1].x1, pads[0].y1))
 
     # port labels
     cell.pins = dict(ATT=pads[0], GSER=gser, GSH=drains[1], RAIL=rail, VSS=vss)
     cell.label("ATT", 1, pads[0].cx, pads[0].cy)
     cell.label("GSER", 1, (drains[0].x1 + pads[1].x0) / 2, gser.cy)
-    cell.label("GSH", 1, drains[1].cx, y_p + p_active.height / 2)
+    cell.label("GSH", 1, drains[1].cx, found["p_middle"])
     cell.label("RAIL", 1, rail.cx, rail.cy)
     cell.label("VSS", 1, vss.cx, vss.cy)
+    return cell
+
+
+# replica: a slice of the series switches behind its reference, read at the switch's drain bus
+REPLICA = "replica"
+SENSE_GAP = 0.6
+GATE_GAP = 1.5
+REPLICA_PICTURE = 1600
+
+
+def replica_sizes(text=None):
+    """The replica's switch (w, fingers), its sense resistor, and its reference from REP_F to the drain as a list of
+    stages in series, each a list of its units (kind, w, l) in parallel, all from circuits/replica.sp."""
+    text = (ROOT / "circuits" / f"{REPLICA}.sp").read_text() if text is None else text
+    found = schematic(REPLICA, text)
+    nets = {}
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words and words[0] in found:
+            nets[words[0]] = words[1:3]
+    units = {name: nets[name] for name in found if name.startswith("xref")}
+    stages, node = [], "rep_f"
+    while units and node != "drain":
+        stage = sorted(name for name, ends in units.items() if node in ends)
+        following = {end for name in stage for end in units[name] if end != node}
+        if not stage or len(following) != 1:
+            raise SystemExit(f"layout: the replica's reference does not run in series stages from {node}")
+        stages.append([(found[name][0], found[name][1]["w"], found[name][1]["l"]) for name in stage])
+        units = {name: ends for name, ends in units.items() if name not in stage}
+        node = following.pop()
+    if node != "drain" or units:
+        raise SystemExit("layout: the replica's reference does not join REP_F to the drain")
+    switch = found["xm"][1]
+    sense = found["xrs"]
+    return dict(switch=(switch["w"], int(switch["ng"])), sense=(sense[0], sense[1]["w"], sense[1]["l"]), stages=stages)
+
+
+def replica(kit):
+    """The reference's units in one row; the switch, its gate resistor and its driver held on above the row."""
+    cell = Drawing(REPLICA)
+    spec = replica_sizes()
+    stages = spec["stages"]
+
+    # reference: each stage's units side by side, the stages joined in turn at their low and high ends
+    groups = [(resistor_name(*unit), index, 1) for index, stage in enumerate(stages) for unit in stage]
+    found, _ = row(cell, kit, groups, 0, 0)
+    straps = []
+    for node in range(len(stages) + 1):
+        side = node % 2
+        ends = [unit[side] for index in range(max(node - 1, 0), min(node + 1, len(stages))) for unit in found[index]]
+        if node in (0, len(stages)):
+            ends.append(found[None][0 if node == 0 else -1][side])
+        x0, x1 = min(end.x0 for end in ends), max(end.x1 for end in ends)
+        y0, y1 = min(end.y0 for end in ends), max(end.y1 for end in ends)
+        straps.append(strap(cell, ends, Box(x0, y0 - 0.05, x1, y1 + 0.6) if side else Box(x0, y0 - 0.5, x1, y1 + 0.05)))
+    row_top = max(box.y1 for box in straps)
+
+    # switch over the row's drain end, its drain bus down to the reference's last strap on Metal3
+    switch = Switch(kit, f"{REPLICA}_switch", nmos_name(*spec["switch"]))
+    last = straps[-1]
+    placed = cell.place(switch.cell, last.x1 - switch.drain.x1, row_top + 0.5 + switch.below)
+    drain, gate_bar, tap = placed.at(switch.drain), placed.at(switch.gate), placed.at(switch.tap)
+    source = placed.at(switch.source)
+    jumper = cell.metal(3, Box(last.x1 - 1.0, last.y0, last.x1, drain.y1))
+    cell.vias(2, Box(jumper.x0, last.y0, jumper.x1, last.y1))
+    cell.vias(2, Box(jumper.x0, drain.y0, jumper.x1, drain.y1))
+
+    # sources to the switch's substrate taps
+    cell.metal(2, Box(tap.x0, tap.y0, tap.x1, source.y0 + 0.1))
+    cell.vias(1, tap)
+
+    # sense resistor standing on the drain bus
+    sense = Resistor(kit, resistor_name(*spec["sense"]))
+    sense_low, sense_high = sense.place(cell, drain.cx - sense.width / 2, drain.y1 + SENSE_GAP)
+    cell.metal(1, Box(sense_low.x0, drain.y1 - 0.45, sense_low.x1, sense_low.y1))
+    cell.vias(1, Box(sense_low.x0, drain.y1 - 0.45, sense_low.x1, drain.y1 - 0.05))
+
+    # driver held on: its gate on VSS, its rails level with the switch's taps
+    driver = Drawing(f"{REPLICA}_drv")
+    inverter = inverters(driver, kit, 1)
+    pad, output, vss = inverter["pads"][0], inverter["drains"][0], inverter["vss"]
+    driver.metal(1, Box(pad.x0, vss.y1 - 0.1, pad.x1, pad.y1))
+
+    # gate resistor between the driver's output and the gate bar
+    gate = Resistor(kit, resistor_name(*GATE_RESISTOR))
+    y_driver = tap.y0 - vss.y0
+    y_gate = y_driver + output.cy - (gate.low.x0 + gate.low.x1) / 2
+    gate_low, gate_high = gate.place(cell, gate_bar.x0 + 0.3 + gate.low.y0, y_gate, turned=True)
+    cell.metal(1, Box(gate_bar.x0, gate_low.y0, gate_bar.x0 + 0.3, gate_bar.y1))
+    x_driver = gate_high.x0 - GATE_GAP - output.x1
+    driven = cell.place(driver.cell, x_driver, y_driver)
+    output, rail, vss = driven.at(output), driven.at(inverter["rail"]), driven.at(vss)
+    cell.metal(1, Box(output.x0, gate_high.y0, gate_high.x1, gate_high.y1))
+    cell.metal(1, Box(vss.x0, tap.y0, tap.x1, tap.y1))
+
+    # port labels
+    cell.label("REP_F", 2, straps[0].cx, straps[0].cy)
+    cell.label("REP_S", 1, sense_high.cx, sense_high.cy)
+    cell.label("RAIL", 1, rail.cx, rail.cy)
+    cell.label("VSS", 1, (vss.x1 + tap.x0) / 2, tap.cy)
     return cell
 
 
@@ -690,6 +805,7 @@ def main(arguments):
     cells = {name: differential(kit, name, bridged_t_half if name in BRIDGED_T else pi_half, sizes(name))
              for name in BRIDGED_T + PI}
     cells["att_drv"] = att_drv(kit)
+    cells[REPLICA] = replica(kit)
     for name, cell in cells.items():
         library([cell.cell]).write_gds(str(BUILD / f"{name}.gds"))
     library([atten_core(cells, cells["att_drv"]).cell]).write_gds(str(BUILD / "atten_core.gds"))
@@ -698,6 +814,10 @@ def main(arguments):
     if arguments[:1] == ["--picture"]:
         picture("atten_core", arguments[1])
         print(f"layout: {arguments[1]}")
+        # the replica's picture beside the core's
+        out = Path(arguments[1]).parent / f"{REPLICA}_layout.png"
+        picture(REPLICA, out, REPLICA_PICTURE)
+        print(f"layout: {out}")
 
 
 if __name__ == "__main__":
