@@ -70,6 +70,7 @@ extract: layout
 	signoff extract signoff/atten_core.toml
 	signoff extract signoff/gen_pair.toml
 	signoff extract signoff/gen_mirror.toml
+	signoff extract signoff/replica.toml
 
 layout-picture:
 	$(PYTHON) layout/draw.py --picture doc/core_layout.png
