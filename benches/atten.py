@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 from verta import kit, metrics, nodes, rf, trim  # noqa: E402
 
 # replica force and target: the replica's Ron over its rppd reference near 1 mA on a 0.95 V rail, typical
-# corner, 27 C
+# corner, 27 C; the drawn replica's extraction gives the schematic's ratio at every code to four digits
 # The force is a 1 V source behind 1 kohm, with compliance as on a tester. Only the voltages at REP_F and REP_S
 # set the ratio, and the current is read for the Ron and reference figures alone.
 FORCE_VOLTS = 1.0
