@@ -28,7 +28,7 @@ test:
 model: extract
 	$(PYTHON) scripts/model.py
 
-SIGNED = verta atten_core verta6 gen_npn gen_pair gen_mirror
+SIGNED = verta atten_core verta6 gen_npn gen_pair gen_mirror replica
 
 datasheet: extract $(foreach name,$(SIGNED),build/signoff/$(name)/spec/values.csv)
 	$(PYTHON) scripts/datasheet.py

@@ -91,9 +91,9 @@ state 31, and the back-at-31 column compares state 31 at the end of the run with
 
 ## Run
 
-Made by `python3 scripts/switching.py` (`make switching`) outside signoff, on {commit}. The attenuator cells and
-the generator's npn13G2 array, input pair and mirror come from their extraction (`make extract`), and the rest of
-the generator, the replica and the inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim signoff/verta.toml switching --corner
+Made by `python3 scripts/switching.py` (`make switching`) outside signoff, on {commit}. The attenuator cells, the
+generator's npn13G2 array, input pair and mirror, and the replica come from their extraction (`make extract`), and
+the rest of the generator and the inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim signoff/verta.toml switching --corner
 CORNER` runs the same bench under signoff.
 """
 
@@ -134,9 +134,9 @@ state 63 before its first edge.
 ## Run
 
 Made by `python3 scripts/switching.py --bits 6` (`make switching BITS=6`) outside signoff, on {commit}. The
-attenuator cells and the generator's npn13G2 array, input pair and mirror come from their extraction (`make
-extract`), and the rest of the generator, the replica and the inductors from their schematics, with the kit's
-corner models and no mismatch.
+attenuator cells, the generator's npn13G2 array, input pair and mirror, and the replica come from their extraction
+(`make extract`), and the rest of the generator and the inductors from their schematics, with the kit's corner
+models and no mismatch.
 """
 
 

@@ -96,7 +96,7 @@ def test_readme_table_goes_between_its_markers(tmp_path, monkeypatch):
     text = readme.read_text()
     assert "old table" not in text and text.startswith("# top\n") and text.endswith(f"{datasheet.README_END}\nrest\n")
     assert "| vera |\n| atte |\n" in text and "the run of commit abc" in text
-    assert "| verta6 | ver6 |\n| gen_npn | genn |\n| gen_pair | genr |\n| gen_mirror | genr |\n" in text
+    assert "| verta6 | ver6 |\n| gen_npn | genn |\n| gen_pair | genr |\n| gen_mirror | genr |\n| replica | repa |\n" in text
     readme.write_text("# top\nno markers\n")
     with pytest.raises(datasheet.SheetError, match="lacks"):
         datasheet.write_readme("run", values)

@@ -81,8 +81,8 @@ with low temperature and process variations for Ka-band phased-array application
 Every circuit is hand-written SPICE in `circuits/`, one subcircuit a file. The attenuator core is drawn with
 gdstk from the kit's device cells (`make layout`, described in `doc/layout.md`), and every attenuator row
 simulates its extraction, capacitance only. The rail generator's matched devices, the npn13G2 array, the
-op-amp's input pair and the DAC's mirror, are drawn and extracted too; the rest of the generator, the replica and
-the inductors stay schematic.
+op-amp's input pair and the DAC's mirror, are drawn and extracted too, and so is the replica; the rest of the
+generator and the inductors stay schematic.
 The control logic verta_ctrl (`rtl/verta_ctrl.sv`) is synthesisable SystemVerilog on the kit's 1.2 V cells. It
 loads ATT from an 8-bit serial frame on LE, or from D in parallel mode, and discards frames of other lengths with
 ERR raised. MODE6, strapped per die, sets its width: low with this 5-bit core, which takes ATT[4:0] while ATT[5]

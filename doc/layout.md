@@ -118,3 +118,57 @@ the match of gen_npn.
 ![Input pair](gen_pair_layout.png)
 
 ![DAC mirror](gen_mirror_layout.png)
+
+# Replica
+
+The replica is drawn by `layout/draw.py` with the core's switch, resistor row and inverter steps and the same kit
+devices, and sized from `circuits/replica.sp`; `make layout` writes `build/layout/replica.gds`. It holds the
+series switches' 2 um fingers in a 20 um slice, their 10 kohm gate resistor, a driver held on, the reference of
+the 2 dB cell's rppd unit (w=5u l=0.5u, four in series by four in parallel) and the sense resistor. Its
+configuration, `signoff/replica.toml`, has one row on the replica alone, and its layout key in
+`signoff/verta.toml` and `signoff/verta6.toml` puts its extraction into every whole-circuit row. `make
+layout-picture` writes its picture beside the core's.
+
+![Replica](replica_layout.png)
+
+| Item | How it is drawn |
+|---|---|
+| Reference | every unit in one row at the cells' 6 um pitch and in their orientation, a shorted dummy at each end, tied to REP_F at the left and to the drain at the right; each stage's units in parallel, the stages joined in turn by Metal2 straps over their low and high ends |
+| Switch | over the row's drain end, sources down to a Metal2 bus on its substrate taps, drains up to a Metal2 bus, gate bar contacted at its left end, as in the cells |
+| Drain | a Metal3 jumper from the reference's last strap up to the drain bus |
+| Sense | the sense resistor stands on the drain bus, so that REP_S reads the switch's own bus and the reference takes the jumper |
+| Gate network | the gate resistor laid flat between the gate bar and the driver |
+| Driver | one inverter of att_drv's devices and steps, its gate on VSS, its VSS rail level with the switch's taps |
+
+The reference's stages are read from the schematic in order from REP_F to the drain, each stage the units that
+share its node, so another count of units, or rsil units of the 0.5 dB cell beside the rppd ones, is a change of
+the schematic alone; a reference that does not run in series stages from REP_F to the drain stops `make layout`.
+The wire-load estimates left the schematic when it was drawn.
+
+The cell is 107.4 by 14.75 um (1584 um²). `signoff run -j 2 signoff/replica.toml` passes the kit's DRC deck and
+the match of Magic and netgen, and extracts 13.3 fF on the drain, 8.7 fF on REP_F and 2.1 fF on the gate. Its
+row, `replica_ratio`, is the replica's Ron over its reference with the trim's force (1 V behind 1 kohm, about
+0.91 mA) and the gate on 0.95 V, at 27 C at every corner as in the trim; the deck sets 27 C with a dc sweep of
+one point, which at the fast corner gives the ratio of a run at 27 C and not the one at the corner's 85 C.
+
+| Corner | Ron (ohm) | Reference (ohm) | Ron over reference |
+|---|---|---|---|
+| tt | 54.149 | 39.938 | 1.3558 |
+| slow | 62.963 | 42.532 | 1.4804 |
+| fast | 48.243 | 37.344 | 1.2918 |
+
+Its limits, 1.05 to 1.9, are the ratios at 0.95 V that the trim still brings to its target: the 16 codes move
+RAIL by about 19 mV a code, and a replica whose gate must move by d reads the typical curve's ratio at
+0.95 V - d, with d from -116 mV (a fast generator's lowest code) to +102 mV (a slow generator's highest).
+
+The extraction adds capacitance only, so the trim reads the same dc as on the schematic: `make trim` gives every
+code's rail and ratio to four digits as before at tt, slow and fast, the typical die still chooses code 8 at its
+target, and the target ratio in `benches/atten.py` stands. `signoff sim signoff/verta.toml atten --corner CORNER
+--samples 0` gives the same figures in every printed digit with the drawn replica as with its schematic, at each
+corner's three temperatures; at the corner's own temperature:
+
+| Corner | Trim code | Replica ratio | Replica Ron (ohm) | RMS error (dB) |
+|---|---|---|---|---|
+| tt | 8 | 1.355 | 54.114 | 0.21631 |
+| slow | 11 | 1.3631 | 57.975 | 0.21196 |
+| fast | 5 | 1.3511 | 50.453 | 0.35797 |
