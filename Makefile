@@ -38,7 +38,7 @@ test: $(PACKAGES)
 model: extract
 	$(PYTHON) scripts/model.py
 
-SIGNED = verta atten_core verta6 gen_npn gen_pair gen_mirror
+SIGNED = verta atten_core verta6 gen_npn gen_pair gen_mirror replica
 
 datasheet: extract $(foreach name,$(SIGNED),build/signoff/$(name)/spec/values.csv)
 	$(PYTHON) scripts/datasheet.py
@@ -80,6 +80,7 @@ extract: layout
 	signoff extract signoff/atten_core.toml
 	signoff extract signoff/gen_pair.toml
 	signoff extract signoff/gen_mirror.toml
+	signoff extract signoff/replica.toml
 
 layout-picture: $(PACKAGES)
 	$(PYTHON) layout/draw.py --picture doc/core_layout.png
