@@ -21,9 +21,10 @@ xr3n midn shn VSS rppd w=10u l=1.045u
 xm2 shp gs shn VSS sg13_lv_nmos w=2.9u l=0.13u ng=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 27 fF across each shunt resistor
-xc1p midp shp cap_cmim w=4.175u l=4.175u
-xc1n midn shn cap_cmim w=4.175u l=4.175u
+* phase compensation, 26 fF across each shunt resistor, 4 % below the typical optimum so that the MIM's
+* two corners cost alike: the trim reads no capacitance
+xc1p midp shp cap_cmim w=4.09u l=4.09u
+xc1n midn shn cap_cmim w=4.09u l=4.09u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

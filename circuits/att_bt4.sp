@@ -31,9 +31,10 @@ xr3n2 shn1 shn VSS rppd w=7u l=0.5u
 xm2 shp gs shn VSS sg13_lv_nmos w=17.4u l=0.13u ng=9 as=3.596p ad=3.596p ps=23.05u pd=23.05u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 118 fF across each shunt resistor
-xc1p midp shp cap_cmim w=8.86u l=8.86u
-xc1n midn shn cap_cmim w=8.86u l=8.86u
+* phase compensation, 114 fF across each shunt resistor, 4 % below the typical optimum so that the MIM's
+* two corners cost alike: the trim reads no capacitance
+xc1p midp shp cap_cmim w=8.68u l=8.68u
+xc1n midn shn cap_cmim w=8.68u l=8.68u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

@@ -33,11 +33,12 @@ xr3n3 bn2 bn VSS rppd w=14u l=0.5u
 xm3 bp gsb bn VSS sg13_lv_nmos w=54.9u l=0.13u ng=27 as=10.74p ad=10.74p ps=67.49u pd=67.49u
 xrgb GSH gsb VSS rppd w=0.5u l=19u
 
-* phase compensation, 112 fF across each shunt resistor
-xc1p INP ap cap_cmim w=8.66u l=8.66u
-xc1n INN an cap_cmim w=8.66u l=8.66u
-xc2p OUTP bp cap_cmim w=8.66u l=8.66u
-xc2n OUTN bn cap_cmim w=8.66u l=8.66u
+* phase compensation, 109 fF across each shunt resistor, 4 % below the typical optimum so that the MIM's
+* two corners cost alike: the trim reads no capacitance
+xc1p INP ap cap_cmim w=8.485u l=8.485u
+xc1n INN an cap_cmim w=8.485u l=8.485u
+xc2p OUTP bp cap_cmim w=8.485u l=8.485u
+xc2n OUTN bn cap_cmim w=8.485u l=8.485u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

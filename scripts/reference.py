@@ -23,6 +23,7 @@ MOVES = [
     ("rppd", "rppd sheet 286 ohm/sq", {"rsh_rppd": 286.0}),
     ("rsil", "rsil sheet 7.98 ohm/sq", {"rsh_rsil": 7.98}),
     ("mim", "MIM capacitance +10 %", {"cap_carea": 1.65e-15, "cap_cpara": 1.1}),
+    ("resistors", "both sheets at their high corner", {"rsh_rppd": 286.0, "rsh_rsil": 7.98}),
 ]
 RES_CORNERS = ("typ", "wcs", "bcs")
 
@@ -105,8 +106,8 @@ def write(results, references):
                     f"{100 * change:+.1f} | {left:.3f} |")
     rows += [
         "",
-        "The reference of sixteen w=5u l=0.5u rppd units in the replica, from a dc run of the replica alone at "
-        "each resistor corner:",
+        "The reference of sixteen w=5u l=0.5u rsil units in series in the replica, from a dc run of the replica "
+        "alone at each resistor corner:",
         "",
         "| Resistor corner | Reference (ohm) | Change (%) |",
         "|---|---|---|",
@@ -115,14 +116,12 @@ def write(results, references):
         rows.append(f"| {res} | {references[res]:.2f} | {100 * (references[res] / references['typ'] - 1):+.1f} |")
     rows += [
         "",
-        "Of the two resistor materials the errors move most with rppd, so the reference is rppd. rsil serves only "
-        "the short series arms of the 0.5 and 1 dB cells, which are mostly contact resistance, and a mix would add "
-        "a second material to the replica for little. The reference is drawn from the cells' own unit, so that its "
-        "ends are the same share of it as of every rppd arm and it moves with the arms' corner. It moves Ron further "
-        "than the rppd sheet alone asks, because the 50 ohm ports do not move. The MIM capacitance asks for a "
-        "larger change of the same sign when the passives move together, as at every corner of "
-        "signoff/verta.toml, but no dc measurement reads it, and the kit's statistical model draws it apart from "
-        "the poly sheets.",
+        "The cells ask Ron to follow each sheet by less than either unit moves, because the 50 ohm ports do not "
+        "move; an rppd unit moves 6.5 % at its sheet corner, and an rsil unit, mostly contact, moves as the table "
+        "shows. The kit moves both sheets together at every corner, so the reference is the unit that moves "
+        "least, with no rppd share: its change at the resistor corners lies nearest the change that both sheets "
+        "together ask. The reference is drawn from the 0.5 dB cell's own unit. The MIM capacitance asks for a "
+        "Ron change of its own that no dc measurement reads, and the kit draws it apart from the poly sheets.",
     ]
     RECORD.write_text("\n".join(rows) + "\n")
 
