@@ -47,11 +47,11 @@ Extracted wiring capacitance at the RF ports, from `signoff extract signoff/atte
 
 | Cell | Area (um²) | INP (fF) | OUTP (fF) | INP to OUTP (fF) |
 |---|---|---|---|---|
-| att_bt05 | 2669 | 29.7 | 30.5 | 16.0 |
-| att_bt1 | 2492 | 20.7 | 21.7 | 9.8 |
-| att_bt2 | 6748 | 47.6 | 54.5 | 21.3 |
-| att_bt4 | 5461 | 49.3 | 50.7 | 25.3 |
-| att_pi8 | 9833 | 44.1 | 57.1 | 15.8 |
+| att_bt05 | 2869 | 29.7 | 30.5 | 16.0 |
+| att_bt1 | 2647 | 20.7 | 21.7 | 9.8 |
+| att_bt2 | 6723 | 47.6 | 54.5 | 21.3 |
+| att_bt4 | 5430 | 49.3 | 50.7 | 25.3 |
+| att_pi8 | 9778 | 44.1 | 57.1 | 15.8 |
 | att_pi16 | 6711 | 24.7 | 34.4 | 8.1 |
 | att_drv | 14 | | | |
 
