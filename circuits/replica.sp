@@ -8,9 +8,9 @@ xrg drive gate VSS rppd w=0.5u l=19u
 
 * reference, 40 ohm between REP_F and the drain
 * Sixteen of the 0.5 dB cell's rsil units (w=5u l=0.5u) in series, which average the unit's mismatch to a quarter.
-* The cells ask Ron to follow the rppd sheet by 2.6 % at its corner and the rsil sheet by 0.6 %, while an rppd
-* unit moves 6.5 % and an rsil unit, mostly contact, 3.9 %. The resistors move together at every corner, so the
-* unit that moves least, with no rppd share, is the nearest to what the cells ask.
+* The cells ask Ron to follow the rppd sheet by 3.0 % at its corner, the rsil sheet by 0.5 % and both together by
+* 3.5 %, while an rppd unit moves 6.5 % and an rsil unit, mostly contact, 3.9 %. The resistors move together at
+* every corner, so the unit that moves least, with no rppd share, is the nearest to what the cells ask.
 xref01 REP_F ref1 VSS rsil w=5u l=0.5u
 xref02 ref1 ref2 VSS rsil w=5u l=0.5u
 xref03 ref2 ref3 VSS rsil w=5u l=0.5u

@@ -25,3 +25,15 @@ Without mismatch every split now meets 0.5 dB and 3 deg, at worst 0.414 dB (tt_r
 old reference's over-correction cancelled most of the MIM there, and the fast corner at 85 C, the worst of them,
 goes from 0.358 to 0.456 dB and from 2.28 to 2.92 deg. The MIM stays in the errors; the attempts to take it out
 are in `doc/failures.md` (Split corners).
+
+The replica's Ron over its reference at 0.95 V, tt, 27 C is 1.3552 with the rsil reference and was 1.3558 with
+the rppd one, so the trim target (TARGET_RATIO in benches/atten.py) stays 1.355 and the typical die keeps code 8.
+
+With two mismatch samples (`--samples 2`, signoff's seeds) the 5-bit circuit gives 0.429 dB and 2.04 deg at
+tt_rbcs_cwcs, 27 C, and 0.444 dB and 2.88 deg at the fast corner, 85 C.
+
+The 6-bit core (`signoff sim signoff/verta6.toml atten6`, no mismatch) loses at the fast corner, 85 C, where its
+stretch rows are already missed: 0.738 dB and 3.80 deg on commit 9b2ee70, and 0.522 dB and 3.16 deg at
+fast_rbcs_cwcs. Each change alone, from runs of the extracted cells with the other undone, gives 0.601 dB and
+3.45 deg (smaller MIMs, rppd reference) and 0.700 dB and 3.35 deg (rsil reference, MIMs as before). The 16 dB
+cell's MIMs are not yet recentred.
