@@ -28,6 +28,10 @@ CROSSINGS = (
     ("ss_passives_bcs", "slow MOS, fast passives", {"process": "ss", "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
     ("ff_passives_wcs", "fast MOS, slow passives", {"process": "ff", "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
 )
+# the resistors and the MIM at opposite corners, as in the whole circuit's configuration, at each one's own supply
+SPLITS = ("tt_rbcs_cwcs", "tt_rwcs_cbcs", "slow_rbcs_cwcs", "slow_rwcs_cbcs", "fast_rbcs_cwcs", "fast_rwcs_cbcs")
+SPLIT_MODES = ("fixed", "trimmed")
+SPLIT_TEMP = 27.0
 CROSSING_TEMP = 27.0
 CROSSING_VDD = 3.3
 CROSSING_VDDD = 1.2
@@ -51,7 +55,7 @@ def crossing_point(name, place):
 
 def errors(corner, temp, mode, code=None, rail=None):
     place = folder(corner, f"{temp:g}C", mode)
-    if corner in CORNERS:
+    if corner in CORNERS or corner in SPLITS:
         point = atten.point_from_kit(corner, place, temp=temp)
     else:
         point = crossing_point(corner, place)
@@ -190,6 +194,16 @@ def write(results, lines, gates, fixed, nominal):
         cells = [f"{table[(name, CROSSING_TEMP, mode)]['rms_error_db']:.3f}" for mode in MODES]
         rows.append(f"| {label} | " + " | ".join(cells) + f" | {table[(name, CROSSING_TEMP, 'trimmed')]['code']} |")
 
+    rows += ["", split_rows(table), "",
+             "| Split | Transistors | Supply (V) | Resistors | MIM | Fixed supply (dB) | Rail trimmed (dB) | "
+             "Trimmed code | Trimmed phase (deg) |", "|---|---|---|---|---|---|---|---|---|"]
+    for name in SPLITS:
+        entry = kit.corner(name)
+        fixed_db, trimmed = table[(name, SPLIT_TEMP, "fixed")]["rms_error_db"], table[(name, SPLIT_TEMP, "trimmed")]
+        rows.append(f"| {name} | {entry['process']} | {entry['vdd']:g} | {entry['res']} | {entry['cap']} | "
+                    f"{fixed_db:.3f} | {trimmed['rms_error_db']:.3f} | {trimmed['code']} | "
+                    f"{trimmed['rms_phase_deg']:.2f} |")
+
     rows += ["", "The gate voltage that holds the replica's Ron over its reference at the trim target, against the "
              "rail at the code each corner's die chooses (V):", "",
              "| Temperature (C) | " + " | ".join(f"{corner} target | {corner} rail" for corner in CORNERS) + " |",
@@ -207,6 +221,25 @@ def write(results, lines, gates, fixed, nominal):
              + f", and the trimmed rail at tt rises {rail_slope:.2f} mV/K.", "",
              "![RMS error and gate voltage](rail_comparison.png)"]
     RECORD.write_text("\n".join(rows) + "\n")
+
+
+def split_misses(table):
+    """The splits where the trimmed rail is not below the fixed supply."""
+    return [name for name in SPLITS if table[(name, SPLIT_TEMP, "trimmed")]["rms_error_db"]
+            - table[(name, SPLIT_TEMP, "fixed")]["rms_error_db"] >= -5e-4]
+
+
+def split_rows(table):
+    misses = split_misses(table)
+    text = (f"The resistors and the MIM apart, at {SPLIT_TEMP:g} C and each corner's own supply, with the fixed "
+            f"supply as above. The trimmed rail is below the fixed supply at {len(SPLITS) - len(misses)} of the six "
+            "splits.")
+    if misses:
+        text += (" It is not below at " + ", ".join(misses) + ". There the MIM moves the errors against the "
+                 "resistors: the trim reads its reference at dc and moves Ron with the resistors alone, while the "
+                 "cells ask for a Ron that follows the MIM capacitance as well (`doc/reference.md`), and the fixed "
+                 "supply's Ron happens to lie nearer what these corners ask.")
+    return text
 
 
 def plot(results, lines, gates):
@@ -258,6 +291,7 @@ def main():
         fixed, nominal = reference["rail_v"], reference["code"]
         jobs = [(corner, temp, mode) for corner in CORNERS for temp in TEMPS for mode in MODES]
         jobs += [(name, CROSSING_TEMP, mode) for name, _, _ in CROSSINGS for mode in MODES]
+        jobs += [(name, SPLIT_TEMP, mode) for name in SPLITS for mode in SPLIT_MODES]
         jobs.remove(("tt", 27.0, "trimmed"))
         settings = {"fixed": {"rail": fixed}, "untrimmed": {"code": nominal}, "trimmed": {}}
         with ThreadPoolExecutor(WORKERS) as pool:

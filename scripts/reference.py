@@ -23,6 +23,7 @@ MOVES = [
     ("rppd", "rppd sheet 286 ohm/sq", {"rsh_rppd": 286.0}),
     ("rsil", "rsil sheet 7.98 ohm/sq", {"rsh_rsil": 7.98}),
     ("mim", "MIM capacitance +10 %", {"cap_carea": 1.65e-15, "cap_cpara": 1.1}),
+    ("resistors", "both sheets at their high corner", {"rsh_rppd": 286.0, "rsh_rsil": 7.98}),
 ]
 RES_CORNERS = ("typ", "wcs", "bcs")
 

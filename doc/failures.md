@@ -315,3 +315,43 @@ takes 19.1 s with every figure the same to 0.1 mV, and the start-up bench 6.4 s 
 within 0.05 mV and its start within 0.4 mV (ngspice on the decks that `signoff sim` wrote, one after another).
 A trim search as one dc sweep of the code, tried for the attenuator bench, took 0.63 s a code against 0.55 s for an
 operating point from the starting guesses, and was dropped.
+
+## Split corners
+
+The errors at the corners where the resistors and the MIM move apart (the split corners of signoff/verta.toml)
+follow the MIM capacitance of the cells' phase compensation, which the trim cannot read at dc. Before any change
+(commit fe1fb8f, `signoff sim signoff/verta.toml atten` and `signoff sim signoff/verta6.toml atten6`, no mismatch) the
+worst split gives 0.550 dB and 2.67 deg (fast_rbcs_cwcs, 27 C) for 5 bits and 0.790 dB and 4.44 deg for 6 bits. With that
+capacitance held at its typical value at every corner (an ideal capacitor in place of each MIM in the extracted
+cells) the worst split is 0.346 dB and 1.27 deg, so an element that does not follow the MIM corner would meet the
+aim. Each attempt below replaced the MIMs in the extracted cells' netlists by kit devices and ran the attenuator
+bench, trimmed, at 27 C without mismatch.
+
+**Off nmos, gate and body at VSS.** The kit's model gives an off sg13_lv_nmos of 20 um almost no capacitance
+from drain to source (under 0.002 fF), and 13 fF from the drain to ground. Only its drawn finger metal would
+couple the two ends, so it cannot stand for a MIM of 7 to 120 fF.
+
+**Off nmos with its gate on 10 kohm, as a series switch.** It follows the series switches' Coff over the MOS
+corner (0.18 fF a um, -3.2 % at slow and +3.8 % at fast), but brings 0.29 fF a um from each end to ground. The
+4 and 8 dB cells' 114 to 119 fF would take about 650 um a capacitor and about 190 fF to ground. In the 0.5, 1 and 2
+dB cells alone, where it fits, the ideal capacitor bounds the gain: 0.476 dB and 2.47 deg at tt_rbcs_cwcs, 0.521
+dB at fast_rbcs_cwcs, since the 4 and 8 dB cells carry most of the MIM's effect (0.332 and 0.376 dB with those two
+alone ideal).
+
+**MOS gate capacitor behind a MIM four times larger, gate biased from GSH through 10 kohm.** The gate capacitance
+(12.4 fF/um² at 0.95 V) follows the switches' Coff over the MOS corner (-3.8 % and +4.0 %), and the series MIM
+leaves a quarter of its own corner. The channel's depletion capacitance and the source and drain junctions load
+the RF nodes: the reference state loses 2.2 dB more at 32 GHz and tt gives 1.12 dB and 6.70 deg (0.79 dB with the
+8 dB cell alone changed). Held on in both states from an ideal 0.95 V it still gives 0.587 dB and 4.66 deg at tt.
+Biased from the midpoint of GSER and GSH, the 20 kohm a node load RAIL beyond its generator (trim at code 15, 7.2 dB).
+
+**Tried and not kept: the MIMs 4 % below their typical optimum, and a reference of sixteen rsil units.** The MIM's
+high corner costs more than its low one, so the 5-bit cells' MIMs were made 4 % smaller, and an rsil reference,
+which moves 3.9 % at the resistor corners against the rppd one's 6.5 %, brought the trim nearer the +3.5 % that
+both sheets together ask (commit 9b2ee70, same runs, no mismatch). Every 5-bit split then met 0.5 dB and 3 deg, at
+worst 0.414 dB (tt_rbcs_cwcs) and 2.43 deg (tt_rwcs_cbcs), but the specification's corners, which bundle the
+resistors with the MIM, lost what the rppd reference's over-correction had cancelled: fast, 85 C went from 0.358
+to 0.456 dB and from 2.28 to 2.92 deg (0.444 dB and 2.88 deg with two mismatch samples, against the 3 deg stretch
+row that CI meets today), and the 6-bit core at fast, 85 C from 0.555 dB with mismatch to 0.738 dB and 3.80 deg
+without it, near its 0.8 dB row. The change moved the error from the splits to rows that are met, so the cells
+and the rppd reference stay as they were, and the split stretch rows stay open.
