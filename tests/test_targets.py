@@ -51,3 +51,22 @@ def test_a_folder_without_a_makefile_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(targets, "RECORD", tmp_path / "targets.md")
     assert targets.main([str(tmp_path), "quick"]) == 1
     assert not (tmp_path / "targets.md").exists()
+
+
+def test_a_later_run_keeps_the_rows_that_it_leaves_out(clone, tmp_path, monkeypatch):
+    record = tmp_path / "targets.md"
+    monkeypatch.setattr(targets, "RECORD", record)
+    targets.main([str(clone), "quick", "broken"])
+    targets.main([str(clone), "slow", "broken"])
+    rows = [line.split("|")[1].strip() for line in record.read_text().splitlines() if line.startswith("| `make")]
+    assert rows == ["`make slow`", "`make broken`", "`make quick`"]
+
+
+def test_an_earlier_row_reads_back():
+    assert targets.earlier("| `make slow` | abc123 | 1.5 | 0 |") == {
+        "slow": {"target": "slow", "revision": "abc123", "minutes": 1.5, "status": 0}}
+
+
+def test_a_garbled_earlier_row_fails():
+    with pytest.raises(targets.TargetError, match="does not read"):
+        targets.earlier("| `make quick` | abc123 | soon | 0 |")
