@@ -264,3 +264,80 @@ extracted cells.
        and records the carry's excursion beyond both end states. Equal gate time constants across the cells
        are not tried.
      - ``make switching BITS=6`` (doc/switching6.md).
+
+The fifth landing (the 6-bit mode and the generator's drawn cells) was reviewed from a CI run on a clean clone
+with an empty HOME, a second mismatch draw and runs at corners that CI did not run. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R24
+     - Extracted core, no mismatch, 27 C, resistors at bcs with the MIM at wcs: 0.550 dB and 2.67 deg
+       at ff, 3.6 V; the trimmed rail lost against a fixed 0.95 V supply at three of four such points.
+       The CI corners move the resistors and the MIM together, where the rppd reference's
+       over-correction cancels most of the MIM's effect.
+     - high
+     - Six split corners (tt, ss and ff, each with the resistors and the MIM at opposite corners) stand
+       in both whole-circuit configurations, so function_corners and op_fallbacks_corners cover them,
+       with rows for phase and return loss there and stretch rows with mismatch at the two worst splits.
+       The aim of 0.5 dB and 3 deg with mismatch is not reached: four attempts (an off NMOS, a MOS gate
+       capacitor, smaller MIMs with an rsil reference) either left the MIM in the errors or moved them
+       onto the specification's corners, and the cells and the rppd reference stay.
+     - ``function_corners``, ``split_phase_error``, ``split_return_loss`` and the split stretch rows of
+       both configurations; ``make compare`` and ``make mismatch`` at the splits; ``split_stretch`` in
+       signoff/pending; doc/failures.md (Split corners).
+   * - R25
+     - ``make size`` stopped on att_bt05's resistor list.
+     - medium
+     - The sizing table follows the present cells, the 16 dB cell among them, and the record names its
+       commit. Each make target of the specification ran once from a fresh clone.
+     - doc/targets.md, doc/sizing.md.
+   * - R26
+     - The switching, model, crossings and mismatch records were made on older circuits or name no
+       commit.
+     - medium
+     - Each was made again on the circuits that CI signs off, and each names its commit.
+     - The commit line of each record; doc/targets.md.
+   * - R27
+     - No bench, record or datasheet line gave compression or the largest input.
+     - medium
+     - A transient bench of the whole circuit at 28 GHz from 50 ohm sources steps the available input
+       power through the reference and end states; project rows hold the compression at +10 dBm and the
+       end state's attenuation at 0 dBm at the three CI corners of both widths, with stretch rows at +15
+       and +5 dBm, and ``make linearity`` sweeps every corner with a two-tone intercept at tt.
+     - The linearity rows of both configurations; doc/linearity.md; the datasheet's linearity table.
+   * - R28
+     - The trim read a schematic replica beside an extracted core.
+     - medium
+     - The replica is drawn by the core's layout script from the core's switch fingers and rppd unit, and
+       every whole-circuit run simulates its extraction. Its trim ratios at every code agree with the
+       schematic's to four digits, so the target stands.
+     - signoff/replica.toml (DRC, LVS, ``replica_ratio``); the replica's layout key in both whole-circuit
+       configurations.
+   * - R29
+     - The DAC's fixed part and code units had different geometries, and m= shared one draw.
+     - low
+     - Done when gen_mirror was drawn: one 3u/7.5u unit, each an instance of its own, for the fixed part
+       and every code unit, with dummies.
+     - ``mirror_ratio_error`` of signoff/gen_mirror.toml, with mismatch.
+   * - R30
+     - README's two commands assumed the Python packages.
+     - low
+     - ``make sim`` and ``make test`` install requirements.txt through a stamp in build/. Both ran in a
+       fresh clone with an empty HOME and a new virtual environment without the packages.
+     - Running the two commands so.
+   * - R31
+     - The rail is a line in temperature while the gate voltage that holds Ron is convex; at fast, 85 C
+       it sits 24 mV below.
+     - medium
+     - Not built. A curvature term that lifts the rail by 24 mV at fast, 85 C lifts code 15 there by as
+       much, and the highest rail with fast MOS and slow HBT at 85 C is 1.194 V against the 1.2 V limit;
+       the top of the span is set by the slow crossings' trim. The 6-bit stretch rows at fast, 85 C, which
+       this would serve, stay open.
+     - ``stretch_6bit`` in signoff/pending; ``rail_max_hbt_crossing``.
