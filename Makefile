@@ -17,7 +17,7 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
 	mkdir -p $(@D) && touch $@
 
-size: $(PACKAGES)
+size: extract
 	$(PYTHON) scripts/size.py
 
 sim: extract
