@@ -27,7 +27,7 @@ END_STEPS = 3
 # 10 kohm, and RAIL take up the carrier's rectified charge, so the louder steps wait longer.
 RAMP_S = 0.1e-9
 WAITS_S = ((-math.inf, 0.1e-9), (-5, 0.15e-9), (5, 0.3e-9))
-WINDOW_PERIODS = 4
+WINDOW_PERIODS = 3
 SETTLE_DB = 0.005
 
 # the switching bench's solver settings; tstep, which ngspice takes as the largest step, is an eighth of a period
