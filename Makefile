@@ -5,7 +5,7 @@ STATE ?=
 BITS ?= 5
 SAMPLES ?= 100
 
-.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching cosim
+.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching cosim linearity
 
 size:
 	$(PYTHON) scripts/size.py
@@ -38,6 +38,9 @@ build/signoff/%/spec/values.csv:
 
 switching: extract
 	$(PYTHON) scripts/switching.py --jobs 2 --bits "$(BITS)"
+
+linearity: extract
+	$(PYTHON) scripts/linearity.py --jobs 2 --bits "$(BITS)"
 
 # the co-simulation of either width at the three corners
 COSIM_5 = signoff/verta.toml cosim
