@@ -43,8 +43,8 @@ class BenchError(Exception):
     pass
 
 
-def wait_for(dbm):
-    return [wait for above, wait in WAITS_S if dbm > above][-1]
+def wait_for(dbm, waits=WAITS_S):
+    return [wait for above, wait in waits if dbm > above][-1]
 
 
 @dataclass
@@ -53,9 +53,10 @@ class Staircase:
     tones: tuple = (CARRIER_HZ,)
     window: float = WINDOW_PERIODS / CARRIER_HZ
     ramp: float = RAMP_S
+    waits: tuple = WAITS_S
 
     def start(self, number):
-        return sum(self.ramp + wait_for(dbm) + 2 * self.window for dbm in self.powers[:number])
+        return sum(self.ramp + wait_for(dbm, self.waits) + 2 * self.window for dbm in self.powers[:number])
 
     def stop(self, count=None):
         """End of a run through the first count steps, a little past the last window, which must end inside it."""

@@ -19,6 +19,11 @@ OUTPUTS = {
     6: (ROOT / "build" / "linearity6", ROOT / "doc" / "linearity6.md", ROOT / "doc" / "linearity6.png"),
 }
 SWEEP_DBM = tuple(range(-10, 21, 2))
+# Above +14 dBm state 31 creeps by tenths of a dB over several ns after each step, where the reference state has
+# long passed its 1 dB point, so the end state stops there. Above +10 dBm each step waits longer than the rows'
+# bench does.
+END_TO_DBM = 14
+SWEEP_WAITS_S = bench.WAITS_S + ((10, 0.8e-9),)
 P1DB_DB = 1.0
 END_BAND_DB = 0.1
 # 27.8 and 28.2 GHz put their third-order products at 27.4 and 28.6 GHz, and all four are whole in 5 ns, where
@@ -26,7 +31,7 @@ END_BAND_DB = 0.1
 TWO_TONES_HZ = (27.8e9, 28.2e9)
 PRODUCTS_HZ = (2 * TWO_TONES_HZ[0] - TWO_TONES_HZ[1], 2 * TWO_TONES_HZ[1] - TWO_TONES_HZ[0])
 TWO_TONE_WINDOW_S = 5e-9
-TWO_TONE_DBM = (-6, 0)
+TWO_TONE_DBM = (0, 4)
 TWO_TONE_CORNER = "tt"
 WIDTH = 115
 
@@ -59,7 +64,8 @@ behind 50 ohm makes V^2/(400 ohm) available, and the available input power is th
 sum of the two sides'. The gain is the differential output amplitude over V, which is the transducer gain into the
 100 ohm differential load and equals |Sdd21| at small signal.
 
-The transient steps the available power from {low:g} to {high:+g} dBm in {step:g} dB steps. Each step ramps in
+The transient steps the available power from {low:g} to {high:+g} dBm in {step:g} dB steps, and to {end_to:+g}
+dBm in state {end}, which above that creeps by tenths of a dB over several ns after each step. Each step ramps in
 {ramp:g} ns along a smoothstep, waits {waits}, and then takes two windows of {periods} carrier periods: the fundamental
 of the later one, from a DFT on a cubic-spline resampling (`verta/linearity.py`), is the step's output, and the run
 fails if the earlier one differs from it by more than {settle:g} dB. The first step is the small-signal reference;
@@ -79,7 +85,9 @@ integration at reltol 3e-4 and KLU, as the switching bench does; at tt the chang
 
 At {two_corner}, two tones of equal available power at {tone_low:g} and {tone_high:g} GHz, measured over {window:g} ns
 windows, which hold whole periods of both tones and of their third-order products at {product_low:g} and
-{product_high:g} GHz. The intercept is taken from the larger product and the smaller tone.
+{product_high:g} GHz. The intercept is taken from the larger product and the smaller tone. At -6 dBm a tone the
+products of the reference state lay 65 to 80 dB below the tones and 15 dB apart, near the solver's floor, so the
+two levels start at 0 dBm.
 
 {two_table}
 
@@ -118,8 +126,8 @@ def sweep(corner, bits):
     found = Sweep(corner)
     try:
         found.point = atten.point_from_kit(corner, folder, bits=bits)
-        found.result = bench.simulate(found.point, {0: len(SWEEP_DBM), end: len(SWEEP_DBM)},
-                                      bench.Staircase(SWEEP_DBM))
+        found.result = bench.simulate(found.point, {0: len(SWEEP_DBM), end: SWEEP_DBM.index(END_TO_DBM) + 1},
+                                      bench.Staircase(SWEEP_DBM, waits=SWEEP_WAITS_S))
         powers, compression, _, drift = bench.changes(found.result, end)
         found.p1db = linearity.first_crossing(powers, compression, P1DB_DB)
         found.end_limit = linearity.first_crossing(powers, drift, END_BAND_DB)
@@ -203,9 +211,9 @@ def text(sweeps, two, bits):
     errors = [abs(found.result.levels[state][0].gain_db - found.result.sp_gains[state])
               for found in done for state in (0, end)]
     waits = ", ".join(f"{wait * 1e9:g} ns above {above:+g} dBm" if above > -1e9 else f"{wait * 1e9:g} ns"
-                      for above, wait in bench.WAITS_S)
+                      for above, wait in SWEEP_WAITS_S)
     return wrap(TEXT.format(
-        end=end, band=END_BAND_DB, carrier=bench.CARRIER_HZ / 1e9, low=SWEEP_DBM[0], high=SWEEP_DBM[-1],
+        end=end, band=END_BAND_DB, end_to=END_TO_DBM, carrier=bench.CARRIER_HZ / 1e9, low=SWEEP_DBM[0], high=SWEEP_DBM[-1],
         step=SWEEP_DBM[1] - SWEEP_DBM[0], ramp=bench.RAMP_S * 1e9, waits=waits, periods=bench.WINDOW_PERIODS,
         settle=bench.SETTLE_DB, sp_error=max(errors) if errors else float("nan"), table=table(sweeps, end),
         worst=worst_text(sweeps, end), two_corner=TWO_TONE_CORNER, tone_low=TWO_TONES_HZ[0] / 1e9,
