@@ -28,7 +28,7 @@ END_STEPS = 3
 RAMP_S = 0.1e-9
 WAITS_S = ((-math.inf, 0.1e-9), (-5, 0.15e-9), (5, 0.3e-9))
 WINDOW_PERIODS = 3
-SETTLE_DB = 0.005
+SETTLE_DB = ((-math.inf, 0.005),)
 
 # the switching bench's solver settings; tstep, which ngspice takes as the largest step, is an eighth of a period
 TRAN_OPTIONS = switching.TRAN_OPTIONS
@@ -44,6 +44,7 @@ class BenchError(Exception):
 
 
 def wait_for(dbm, waits=WAITS_S):
+    """The value of the last (above, value) pair whose power lies below dbm, of waits or settling tolerances."""
     return [wait for above, wait in waits if dbm > above][-1]
 
 
@@ -54,6 +55,7 @@ class Staircase:
     window: float = WINDOW_PERIODS / CARRIER_HZ
     ramp: float = RAMP_S
     waits: tuple = WAITS_S
+    tolerances: tuple = SETTLE_DB
 
     def start(self, number):
         return sum(self.ramp + wait_for(dbm, self.waits) + 2 * self.window for dbm in self.powers[:number])
@@ -166,7 +168,7 @@ def measure(path, state, staircase, count, others=()):
         check, window = staircase.windows(number)
         try:
             earlier, later = (abs(linearity.phasor(wave["time"], wave["vout"], tone, *span)) for span in (check, window))
-            amplitude = linearity.settled(earlier, later, SETTLE_DB)
+            amplitude = linearity.settled(earlier, later, wait_for(dbm, staircase.tolerances))
             volts = linearity.source_volts(dbm, PORT_OHMS)
             found = tuple(abs(linearity.phasor(wave["time"], wave["vout"], frequency, *window))
                           for frequency in others)

@@ -24,6 +24,9 @@ SWEEP_DBM = tuple(range(-10, 21, 2))
 # bench does.
 END_TO_DBM = 14
 SWEEP_WAITS_S = bench.WAITS_S + ((10, 0.8e-9),)
+# Past +14 dBm the reference state, already beyond its 1 dB point, still creeps by up to 0.01 dB a window after
+# 0.8 ns, which is held to 0.02 dB there.
+SWEEP_TOLERANCES_DB = bench.SETTLE_DB + ((END_TO_DBM, 0.02),)
 P1DB_DB = 1.0
 END_BAND_DB = 0.1
 # 27.8 and 28.2 GHz put their third-order products at 27.4 and 28.6 GHz, and all four are whole in 5 ns, where
@@ -68,7 +71,7 @@ The transient steps the available power from {low:g} to {high:+g} dBm in {step:g
 dBm in state {end}, which above that creeps by tenths of a dB over several ns after each step. Each step ramps in
 {ramp:g} ns along a smoothstep, waits {waits}, and then takes two windows of {periods} carrier periods: the fundamental
 of the later one, from a DFT on a cubic-spline resampling (`verta/linearity.py`), is the step's output, and the run
-fails if the earlier one differs from it by more than {settle:g} dB. The first step is the small-signal reference;
+fails if the earlier one differs from it by more than {settle:g} dB, or {loose:g} dB above {end_to:+g} dBm. The first step is the small-signal reference;
 it lies within {sp_error:.3f} dB of |Sdd21| from the sweep at every corner. The transient uses trapezoidal
 integration at reltol 3e-4 and KLU, as the switching bench does; at tt the changes at +10 dBm moved by less than
 0.015 dB at reltol 1e-4.
@@ -127,7 +130,7 @@ def sweep(corner, bits):
     try:
         found.point = atten.point_from_kit(corner, folder, bits=bits)
         found.result = bench.simulate(found.point, {0: len(SWEEP_DBM), end: SWEEP_DBM.index(END_TO_DBM) + 1},
-                                      bench.Staircase(SWEEP_DBM, waits=SWEEP_WAITS_S))
+                                      bench.Staircase(SWEEP_DBM, waits=SWEEP_WAITS_S, tolerances=SWEEP_TOLERANCES_DB))
         powers, compression, _, drift = bench.changes(found.result, end)
         found.p1db = linearity.first_crossing(powers, compression, P1DB_DB)
         found.end_limit = linearity.first_crossing(powers, drift, END_BAND_DB)
@@ -215,7 +218,7 @@ def text(sweeps, two, bits):
     return wrap(TEXT.format(
         end=end, band=END_BAND_DB, end_to=END_TO_DBM, carrier=bench.CARRIER_HZ / 1e9, low=SWEEP_DBM[0], high=SWEEP_DBM[-1],
         step=SWEEP_DBM[1] - SWEEP_DBM[0], ramp=bench.RAMP_S * 1e9, waits=waits, periods=bench.WINDOW_PERIODS,
-        settle=bench.SETTLE_DB, sp_error=max(errors) if errors else float("nan"), table=table(sweeps, end),
+        settle=bench.SETTLE_DB[0][1], loose=SWEEP_TOLERANCES_DB[-1][1], sp_error=max(errors) if errors else float("nan"), table=table(sweeps, end),
         worst=worst_text(sweeps, end), two_corner=TWO_TONE_CORNER, tone_low=TWO_TONES_HZ[0] / 1e9,
         tone_high=TWO_TONES_HZ[1] / 1e9, window=TWO_TONE_WINDOW_S * 1e9, product_low=PRODUCTS_HZ[0] / 1e9,
         product_high=PRODUCTS_HZ[1] / 1e9, two_table=two_table(two, end), commit=kit.revision(),
