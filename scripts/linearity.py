@@ -47,6 +47,7 @@ class Sweep:
     error: str = None
     p1db: float = None
     end_limit: float = None
+    tran: str = bench.TRAN_OPTIONS
 
 
 TEXT = """# Linearity
@@ -126,15 +127,25 @@ def corners(bits):
 def sweep(corner, bits):
     folder = OUTPUTS[bits][0] / corner
     end = bench.END_STATES[bits]
-    found = Sweep(corner)
+    found = Sweep(corner, tran=bench.TRAN_OPTIONS)
     try:
         found.point = atten.point_from_kit(corner, folder, bits=bits)
         found.result = bench.simulate(found.point, {0: len(SWEEP_DBM), end: SWEEP_DBM.index(END_TO_DBM) + 1},
                                       bench.Staircase(SWEEP_DBM, waits=SWEEP_WAITS_S, tolerances=SWEEP_TOLERANCES_DB))
-        powers, compression, _, drift = bench.changes(found.result, end)
+    except (atten.BenchError, bench.BenchError, kit.KitError) as error:
+        found.error = str(error)
+        return found
+    return judge(found, bits)
+
+
+def judge(found, bits):
+    """The input P1dB of the reference state and the input at which the end state leaves its band."""
+    found.error = None
+    try:
+        powers, compression, end_powers, drift = bench.changes(found.result, bench.END_STATES[bits])
         found.p1db = linearity.first_crossing(powers, compression, P1DB_DB)
-        found.end_limit = linearity.first_crossing(powers, drift, END_BAND_DB)
-    except (atten.BenchError, bench.BenchError, linearity.LinearityError, kit.KitError) as error:
+        found.end_limit = linearity.first_crossing(end_powers, drift, END_BAND_DB)
+    except (bench.BenchError, linearity.LinearityError) as error:
         found.error = str(error)
     return found
 
@@ -190,6 +201,10 @@ def worst_text(sweeps, end):
         rest = len(done) - len(reached)
         where = f"; at {rest} corner{'s' if rest > 1 else ''} it lies above {SWEEP_DBM[-1]:+g} dBm" if rest else ""
         lines.append(f"The lowest {name} is {value:+.1f} dBm, at {reached[index][0]}{where}.")
+    others = [found for found in done if found.tran != bench.TRAN_OPTIONS]
+    for found in others:
+        lines.append(f"{found.corner} ran with `{found.tran}`, since its transient with the bench's `"
+                     f"{bench.TRAN_OPTIONS}` stopped on a time step too small.")
     return " ".join(lines)
 
 
@@ -265,6 +280,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="runs at once, one ngspice thread each, at most 2")
     parser.add_argument("--bits", type=int, choices=sorted(OUTPUTS), default=atten.ATT_BITS, help="width of the core")
     parser.add_argument("--again", action="store_true", help="the record and plot from the last run's results")
+    parser.add_argument("--corners", help="only these corners, comma-separated, into the last run's results")
+    parser.add_argument("--tran", help="transient options in place of the bench's, with --corners")
     options = parser.parse_args(argv)
     folder, record, plot_path = OUTPUTS[options.bits]
     kept = folder / "results.pickle"
@@ -274,6 +291,21 @@ def main(argv=None):
         except (OSError, pickle.UnpicklingError, ValueError) as error:
             print(f"linearity: no results of a last run in {kept}: {error}")
             return 1
+        sweeps = [judge(found, options.bits) if found.result else found for found in sweeps]
+    elif options.corners:
+        # some corners again, into the last run's results, with other solver settings if given
+        try:
+            sweeps, two = pickle.loads(kept.read_bytes())
+        except (OSError, pickle.UnpicklingError, ValueError) as error:
+            print(f"linearity: no results of a last run in {kept}: {error}")
+            return 1
+        if options.tran:
+            bench.TRAN_OPTIONS = options.tran
+        names = options.corners.split(",")
+        with ThreadPoolExecutor(max(1, min(options.jobs, 2))) as pool:
+            again = dict(zip(names, pool.map(lambda corner: sweep(corner, options.bits), names)))
+        sweeps = [again.get(found.corner, found) for found in sweeps]
+        kept.write_bytes(pickle.dumps((sweeps, two)))
     else:
         names = corners(options.bits)
         with ThreadPoolExecutor(max(1, min(options.jobs, 2))) as pool:

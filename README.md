@@ -72,7 +72,8 @@ signoff labels every row of signoff/verta.toml and signoff/verta6.toml "on the s
 generator stays schematic, although the core and the generator's drawn cells in those runs are extracted. The crossings of process, passives, supply and temperature are
 recorded in `doc/crossings.md`, the longer mismatch record in `doc/mismatch.md`, the model against the
 transistors in `doc/model.md`, the gate supplies compared in `doc/compare.md` and the state-switching time in
-`doc/switching.md`, and in `doc/switching6.md` for the 6-bit circuit.
+`doc/switching.md`, and in `doc/switching6.md` for the 6-bit circuit, and compression and the end state's
+attenuation against input power in `doc/linearity.md`.
 
 ## Design
 
@@ -128,12 +129,13 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make model` | runs the model beside the transistors at the typical corner into `doc/model.md`, with a 1000-die estimate |
 | `make compare` | compares gates on a fixed supply, on the untrimmed rail and on the trimmed rail into `doc/compare.md` |
 | `make switching` | runs the state-switching transient at the three corners into `doc/switching.md` |
+| `make linearity` | sweeps the available input power through the reference and end states at every corner, with a two-tone intercept at tt, into `doc/linearity.md` |
 | `make cosim` | runs the co-simulation of verta_ctrl and the whole circuit at the three corners with `signoff sim` |
 | `make touchstone CORNER=tt TEMP=27` | writes each state's 4-port S-parameters as .s4p files into `build/touchstone/` |
 | `python3 scripts/bit16.py` | compares the 16 dB bit as one Pi cell and as two 8 dB cells over the 64 states; `--tune` fits the 6-bit inductors |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and the results tables above from the last `signoff run` of every configuration |
 
-`make sim`, `make sweep`, `make touchstone`, `make switching`, `make cosim` and `make mismatch` take `BITS=6` for the 6-bit
+`make sim`, `make sweep`, `make touchstone`, `make switching`, `make linearity`, `make cosim` and `make mismatch` take `BITS=6` for the 6-bit
 circuit, whose states run from 0 to 63 (`make sim BITS=6 STATE=63`); its sweep goes into `doc/sweep6.md` and its
 switching record into `doc/switching6.md`. Every target that simulates the attenuator reads the extracted cells,
 so it runs `make extract` first.
@@ -145,11 +147,11 @@ which draws the core and the generator cells and runs `signoff run` on every con
 | Folder | Holds |
 |---|---|
 | circuits | attenuator cells, drivers, inductor model, replica, generator blocks, the 5-bit and 6-bit cores and tops |
-| benches | the attenuator, core, model, logic, flow, switching and co-simulation benches and the generator decks |
+| benches | the attenuator, core, model, logic, flow, switching, linearity and co-simulation benches and the generator decks |
 | rtl, tb, flow | verta_ctrl, its Icarus testbench, and its flow configuration and constraints |
 | layout | the core's and the generator cells' gdstk scripts and their two KLayout helpers |
-| verta | the model, reduction, figures, cell cascade, trim choice, settling and envelope measurements, and kit set-up |
-| scripts | size, sim, sweep, trim, reference, crossings, mismatch, model, compare, switching, touchstone and datasheet |
+| verta | the model, reduction, figures, cell cascade, trim choice, settling, envelope and linearity measurements, and kit set-up |
+| scripts | size, sim, sweep, trim, reference, crossings, mismatch, model, compare, switching, linearity, touchstone and datasheet |
 | signoff | the configurations, the copied limits and the pending list |
 | tests | unit tests, their inputs in tests/cases, the planted faults in tests/faults |
 | doc | datasheet, design review, design failures, budgets, layout, sizing, and the records of the make targets |
