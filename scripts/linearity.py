@@ -304,7 +304,8 @@ def main(argv=None):
         names = options.corners.split(",")
         with ThreadPoolExecutor(max(1, min(options.jobs, 2))) as pool:
             again = dict(zip(names, pool.map(lambda corner: sweep(corner, options.bits), names)))
-        sweeps = [again.get(found.corner, found) for found in sweeps]
+        sweeps = [again.get(found.corner) or (judge(found, options.bits) if found.result else found)
+                  for found in sweeps]
         kept.write_bytes(pickle.dumps((sweeps, two)))
     else:
         names = corners(options.bits)
