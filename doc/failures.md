@@ -315,3 +315,48 @@ takes 19.1 s with every figure the same to 0.1 mV, and the start-up bench 6.4 s 
 within 0.05 mV and its start within 0.4 mV (ngspice on the decks that `signoff sim` wrote, one after another).
 A trim search as one dc sweep of the code, tried for the attenuator bench, took 0.63 s a code against 0.55 s for an
 operating point from the starting guesses, and was dropped.
+
+## Linearity
+
+**State 31 loses more than 0.1 dB of attenuation at +5 dBm (linearity_end_state_stretch, pending).** The linearity
+bench gives 0.138 dB at tt, 0.203 dB at slow and 0.111 dB at fast, and the 6-bit circuit's state 63 0.202 dB at tt,
+against 0.1 dB; at 0 dBm the row is met (at most 0.074 dB). Set one at a time at tt, the 1 dB cell changes by
+0.124 dB at +5 dBm and the 4 dB cell by 0.110 dB, against 0.03 dB or less for each of the others. Both are
+bridged-T cells whose shunt arm is mostly switch (350 of 418 ohm in the 1 dB cell), and a switch whose gate floats
+behind 10 kohm loses overdrive on each half cycle as the carrier swings across it, so its resistance rises with
+drive and the cell attenuates less. Attempts, each with the bench at tt unless said:
+
+1. The solver and the steps (rejected as a cause). At reltol 1e-4 in place of 3e-4 the figure moved from 0.138 to
+   0.137 dB, and with waits of 0.3 to 1.2 ns in place of 0.1 to 0.3 ns to 0.137 dB.
+2. The gates on a fixed 1.05 V supply in place of the trimmed 0.950 V rail (rejected). 0.099 dB at +5 dBm, but
+   state 31 reads 16.47 dB against 15.59 dB, far outside what the trim holds.
+3. The 1 dB cell's shunt switch twice as wide (5.8 um) and its two arm resistors raised from 34 to about 121 ohm,
+   so that the arm keeps its small-signal resistance with the switch's share halved (rejected), on that cell's
+   schematic beside the other cells' extraction. The 1 dB cell alone now changes by 0.031 dB at +5 dBm, with its
+   step at 1.176 dB against 1.168 dB, but state 31 still gives 0.132 dB: the 4 dB cell, second in the line, sees
+   the larger carrier and keeps its 0.110 dB. Meeting the row needs the same change in the 4 dB cell and both
+   cells refitted, drawn and extracted again, which touches every accuracy row.
+
+**The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
+dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at
++10 dBm is met (at most 0.335 dB). The input P1dB falls from +15.5 dBm at slow, -45 C to +13.3 dBm at 85 C
+(`doc/linearity.md`). At +15 dBm each input node swings by about 1.25 V, and the likely cause is the off shunt
+switches of the reference state, whose gates sit at 0 V behind 10 kohm and follow about half the swing across
+them, so that they open on the peaks. Attempts, at tt:
+
+1. The solver (rejected as a cause). At reltol 1e-4 the figure was 1.184 dB against 1.169 dB.
+2. The gates on a fixed 1.05 V supply (rejected). 1.147 dB, so the on switches' overdrive is not the cause.
+3. The attenuator switches' junction areas and perimeters set to zero, which leaves the gate-edge part of the
+   kit's junction model (a probe, not a circuit). 1.129 dB, so the bottom and isolation-edge junctions are not
+   the cause either; the off shunt switches opening on the peaks remain, not yet shown apart.
+4. The wider shunt switch of the 1 dB cell of the end state's third attempt. 1.174 dB.
+
+The levers left are the off shunt switches' share of the carrier, the same cell change as for the end state, or
+their gates held below VSS, for which the circuit has no supply.
+
+**make linearity stopped at one corner on a time step too small.** At fast MOS with the resistors high and the MIM
+low, 27 C, the transient of state 31 stopped at 0.41 ns, in the small-signal step, with trapezoidal integration.
+With gear integration at the same reltol the transient ran, but the reference state's -6 dBm step moved by 0.0065
+dB between its two windows, against 0.005 dB. At reltol 1e-4 with trapezoidal integration it ran and settled, in
+462 s of CPU against 270 to 340 s for the other corners, and `python3 scripts/linearity.py --corners
+fast_rwcs_cbcs --tran "klu method=trap reltol=1e-4"` ran that corner again in this way; the record names it.
