@@ -48,6 +48,7 @@ class Sweep:
     p1db: float = None
     end_limit: float = None
     tran: str = bench.TRAN_OPTIONS
+    revision: str = None
 
 
 TEXT = """# Linearity
@@ -127,7 +128,7 @@ def corners(bits):
 def sweep(corner, bits):
     folder = OUTPUTS[bits][0] / corner
     end = bench.END_STATES[bits]
-    found = Sweep(corner, tran=bench.TRAN_OPTIONS)
+    found = Sweep(corner, tran=bench.TRAN_OPTIONS, revision=kit.revision())
     try:
         found.point = atten.point_from_kit(corner, folder, bits=bits)
         found.result = bench.simulate(found.point, {0: len(SWEEP_DBM), end: SWEEP_DBM.index(END_TO_DBM) + 1},
@@ -153,7 +154,7 @@ def judge(found, bits):
 def two_tone(bits):
     end = bench.END_STATES[bits]
     staircase = bench.Staircase(TWO_TONE_DBM, tones=TWO_TONES_HZ, window=TWO_TONE_WINDOW_S)
-    found = Sweep(TWO_TONE_CORNER)
+    found = Sweep(TWO_TONE_CORNER, revision=kit.revision())
     try:
         found.point = atten.point_from_kit(TWO_TONE_CORNER, OUTPUTS[bits][0] / f"{TWO_TONE_CORNER}_two_tone",
                                            bits=bits)
@@ -236,11 +237,22 @@ def text(sweeps, two, bits):
         settle=bench.SETTLE_DB[0][1], loose=SWEEP_TOLERANCES_DB[-1][1], sp_error=max(errors) if errors else float("nan"), table=table(sweeps, end),
         worst=worst_text(sweeps, end), two_corner=TWO_TONE_CORNER, tone_low=TWO_TONES_HZ[0] / 1e9,
         tone_high=TWO_TONES_HZ[1] / 1e9, window=TWO_TONE_WINDOW_S * 1e9, product_low=PRODUCTS_HZ[0] / 1e9,
-        product_high=PRODUCTS_HZ[1] / 1e9, two_table=two_table(two, end), commit=kit.revision(),
+        product_high=PRODUCTS_HZ[1] / 1e9, two_table=two_table(two, end), commit=revisions(sweeps + [two]),
         ci_powers=", ".join(f"{value:+g}" if value else "0" for value in bench.POWERS_DBM),
         flag="" if bits == atten.ATT_BITS else f" --bits {bits}", make_flag="" if bits == atten.ATT_BITS else f" BITS={bits}",
         config=kit.config(bits).relative_to(ROOT), bench="linearity" if bits == atten.ATT_BITS else f"linearity{bits}",
         ci_end=bench.POWERS_DBM[bench.END_STEPS - 1]))
+
+
+def revisions(runs):
+    """The commits that the runs were made on."""
+    found = sorted({run.revision for run in runs if run.revision}, key=[run.revision for run in runs].index)
+    if not found:
+        return kit.revision()
+    if len(found) == 1:
+        return found[0]
+    return ", ".join(found[:-1]) + " and " + found[-1] + " (" + ", ".join(
+        f"{run.corner} on {run.revision}" for run in runs if run.revision != found[0]) + ")"
 
 
 def plot(sweeps, bits, path):
