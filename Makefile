@@ -8,10 +8,7 @@ SAMPLES ?= 100
 # the Python packages, installed once into whatever PYTHON names (a user site where the system one is read-only)
 PACKAGES = build/requirements.stamp
 
-# the Python packages, installed once into whatever PYTHON names (a user site where the system one is read-only)
-PACKAGES = build/requirements.stamp
-
-.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching cosim
+.PHONY: size sim sweep trim reference test crossings mismatch layout layout-picture extract compare touchstone model datasheet switching cosim linearity
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
@@ -48,6 +45,9 @@ build/signoff/%/spec/values.csv: $(PACKAGES)
 
 switching: extract
 	$(PYTHON) scripts/switching.py --jobs 2 --bits "$(BITS)"
+
+linearity: extract
+	$(PYTHON) scripts/linearity.py --jobs 2 --bits "$(BITS)"
 
 # the co-simulation of either width at the three corners
 COSIM_5 = signoff/verta.toml cosim
