@@ -4,7 +4,7 @@ The switches see the whole carrier: the series switches of the reference state c
 at RF behind 10 kohm, and the off switches of the end state hold it across drain and source with their gates at 0
 V. This record gives the reference state's input 1 dB compression point and the largest input at which state 31's
 attenuation, its gain under the reference state's at the same input, stays within 0.1 dB of its small-signal value,
-at every corner. The design review asks for both (R27).
+at every corner. The design review asks for both.
 
 ## Bench
 
