@@ -36,6 +36,7 @@ SOURCES = {
     "cosim": "extracted core and generator cells, RTL in Icarus",
     "cosim6": "extracted core and generator cells, RTL in Icarus",
     "switching": "extracted core and generator cells",
+    "linearity": "extracted core and generator cells", "linearity6": "extracted core and generator cells",
     "loop": "generator, its cells extracted", "startup": "generator, its cells extracted",
     "rail": "generator, its cells extracted", "idle": "generator, its cells extracted",
     "npn": "extracted cell", "pair": "extracted cell", "mirror": "extracted cell", "replica": "extracted cell",
@@ -200,6 +201,45 @@ def corner_figures(found, corners):
     if missing:
         raise SheetError(f"no run at {', '.join(missing)}")
     return {corner: found[corner] for corner in corners}
+
+
+LINEARITY = DOC / "linearity.md"
+LINEARITY_COLUMNS = ("Corner", "Input P1dB (dBm)", "State 31 within 0.1 dB to (dBm)")
+
+
+def linearity_record(path=LINEARITY):
+    """Each corner's input P1dB and the largest input at which state 31 holds, from make linearity's results."""
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"{path} is missing; run make linearity")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("| ")]
+    header = next((line for line in lines if line.startswith("| Corner |")), None)
+    if header is None:
+        raise SheetError(f"{path} has no results table")
+    names = [cell.strip() for cell in header.strip("|").split("|")]
+    if not set(LINEARITY_COLUMNS) <= set(names):
+        raise SheetError(f"{path} does not hold the columns {', '.join(LINEARITY_COLUMNS)}")
+    found = {}
+    for line in lines[lines.index(header) + 1:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if set(line) <= set("|- "):
+            continue
+        if len(cells) != len(names):
+            break
+        entry = dict(zip(names, cells))
+        try:
+            found[entry["Corner"]] = tuple(float(entry[name]) for name in LINEARITY_COLUMNS[1:])
+        except ValueError:
+            raise SheetError(f"{path}: {entry['Corner']} has no number for a linearity figure") from None
+    if not found:
+        raise SheetError(f"{path} has no corner in its results table")
+    return found
+
+
+def lowest(swept, index):
+    """The corner with the lowest of one linearity figure, and that figure."""
+    corner = min(swept, key=lambda name: swept[name][index])
+    return corner, swept[corner][index]
 
 
 def figure_range(found, name):
@@ -393,7 +433,7 @@ def document(label, values, atten_runs, extras):
         "",
         "![RAIL at every code](rail_codes.png)",
         "",
-        "*RAIL against temperature at every trim code, typical corner, 3.3 V, schematic generator (`make compare`).*",
+        "*RAIL against temperature at every trim code, typical corner, 3.3 V, the generator's cells extracted (`make compare`).*",
         "",
         "## Performance",
         "",
@@ -438,7 +478,26 @@ def document(label, values, atten_runs, extras):
         "![Output level and RAIL after a state change](switching.png)",
         "",
         "*Output level less its final value, and RAIL, after ATT steps from 31 to 0 and back, at the three corners, "
-        "extracted core with the schematic generator (`make switching`).*",
+        "extracted core and generator cells (`make switching`).*",
+        "",
+        "## Linearity",
+        "",
+        "Every switch carries the whole carrier, so a large input moves the steps. The linearity bench drives the "
+        "whole circuit at 28 GHz from a 50 ohm source on each side, the available input power being that of the "
+        "differential source, and steps it through the reference state and state 31 after the trim, in the signoff "
+        "run at the three corners (rows linearity_ref_compression and linearity_end_state above, extracted core "
+        "and generator cells):",
+        "",
+        "| Corner | Reference gain change at +10 dBm | at +15 dBm | State 31's attenuation change at 0 dBm | at +5 dBm |",
+        "|---|---|---|---|---|",
+        *(f"| {corner} | {figures['ref_gain_change_10dbm_db']:.3f} dB | {figures['ref_gain_change_15dbm_db']:.3f} dB "
+          f"| {figures['end_atten_change_0dbm_db']:.3f} dB | {figures['end_atten_change_5dbm_db']:.3f} dB |"
+          for corner, figures in extras["linearity"].items()),
+        "",
+        f"`make linearity` sweeps -10 to +20 dBm at every corner of signoff/verta.toml without mismatch, with a "
+        f"two-tone intercept at tt (doc/linearity.md). Over those corners the reference state's input 1 dB "
+        f"compression point is at least {extras['p1db'][1]:+.1f} dBm (at {extras['p1db'][0]}), and state 31 holds "
+        f"its attenuation within 0.1 dB up to {extras['hold'][1]:+.1f} dBm (at {extras['hold'][0]}).",
         "",
         "## Model",
         "",
@@ -518,12 +577,15 @@ def main():
         point = atten.point_from_kit("tt", ROOT / "build" / "datasheet" / "tt")
         record = atten.simulate(point, unpowered=False)
         plot_states(record)
+        swept = linearity_record()
         extras = {"curves": f"typical corner, {point.vdd:g} V, {point.temp:g} C, trim code {record.choice.code}, "
                             "extracted core and generator cells (`make datasheet`)",
                   "nf_reference": figure_range(model_runs, "model_nf_reference_db"),
                   "nf_worst": figure_range(model_runs, "model_nf_worst_db"),
                   "rail_noise": figure_range(model_runs, "rail_noise_uv_est"),
                   "switching": corner_figures(run_figures(runs["verta"], "switching"), ("tt", "slow", "fast")),
+                  "linearity": corner_figures(run_figures(runs["verta"], "linearity"), ("tt", "slow", "fast")),
+                  "p1db": lowest(swept, 0), "hold": lowest(swept, 1),
                   "flow": corner_figures(run_figures(runs["verta"], "flow"), (None,))[None],
                   "atten6": run_figures(runs["verta6"], "atten6"),
                   "drawn": "In the same run all three passed the kit's DRC and matched their schematics in LVS."

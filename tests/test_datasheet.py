@@ -122,3 +122,48 @@ def test_drawn_checks_read_the_report(tmp_path):
     report.write_text("not json")
     with pytest.raises(datasheet.SheetError, match="status"):
         datasheet.drawn_checks(tmp_path)
+
+
+LINEARITY = """# Linearity
+
+| Corner | VDDA (V) | Input P1dB (dBm) | State 31 within 0.1 dB to (dBm) | ngspice CPU (s) |
+|---|---|---|---|---|
+| tt | 3.3 | +14.5 | +3.5 | 277 |
+| slow | 3.0 | +15.5 | +1.6 | 273 |
+| fast | 3.6 | +13.3 | +4.5 | 279 |
+
+The lowest input P1dB is +13.3 dBm.
+
+| State | Each tone (dBm) |
+|---|---|
+| 0 | 0 |
+"""
+
+
+def test_linearity_record_reads_each_corner(tmp_path):
+    path = tmp_path / "linearity.md"
+    path.write_text(LINEARITY)
+    assert datasheet.linearity_record(path) == {"tt": (14.5, 3.5), "slow": (15.5, 1.6), "fast": (13.3, 4.5)}
+
+
+def test_lowest_linearity_figure_in_both_orders():
+    swept = {"tt": (14.5, 3.5), "slow": (15.5, 1.6), "fast": (13.3, 4.5)}
+    assert datasheet.lowest(swept, 0) == ("fast", 13.3)
+    assert datasheet.lowest(swept, 1) == ("slow", 1.6)
+    reverse = dict(reversed(list(swept.items())))
+    assert datasheet.lowest(reverse, 0) == ("fast", 13.3)
+    assert datasheet.lowest(reverse, 1) == ("slow", 1.6)
+
+
+@pytest.mark.parametrize("text", ["", LINEARITY.replace("Input P1dB", "P1dB"), LINEARITY.replace("+1.6", "n/a"),
+                                  LINEARITY.split("| tt")[0]])
+def test_missing_or_garbled_linearity_record_fails(tmp_path, text):
+    path = tmp_path / "linearity.md"
+    path.write_text(text)
+    with pytest.raises(datasheet.SheetError):
+        datasheet.linearity_record(path)
+
+
+def test_absent_linearity_record_fails(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="make linearity"):
+        datasheet.linearity_record(tmp_path / "linearity.md")
