@@ -73,7 +73,7 @@ generator stays schematic, although the core and the generator's drawn cells in 
 recorded in `doc/crossings.md`, the longer mismatch record in `doc/mismatch.md`, the model against the
 transistors in `doc/model.md`, the gate supplies compared in `doc/compare.md` and the state-switching time in
 `doc/switching.md`, and in `doc/switching6.md` for the 6-bit circuit, and compression and the end state's
-attenuation against input power in `doc/linearity.md`.
+attenuation against input power in `doc/linearity.md`. Both whole-circuit configurations run six split corners beside their own, each MOS corner with the resistors and the MIM at opposite kit corners, and `doc/targets.md` lists the last run of each make target with its commit and time.
 
 ## Design
 
@@ -130,6 +130,7 @@ loss at each frequency. The second runs the unit tests. The other targets are:
 | `make compare` | compares gates on a fixed supply, on the untrimmed rail and on the trimmed rail into `doc/compare.md` |
 | `make switching` | runs the state-switching transient at the three corners into `doc/switching.md` |
 | `make linearity` | sweeps the available input power through the reference and end states at every corner, with a two-tone intercept at tt, into `doc/linearity.md` |
+| `python3 scripts/targets.py CLONE` | runs each make target once in a fresh clone and records its commit, time and exit status in `doc/targets.md` |
 | `make cosim` | runs the co-simulation of verta_ctrl and the whole circuit at the three corners with `signoff sim` |
 | `make touchstone CORNER=tt TEMP=27` | writes each state's 4-port S-parameters as .s4p files into `build/touchstone/` |
 | `python3 scripts/bit16.py` | compares the 16 dB bit as one Pi cell and as two 8 dB cells over the 64 states; `--tune` fits the 6-bit inductors |
