@@ -316,6 +316,15 @@ within 0.05 mV and its start within 0.4 mV (ngspice on the decks that `signoff s
 A trim search as one dc sweep of the code, tried for the attenuator bench, took 0.63 s a code against 0.55 s for an
 operating point from the starting guesses, and was dropped.
 
+**The trim fell back at half its codes on one fast die.** In the 6-bit 100-sample record (commit 1fd066b) fast
+die 20 needed gmin stepping at the eight codes with TRIM1 low, and its trim search took 115 s. Each code's
+operating point starts from the junctions' initial values, and the level shifters' latch outputs, which had no
+starting guess, began at 0 V, where Newton on that die's bit-1 latch did not find its state. Both outputs of every
+latch now start at VDDA, from where the pull-down that the trim pin turns on settles the latch: die 20 converges at
+all sixteen codes by Newton in 7.6 s, and so does every code of all 200 dies of that record and of the five dies
+of the 5-bit record of commit 1170122 that had fallen back (the trim search of benches/atten.py on each die's
+header, run one after another).
+
 ## Split corners
 
 The errors at the corners where the resistors and the MIM move apart (the split corners of signoff/verta.toml)
