@@ -321,9 +321,9 @@ die 20 needed gmin stepping at the eight codes with TRIM1 low, and its trim sear
 operating point starts from the junctions' initial values, and the level shifters' latch outputs, which had no
 starting guess, began at 0 V, where Newton on that die's bit-1 latch did not find its state. Both outputs of every
 latch now start at VDDA, from where the pull-down that the trim pin turns on settles the latch: die 20 converges at
-all sixteen codes by Newton in 7.6 s, and so does every code of all 200 dies of that record and of the five dies
-of the 5-bit record of commit 1170122 that had fallen back (the trim search of benches/atten.py on each die's
-header, run one after another).
+all sixteen codes by Newton in 7.6 s, and so does every code of all 200 dies of that record, and of the five dies
+that had fallen back in the 5-bit record of commit 1170122, drawn again from their seeds (the trim search of
+benches/atten.py alone on the present circuits, from each die's header).
 
 ## Split corners
 
