@@ -297,20 +297,16 @@ def main(argv=None):
     options = parser.parse_args(argv)
     folder, record, plot_path = OUTPUTS[options.bits]
     kept = folder / "results.pickle"
-    if options.again:
+    if options.again or options.corners:
         try:
             sweeps, two = pickle.loads(kept.read_bytes())
         except (OSError, pickle.UnpicklingError, ValueError) as error:
             print(f"linearity: no results of a last run in {kept}: {error}")
             return 1
+    if options.again:
         sweeps = [judge(found, options.bits) if found.result else found for found in sweeps]
     elif options.corners:
         # some corners again, into the last run's results, with other solver settings if given
-        try:
-            sweeps, two = pickle.loads(kept.read_bytes())
-        except (OSError, pickle.UnpicklingError, ValueError) as error:
-            print(f"linearity: no results of a last run in {kept}: {error}")
-            return 1
         if options.tran:
             bench.TRAN_OPTIONS = options.tran
         names = options.corners.split(",")
