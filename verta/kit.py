@@ -63,12 +63,13 @@ def model_lines(entry, mismatch=False):
 
 
 def revision():
-    """The commit that a record is made on, and whether the tree had changes."""
+    """The commit that a record is made on, and whether the tree had changes beyond the records themselves."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                                 check=True).stdout.strip()
+        # the records that other targets rewrite are no change to the circuits
+        changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc", ":!README.md"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "a tree outside git"
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
