@@ -70,3 +70,18 @@ def test_an_earlier_row_reads_back():
 def test_a_garbled_earlier_row_fails():
     with pytest.raises(targets.TargetError, match="does not read"):
         targets.earlier("| `make quick` | abc123 | soon | 0 |")
+
+
+def test_a_record_alone_is_no_change_to_the_commit(tmp_path, monkeypatch):
+    from verta import kit
+    for folder in ("doc", "circuits"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "a.txt").write_text("a\n")
+    for command in (["git", "init", "-q"], ["git", "add", "."],
+                    ["git", "-c", "user.name=v", "-c", "user.email=v@v", "commit", "-qm", "m"]):
+        subprocess.run(command, cwd=tmp_path, check=True)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    (tmp_path / "doc" / "a.txt").write_text("b\n")
+    assert not kit.revision().endswith("with uncommitted changes")
+    (tmp_path / "circuits" / "a.txt").write_text("b\n")
+    assert kit.revision().endswith("with uncommitted changes")
