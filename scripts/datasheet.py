@@ -503,7 +503,7 @@ def document(label, values, atten_runs, extras):
         "",
         "The Python model (verta/model.py) cascades each cell's resistors, its switches as Ron or their off "
         "capacitance, each node's extracted wiring capacitance and the inductors, with parameters from block runs at "
-        "the same corner (`make model`, recorded in doc/model.md). Over the five corners of the signoff run its noise "
+        f"the same corner (`make model`, recorded in doc/model.md). Over the {extras['model_corners']} corners of the signoff run its noise "
         "figure, which for this passive network follows from its loss at its temperature, is "
         f"{extras['nf_reference'][0]:.2f} to {extras['nf_reference'][1]:.2f} dB in the reference state and at most "
         f"{extras['nf_worst'][1]:.2f} dB in the most attenuating state. Noise on RAIL reaches the signal as "
@@ -580,6 +580,7 @@ def main():
         swept = linearity_record()
         extras = {"curves": f"typical corner, {point.vdd:g} V, {point.temp:g} C, trim code {record.choice.code}, "
                             "extracted core and generator cells (`make datasheet`)",
+                  "model_corners": len(model_runs),
                   "nf_reference": figure_range(model_runs, "model_nf_reference_db"),
                   "nf_worst": figure_range(model_runs, "model_nf_worst_db"),
                   "rail_noise": figure_range(model_runs, "rail_noise_uv_est"),

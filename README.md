@@ -20,19 +20,19 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
-Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 6559194 (`.ci/run` on a clean clone, empty HOME, 8 cores). The margin is positive where the row is met.
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 9537b74 (`.ci/run` on a clean clone, empty HOME, 8 cores, 26 min; its 6-bit configuration ended SIGNOFF FAIL on linearity_end_state, which was not yet on the pending list). The margin is positive where the row is met.
 
 | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|
-| rms_atten_error | at most 0.8 dB | 0.3935 dB | +0.406 dB | extracted core and generator cells |
+| rms_atten_error | at most 0.8 dB | 0.3994 dB | +0.401 dB | extracted core and generator cells |
 | rms_phase_error | at most 5 deg | 2.679 deg | +2.32 deg | extracted core and generator cells |
 | return_loss | at least 10 dB | 13.24 dB | +3.24 dB | extracted core and generator cells |
 | ref_insertion_loss | at most 10 dB | 5.626 dB | +4.37 dB | extracted core and generator cells |
 | function_typical | at most 0.8 dB | 0.2163 dB | +0.584 dB | extracted core and generator cells |
-| function_corners | at most 0.8 dB | 0.3794 dB | +0.421 dB | extracted core and generator cells |
-| phase_margin | at least 55 deg | 58.84 deg | +3.84 deg | generator, its cells extracted |
+| function_corners | at most 0.8 dB | 0.5504 dB | +0.25 dB | extracted core and generator cells |
+| phase_margin | at least 55 deg | 57.07 deg | +2.07 deg | generator, its cells extracted |
 | startup_settling | at most 1 % | 1.643e-07 % | +1 % | generator, its cells extracted |
-| startup_peak | at most 1.25 V | 1.152 V | +0.0978 V | generator, its cells extracted |
+| startup_peak | at most 1.25 V | 1.158 V | +0.0915 V | generator, its cells extracted |
 | rail_max | at most 1.2 V | 1.153 V | +0.0473 V | generator, its cells extracted |
 | collector_max | at most 1.5 V | 0.7566 V | +0.743 V | generator, its cells extracted |
 | supply_current | at most 400 uA | 239.8 uA | +160 uA | generator, its cells extracted |
@@ -44,7 +44,7 @@ Every binding row, worst over the corners, temperatures and mismatch samples tha
 | logic_route_violations | at most 0 | 0 | +0 | routed block |
 | core_rms_atten_error | at most 0.8 dB | 0.358 dB | +0.442 dB | extracted core, schematic generator |
 
-The 6-bit circuit and the drawn generator cells are held by the project's own rows, at the limits of the specification's rows where one applies, from the same run.
+The 6-bit circuit, the drawn generator cells and the replica are held by the project's own rows, at the limits of the specification's rows where one applies, from the same run.
 
 | Configuration | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|---|
@@ -53,12 +53,20 @@ The 6-bit circuit and the drawn generator cells are held by the project's own ro
 | verta6 | return_loss | at least 10 dB | 13.57 dB | +3.57 dB | extracted core and generator cells |
 | verta6 | ref_insertion_loss | at most 10 dB | 8.319 dB | +1.68 dB | extracted core and generator cells |
 | verta6 | op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
+| verta6 | split_atten_error | at most 0.8 dB | 0.7901 dB | +0.00995 dB | extracted core and generator cells |
+| verta6 | split_phase_error | at most 5 deg | 4.45 deg | +0.55 deg | extracted core and generator cells |
+| verta6 | split_return_loss | at least 10 dB | 12.93 dB | +2.93 dB | extracted core and generator cells |
+| verta6 | split_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
 | verta6 | cosim_state | at least 42 and at most 42 | 42 | +0 | extracted core and generator cells, RTL in Icarus |
 | verta6 | cosim_step | at least -0.3 and at most 0.3 dB | 0.2854 dB | +0.0146 dB | extracted core and generator cells, RTL in Icarus |
 | verta6 | cosim_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells, RTL in Icarus |
+| verta6 | linearity_ref_compression | at most 1 dB | 0.4405 dB | +0.559 dB | extracted core and generator cells |
+| verta6 | linearity_end_state | at most 0.1 dB | 0.1019 dB | -0.00187 dB | extracted core and generator cells |
+| verta6 | linearity_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
 | gen_npn | npn_ptat_error | at least -4.5 and at most 4.5 % | -3.821 % | +0.679 % | extracted cell |
 | gen_pair | pair_offset_sigma | at most 0.5 mV | 0.3303 mV | +0.17 mV | extracted cell |
 | gen_mirror | mirror_ratio_error | at most 2 % | 1.202 % | +0.798 % | extracted cell |
+| replica | replica_ratio | at least 1.05 and at most 1.9 | 1.292 | +0.242 | extracted cell |
 <!-- end of binding rows -->
 
 `doc/datasheet.md` gives every row of every configuration, the project's own rows too, with its point and the

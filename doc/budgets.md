@@ -37,15 +37,17 @@ corner's phase error over its mismatch samples.
 
 ## Simulation time
 
-With the core and the generator's matched devices extracted, one attenuator run (trim search, 32 states and the
-unpowered state in its own run) takes 36 to 65 s of ngspice CPU, 50 s at the median of the 106 runs of
-`signoff run signoff/verta.toml` in the CI run of commit 6559194 (`ngspice_cpu_s`), against 4 to 15 s on the
-schematic before the core was drawn. The extracted switches are simulated finger by finger.
+With the core, the generator's matched devices and the replica extracted, one attenuator run (trim search, 32
+states and the unpowered state in its own run) takes 27 to 54 s of ngspice CPU, 34 s at the median of the 132 runs
+of `signoff run signoff/verta.toml` in the CI run of commit 9537b74 (`ngspice_cpu_s`). The extracted switches are
+simulated finger by finger. The powered deck uses KLU, which gives Sparse's figures to nine digits at about a
+quarter less CPU, and the trim's latch guesses took the fallbacks of the fast dies out; one run took 36 to 65 s,
+50 s at the median, in the CI run of commit 6559194.
 
-One 6-bit run (trim search and 64 states, without the unpowered state) takes 69 to 88 s of ngspice CPU over the
-19 runs of the same CI run. There the whole circuit's configuration runs on all 8 cores and the others one after
-another on three jobs beside it: the spec check of signoff/verta.toml took 1565 s, that of signoff/verta6.toml
-1059 s, and the whole of `.ci/run` 1660 s.
+One 6-bit run (trim search and 64 states, without the unpowered state) takes 40 to 62 s of ngspice CPU over the 29
+runs of the same CI run, and one run of the linearity bench 73 to 86 s (5 bits) and 101 to 116 s (6 bits). The whole circuit's configuration runs on
+all 8 cores and the others one after another on two jobs beside it: the spec check of signoff/verta.toml, with its
+six split corners, took 1393 s, that of signoff/verta6.toml 1308 s, and the whole of `.ci/run` 1585 s.
 
 ## 16 dB bit
 
