@@ -222,8 +222,6 @@ def linearity_record(path=LINEARITY):
     found = {}
     for line in lines[lines.index(header) + 1:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if set(line) <= set("|- "):
-            continue
         if len(cells) != len(names):
             break
         entry = dict(zip(names, cells))

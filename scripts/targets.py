@@ -57,7 +57,8 @@ def earlier(text):
 
 def table(results, kept):
     """The record: this run's targets, then an earlier record's rows for targets that this run left out."""
-    rows = list(results) + [row for target, row in kept.items() if target not in {r["target"] for r in results}]
+    ran = {result["target"] for result in results}
+    rows = list(results) + [row for target, row in kept.items() if target not in ran]
     lines = [
         "# Make targets",
         "",
@@ -66,7 +67,8 @@ def table(results, kept):
         "leaves out. The datasheet reads the last `signoff run` of each configuration, so it runs in the clone "
         "where `.ci/run` ran. Before commit 064e0fb a record counted the records that earlier targets had "
         "rewritten in the same clone as uncommitted changes; that phrase was taken out of the records of the run of "
-        "commit 024522e, whose code was unchanged, and the compare record's words on what it simulated were brought to those of commit 03fcc36.",
+        "commit 024522e, whose code was unchanged, and the compare record's words on what it simulated were brought "
+        "to those of commit 03fcc36.",
         "",
         "| Target | Commit | Minutes | Exit status |",
         "|---|---|---|---|",
