@@ -136,7 +136,8 @@ def logic_lines(image, vddd, bits=atten.ATT_BITS):
         f".model logic_in adc_bridge in_low={vddd / 2:g} in_high={vddd / 2:g} rise_delay=1p fall_delay=1p",
         f".model logic_out dac_bridge out_low=0 out_high={vddd:g} out_undef={vddd / 2:g} "
         f"t_rise={switching.ATT_EDGE_S:g} t_fall={switching.ATT_EDGE_S:g}",
-        f'.model verta_ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p',
+        # ngspice lowercases the deck, a path too, so the image goes by its name in the run's folder
+        f'.model verta_ctrl d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=1p',
         f"ainputs [{' '.join(f'{name}_in' for name in inputs)}] [{digital_in}] logic_in",
         f"actrl [{digital_in}] [{digital_out}] verta_ctrl",
         f"aatt [{' '.join(f'{pin}_d' for pin in reversed(att_pins))}] "

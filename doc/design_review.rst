@@ -311,7 +311,8 @@ with an empty HOME, a second mismatch draw and runs at corners that CI did not r
        power through the reference and end states; project rows hold the compression at +10 dBm and the
        end state's attenuation at 0 dBm at the three CI corners of both widths, with stretch rows at +15
        and +5 dBm, and ``make linearity`` sweeps every corner with a two-tone intercept at tt.
-     - The linearity rows of both configurations; doc/linearity.md; the datasheet's linearity table.
+     - The linearity rows of both configurations; doc/linearity.md and doc/linearity6.md; the datasheet's
+       linearity table.
    * - R28
      - The trim read a schematic replica beside an extracted core.
      - medium

@@ -516,7 +516,8 @@ def document(label, values, atten_runs, extras):
         "are the project's own, at the limits of the specification's 5-bit rows, with two mismatch samples a point "
         "in the signoff run; `make mismatch BITS=6` records 100 (doc/mismatch6.md). verta_ctrl with MODE6 high "
         "loads it over the serial port in one mixed-signal run at the typical corner (cosim6 rows), and "
-        "`make switching BITS=6` records its switching time (doc/switching6.md).",
+        "`make switching BITS=6` records its switching time (doc/switching6.md) and `make linearity BITS=6` the "
+        "compression and state 63's attenuation against input power at every corner (doc/linearity6.md).",
         "",
         *row_table(CONFIGS["verta6"], values["verta6"]),
         "",

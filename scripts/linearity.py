@@ -18,7 +18,9 @@ OUTPUTS = {
     5: (ROOT / "build" / "linearity", ROOT / "doc" / "linearity.md", ROOT / "doc" / "linearity.png"),
     6: (ROOT / "build" / "linearity6", ROOT / "doc" / "linearity6.md", ROOT / "doc" / "linearity6.png"),
 }
-SWEEP_DBM = tuple(range(-10, 21, 2))
+# The 6-bit reference state, about 5 dB past its 1 dB point at +20 dBm, still moves by 0.02 to 0.033 dB a window
+# there after 0.8 ns, so its sweep ends at +18 dBm.
+SWEEP_DBM = {5: tuple(range(-10, 21, 2)), 6: tuple(range(-10, 19, 2))}
 # Above +14 dBm state 31 creeps by tenths of a dB over several ns after each step, where the reference state has
 # long passed its 1 dB point, so the end state stops there. Above +10 dBm each step waits longer than the rows'
 # bench does.
@@ -70,7 +72,7 @@ sum of the two sides'. The gain is the differential output amplitude over V, whi
 100 ohm differential load and equals |Sdd21| at small signal.
 
 The transient steps the available power from {low:g} to {high:+g} dBm in {step:g} dB steps, and to {end_to:+g}
-dBm in state {end}, which above that creeps by tenths of a dB over several ns after each step. Each step ramps in
+dBm in state {end}, since state 31 above that creeps by tenths of a dB over several ns after each step. Each step ramps in
 {ramp:g} ns along a smoothstep, waits {waits}, and then takes two windows of {periods} carrier periods: the fundamental
 of the later one, from a DFT on a cubic-spline resampling (`verta/linearity.py`), is the step's output, and the run
 fails if the earlier one differs from it by more than {settle:g} dB, or {loose:g} dB above {end_to:+g} dBm. The first step is the small-signal reference;
@@ -131,8 +133,9 @@ def sweep(corner, bits):
     found = Sweep(corner, tran=bench.TRAN_OPTIONS, revision=kit.revision())
     try:
         found.point = atten.point_from_kit(corner, folder, bits=bits)
-        found.result = bench.simulate(found.point, {0: len(SWEEP_DBM), end: SWEEP_DBM.index(END_TO_DBM) + 1},
-                                      bench.Staircase(SWEEP_DBM, waits=SWEEP_WAITS_S, tolerances=SWEEP_TOLERANCES_DB))
+        powers = SWEEP_DBM[bits]
+        found.result = bench.simulate(found.point, {0: len(powers), end: powers.index(END_TO_DBM) + 1},
+                                      bench.Staircase(powers, waits=SWEEP_WAITS_S, tolerances=SWEEP_TOLERANCES_DB))
     except (atten.BenchError, bench.BenchError, kit.KitError) as error:
         found.error = str(error)
         return found
@@ -188,7 +191,7 @@ def table(sweeps, end):
     return "\n".join(lines)
 
 
-def worst_text(sweeps, end):
+def worst_text(sweeps, end, top):
     done = [found for found in sweeps if not found.error]
     lines = []
     for name, values in ((f"input P1dB", [found.p1db for found in done]),
@@ -196,11 +199,11 @@ def worst_text(sweeps, end):
                           [found.end_limit for found in done])):
         reached = [(found.corner, value) for found, value in zip(done, values) if value is not None]
         if not reached:
-            lines.append(f"The {name} lies above {SWEEP_DBM[-1]:+g} dBm at every corner that ran.")
+            lines.append(f"The {name} lies above {top:+g} dBm at every corner that ran.")
             continue
         index, value = linearity.worst([value for _, value in reached])
         rest = len(done) - len(reached)
-        where = f"; at {rest} corner{'s' if rest > 1 else ''} it lies above {SWEEP_DBM[-1]:+g} dBm" if rest else ""
+        where = f"; at {rest} corner{'s' if rest > 1 else ''} it lies above {top:+g} dBm" if rest else ""
         lines.append(f"The lowest {name} is {value:+.1f} dBm, at {reached[index][0]}{where}.")
     others = [found for found in done if found.tran != bench.TRAN_OPTIONS]
     for found in others:
@@ -229,13 +232,14 @@ def text(sweeps, two, bits):
     done = [found for found in sweeps if not found.error]
     errors = [abs(found.result.levels[state][0].gain_db - found.result.sp_gains[state])
               for found in done for state in (0, end)]
+    powers = SWEEP_DBM[bits]
     waits = ", ".join(f"{wait * 1e9:g} ns above {above:+g} dBm" if above > -1e9 else f"{wait * 1e9:g} ns"
                       for above, wait in SWEEP_WAITS_S)
     return wrap(TEXT.format(
-        end=end, band=END_BAND_DB, end_to=END_TO_DBM, carrier=bench.CARRIER_HZ / 1e9, low=SWEEP_DBM[0], high=SWEEP_DBM[-1],
-        step=SWEEP_DBM[1] - SWEEP_DBM[0], ramp=bench.RAMP_S * 1e9, waits=waits, periods=bench.WINDOW_PERIODS,
+        end=end, band=END_BAND_DB, end_to=END_TO_DBM, carrier=bench.CARRIER_HZ / 1e9, low=powers[0], high=powers[-1],
+        step=powers[1] - powers[0], ramp=bench.RAMP_S * 1e9, waits=waits, periods=bench.WINDOW_PERIODS,
         settle=bench.SETTLE_DB[0][1], loose=SWEEP_TOLERANCES_DB[-1][1], sp_error=max(errors) if errors else float("nan"), table=table(sweeps, end),
-        worst=worst_text(sweeps, end), two_corner=TWO_TONE_CORNER, tone_low=TWO_TONES_HZ[0] / 1e9,
+        worst=worst_text(sweeps, end, powers[-1]), two_corner=TWO_TONE_CORNER, tone_low=TWO_TONES_HZ[0] / 1e9,
         tone_high=TWO_TONES_HZ[1] / 1e9, window=TWO_TONE_WINDOW_S * 1e9, product_low=PRODUCTS_HZ[0] / 1e9,
         product_high=PRODUCTS_HZ[1] / 1e9, two_table=two_table(two, end), commit=revisions(sweeps + [two]),
         ci_powers=", ".join(f"{value:+g}" if value else "0" for value in bench.POWERS_DBM),
@@ -273,7 +277,8 @@ def plot(sweeps, bits, path):
                       label=(f"state {state}, tt" if typical else None))
             if typical:
                 small = levels[0].gain_db
-                axis.plot([SWEEP_DBM[0], SWEEP_DBM[-1]], [SWEEP_DBM[0] + small, SWEEP_DBM[-1] + small], ":",
+                low, high = SWEEP_DBM[bits][0], SWEEP_DBM[bits][-1]
+                axis.plot([low, high], [low + small, high + small], ":",
                           color=colour, linewidth=0.8)
     axis.plot([], [], "-", color="grey", alpha=0.35, linewidth=0.6, label="other corners")
     axis.set(xlabel="Available input power (dBm)", ylabel="Output power (dBm)",

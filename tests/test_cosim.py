@@ -31,6 +31,15 @@ def test_stand_in_loads_the_frame_and_steps_by_its_pads(tmp_path, bits, state, s
     assert values["op_fallbacks"] == 0
 
 
+def test_runs_in_a_folder_with_capitals(tmp_path):
+    # ngspice lowercases the deck, so an image named by its whole path is not found from such a folder
+    folder = tmp_path / "Clone"
+    folder.mkdir()
+    done, values = run_bench(folder, stand_in(folder, edit=PROBE))
+    assert done.returncode == 0, done.stderr
+    assert values["att_code"] == 21
+
+
 def test_six_bits_missing_top_fails(tmp_path):
     environment = stand_in(tmp_path)
     (tmp_path / "circuits" / "verta_top6.sp").unlink()

@@ -64,6 +64,11 @@ is kept), and re-applies the chosen code.
 **wrdata output was unreadable at first.** Without `wr_vecnames` and `wr_singlescale` the columns had no names
 and repeated the frequency, and the reduction refused them. Both are now set at the start of each run.
 
+**make cosim failed in a clone whose path has capitals.** ngspice lowercases the deck, and with it the path of
+the Icarus image in the d_cosim model, so the co-simulation stopped with "Unable to open input file" in a clone
+under /work/recA, while CI's clone path has none. The model now names the image by its file name in the run's
+folder, and tests/test_cosim.py runs the bench from a folder with capitals.
+
 ## After the first landing
 
 **The generator started late when hot.** On the 10 us ramp RAIL entered its range at a VDDA of 2.62 to 2.66 V at 85
@@ -385,6 +390,34 @@ drive and the cell attenuates less. Attempts, each with the bench at tt unless s
    step at 1.176 dB against 1.168 dB, but state 31 still gives 0.132 dB: the 4 dB cell, second in the line, sees
    the larger carrier and keeps its 0.110 dB. Meeting the row needs the same change in the 4 dB cell and both
    cells refitted, drawn and extracted again, which touches every accuracy row.
+
+**State 63 loses 0.102 dB of attenuation at 0 dBm at the slow corner (linearity_end_state of the 6-bit circuit,
+pending).** Met at tt (0.073 dB) and fast (0.056 dB). Set one at a time at slow, -45 C, the cells change by 0.006
+(0.5 dB), 0.045 (1 dB), 0.013 (2 dB), 0.066 (4 dB), 0.029 (8 dB) and 0.072 dB (16 dB) at 0 dBm. In the order 0.5,
+4, 8, 16, 2 and 1 dB the 4 dB cell sees the carrier only 0.5 dB below the input and the 16 dB cell 12.5 dB below
+it, so the 4 dB cell carries most of the change, for the cause given above. Attempts, each with the linearity
+bench's simulate() at slow, -45 C, and the accuracy from verta/cascade.py on the extracted cells at the trimmed
+rail of each point, without mismatch:
+
+1. The 4 dB cell moved back, for the order 0.5, 2, 8, 16, 4 and 1 dB, with the series inductors refitted by
+   cascade.tune (179, 268, 179, 147, 157, 250 and 20 pH) (rejected). The row is met, 0.085 dB at slow, 0.065 dB at
+   tt and 0.058 dB at fast, and the step from state 63 to 42 comes 0.13 dB nearer its nominal at tt. But at the
+   split fast_rbcs_cwcs the RMS error goes from 0.793 to 0.834 dB against the 0.8 dB of split_atten_error, the RMS
+   phase error at fast, 85 C from 2.99 to 3.26 deg, and the return loss at slow, 85 C from 13.54 to 12.37 dB.
+2. Seven other orders with the 4 dB cell after the 8 dB cell, each with its inductors refitted (rejected). Only 0.5,
+   2, 16, 8, 4 and 1 dB keeps the accuracy of the present order (0.558 dB and 3.08 deg at their worst, 12.85 dB of
+   return loss), and it gives 0.124 dB at slow, as the 16 dB cell then sees the carrier 2.5 dB below the input.
+   The other six reach 3.22 to 4.37 deg at their worst corner, or return loss as low as 7.6 dB.
+3. The 4 dB cell with half its shunt switch's share: the switch twice as wide (34.8 um, 29 ohm) and each shunt
+   resistor 2.5 units (71.5 ohm) in place of 2, the MIMs scaled to keep their time constant (94 fF), on the cell's
+   schematic beside the other cells' extraction (rejected as it stands). Against the same cell's schematic as it
+   is, state 63 goes from 0.115 to 0.075 dB and the 4 dB cell alone from 0.065 to 0.027 dB, but the cell loses
+   0.07 dB of its step and the RMS phase error at slow, 27 C rises from 4.13 to 5.52 deg. The MIMs and arms need
+   refitting on the drawn cell; layout/draw.py chains a shunt arm's units in series only, so the half unit needs a
+   unit of its own; and the 4 dB cell is in the drawn 5-bit core, so the refit reaches every locked row.
+
+The fix left is the third attempt carried through: the 4 dB cell, and for the stretch rows the 1 dB cell, refitted
+with less of the shunt arm in the switch, drawn and extracted, with the series inductors of both cores refitted.
 
 **The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
 dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at
