@@ -86,7 +86,7 @@ integration at reltol 3e-4 and KLU, as the switching bench does; at tt the chang
 
 {worst}
 
-![Output power against available input power](linearity.png)
+![Output power against available input power]({picture})
 
 ## Two tones
 
@@ -101,8 +101,8 @@ two levels start at 0 dBm.
 ## Run
 
 Made by `python3 scripts/linearity.py{flag}` (`make linearity{make_flag}`) outside signoff, on {commit}, at the
-corners of {config}. Every figure comes from the transistors: the attenuator cells and the generator's npn13G2 array,
-input pair and mirror from their extraction (`make extract`), and the rest of the generator, the replica and the
+corners of {config}. Every figure comes from the transistors: the attenuator cells, the generator's npn13G2 array,
+input pair and mirror, and the replica from their extraction (`make extract`), and the rest of the generator and the
 inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim {config} {bench}
 --corner CORNER` runs the bench of the rows, which steps through {ci_powers} dBm, state {end} to {ci_end:+g} dBm.
 """
@@ -207,8 +207,8 @@ def worst_text(sweeps, end, top):
         lines.append(f"The lowest {name} is {value:+.1f} dBm, at {reached[index][0]}{where}.")
     others = [found for found in done if found.tran != bench.TRAN_OPTIONS]
     for found in others:
-        lines.append(f"{found.corner} ran with `{found.tran}`, since its transient with the bench's `"
-                     f"{bench.TRAN_OPTIONS}` stopped on a time step too small.")
+        lines.append(f"{found.corner} ran again with `{found.tran}` in place of the bench's `{bench.TRAN_OPTIONS}` "
+                     "(`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.")
     return " ".join(lines)
 
 
@@ -236,6 +236,7 @@ def text(sweeps, two, bits):
     waits = ", ".join(f"{wait * 1e9:g} ns above {above:+g} dBm" if above > -1e9 else f"{wait * 1e9:g} ns"
                       for above, wait in SWEEP_WAITS_S)
     return wrap(TEXT.format(
+        picture=OUTPUTS[bits][2].name,
         end=end, band=END_BAND_DB, end_to=END_TO_DBM, carrier=bench.CARRIER_HZ / 1e9, low=powers[0], high=powers[-1],
         step=powers[1] - powers[0], ramp=bench.RAMP_S * 1e9, waits=waits, periods=bench.WINDOW_PERIODS,
         settle=bench.SETTLE_DB[0][1], loose=SWEEP_TOLERANCES_DB[-1][1], sp_error=max(errors) if errors else float("nan"), table=table(sweeps, end),

@@ -442,3 +442,11 @@ With gear integration at the same reltol the transient ran, but the reference st
 dB between its two windows, against 0.005 dB. At reltol 1e-4 with trapezoidal integration it ran and settled, in
 462 s of CPU against 270 to 340 s for the other corners, and `python3 scripts/linearity.py --corners
 fast_rwcs_cbcs --tran "klu method=trap reltol=1e-4"` ran that corner again in this way; the record names it.
+
+**make linearity BITS=6 stopped at every corner, then at two.** On commit 3e1e4ac the 6-bit reference state at +20
+dBm, about 5 dB past its 1 dB point, moved by 0.020 to 0.033 dB between its two windows after 0.8 ns, against 0.02
+dB, at all nine corners, so the 6-bit sweep now ends at +18 dBm. On commit 4980dd9 state 63 moved by 0.0051 dB at
++14 dBm at fast and by 0.0059 dB at -4 dBm at tt_rwcs_cbcs, against 0.005 dB, where its output lies 31 dB below
+the input. At reltol 1e-4 both settled (`python3 scripts/linearity.py --bits 6 --corners fast,tt_rwcs_cbcs --tran
+"klu method=trap reltol=1e-4"`), in 644 and 619 s of CPU against 361 to 425 s for the others, and the record names
+both.
