@@ -20,7 +20,7 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
-Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 9537b74 (`.ci/run` on a clean clone, empty HOME, 8 cores, 26 min; its 6-bit configuration ended SIGNOFF FAIL on linearity_end_state, which was not yet on the pending list). The margin is positive where the row is met.
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 2d9ce1f (`.ci/run` on a clean clone, empty HOME, 8 cores, 35 min). The margin is positive where the row is met.
 
 | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|
