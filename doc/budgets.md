@@ -49,7 +49,7 @@ runs of the same CI run, and one run of the linearity bench 73 to 86 s (5 bits) 
 all 8 cores and the others one after another on two jobs beside it: the spec check of signoff/verta.toml, with its
 six split corners, took 1393 s, that of signoff/verta6.toml 1308 s, and the whole of `.ci/run` 1585 s. With the same
 rows, `.ci/run` took 1889 s on commit 08da9ec and 2090 s on commit 2d9ce1f (verta 1870 s, verta6 1739 s), over the
-30 minutes that CI aims at. In the run of 2d9ce1f the attenuator runs of the locked rows fill the first 1260 s, and
+30 minutes that CI aims at. In the run of 2d9ce1f the attenuator runs, the locked rows' first, fill the first 1260 s, and
 the switching, co-simulation and linearity runs, whose rows come after them, start at 1320 to 1420 s; the three
 switching runs, about 540 s each, end the spec check at 1862 s.
 
