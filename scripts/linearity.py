@@ -205,9 +205,12 @@ def worst_text(sweeps, end, top):
         rest = len(done) - len(reached)
         where = f"; at {rest} corner{'s' if rest > 1 else ''} it lies above {top:+g} dBm" if rest else ""
         lines.append(f"The lowest {name} is {value:+.1f} dBm, at {reached[index][0]}{where}.")
-    others = [found for found in done if found.tran != bench.TRAN_OPTIONS]
-    for found in others:
-        lines.append(f"{found.corner} ran again with `{found.tran}` in place of the bench's `{bench.TRAN_OPTIONS}` "
+    others = {}
+    for found in done:
+        if found.tran != bench.TRAN_OPTIONS:
+            others.setdefault(found.tran, []).append(found.corner)
+    for tran, names in others.items():
+        lines.append(f"{' and '.join(names)} ran again with `{tran}` in place of the bench's `{bench.TRAN_OPTIONS}` "
                      "(`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.")
     return " ".join(lines)
 
@@ -267,6 +270,7 @@ def plot(sweeps, bits, path):
     import matplotlib.pyplot as plt
 
     end = bench.END_STATES[bits]
+    low, high = SWEEP_DBM[bits][0], SWEEP_DBM[bits][-1]
     figure, axis = plt.subplots(figsize=(6, 4))
     for found in sorted((found for found in sweeps if not found.error), key=lambda found: found.corner == "tt"):
         typical = found.corner == "tt"
@@ -278,7 +282,6 @@ def plot(sweeps, bits, path):
                       label=(f"state {state}, tt" if typical else None))
             if typical:
                 small = levels[0].gain_db
-                low, high = SWEEP_DBM[bits][0], SWEEP_DBM[bits][-1]
                 axis.plot([low, high], [low + small, high + small], ":",
                           color=colour, linewidth=0.8)
     axis.plot([], [], "-", color="grey", alpha=0.35, linewidth=0.6, label="other corners")

@@ -397,7 +397,7 @@ pending).** Met at tt (0.073 dB) and fast (0.056 dB). Set one at a time at slow,
 4, 8, 16, 2 and 1 dB the 4 dB cell sees the carrier only 0.5 dB below the input and the 16 dB cell 12.5 dB below
 it, so the 4 dB cell carries most of the change, for the cause given above. Attempts, each with the linearity
 bench's simulate() at slow, -45 C, and the accuracy from verta/cascade.py on the extracted cells at the trimmed
-rail of each point, without mismatch:
+rail of each point, without mismatch, all on the circuits of commit 3e1e4ac:
 
 1. The 4 dB cell moved back, for the order 0.5, 2, 8, 16, 4 and 1 dB, with the series inductors refitted by
    cascade.tune (179, 268, 179, 147, 157, 250 and 20 pH) (rejected). The row is met, 0.085 dB at slow, 0.065 dB at

@@ -40,10 +40,8 @@ switching bench does; at tt the changes at +10 dBm moved by less than 0.015 dB a
 | fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -7.76 | 31.21 | +13.1 | +3.0 | 13.0 | 389 |
 
 The lowest input P1dB is +12.4 dBm, at fast. The lowest input at which state 63 leaves 0.1 dB is +0.0 dBm, at
-slow_rbcs_cwcs. fast ran again with `klu method=trap reltol=1e-4` in place of the bench's `klu method=trap
-reltol=3e-4` (`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives. tt_rwcs_cbcs
-ran again with `klu method=trap reltol=1e-4` in place of the bench's `klu method=trap reltol=3e-4`
-(`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.
+slow_rbcs_cwcs. fast and tt_rwcs_cbcs ran again with `klu method=trap reltol=1e-4` in place of the bench's `klu
+method=trap reltol=3e-4` (`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.
 
 ![Output power against available input power](linearity6.png)
 
