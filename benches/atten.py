@@ -34,7 +34,7 @@ GENERATOR_PARENTS = ("gen_banba", "gen_opamp", "gen_dac", "rail_gen")
 ATT_BITS = 5
 # core and top of each width; the 5-bit ones are the default everywhere
 TOPS = {5: ("atten_core", "verta_top"), 6: ("atten_core6", "verta_top6")}
-TRIM_BITS = 4
+TRIM_BITS = trim.BITS
 
 # Newton starting guesses for the generator loop at 27 C and 3.3 V, from typical runs
 TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xcore.c2", 0.598),
@@ -58,7 +58,10 @@ RAIL_NODE = "rail"
 LIFTED_NODES = {"xtop.xgen.xcore.dum": 0.1}
 # continuation from the trim's solution to the point's own supply and temperature
 SUPPLY_STEP = 0.05
-TEMP_STEP = 5.0
+# Newton follows 27 to 85 C in one step, but cooling steps of 12 C fell back to gmin stepping at about half the
+# points at -45 C and steps of 8 C held at every one tried, so cooling takes 6 C steps
+HEATING_STEP = 60.0
+COOLING_STEP = 6.0
 # ngspice prints one of these when Newton from the starting point failed
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 FALLBACK_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping|transient op started", re.I)
@@ -88,10 +91,10 @@ class Point:
 @dataclass
 class Record:
     choice: trim.Choice = None
-    ratios: list = field(default_factory=list)
-    rons: list = field(default_factory=list)
-    references: list = field(default_factory=list)
-    trim_rails: list = field(default_factory=list)
+    ratios: dict = field(default_factory=dict)
+    rons: dict = field(default_factory=dict)
+    references: dict = field(default_factory=dict)
+    trim_rails: dict = field(default_factory=dict)
     rsil: tuple = ()
     temp: float = None
     rails: dict = field(default_factory=dict)
@@ -265,30 +268,37 @@ def rsil_ohms(session, plot=""):
     return session.value("rsil_ohms", f"-0.01/{plot}i(vrsil)")
 
 
-def search_trim(session, point, record, forced=None):
-    """Replica Ron over its reference at every code, at 27 C and 3.3 V whatever the point; a given code overrides
-    the choice."""
+def search_trim(session, point, record, forced=None, full=False):
+    """Replica Ron over its reference at 27 C and 3.3 V whatever the point, code by code as the successive
+    approximation asks, or at every code when full; a given code overrides the choice."""
     session.send(f"option temp={TRIM_TEMP}", f"alter vvdda dc = {TRIM_VDD}", f"alter vforce dc = {FORCE_VOLTS}")
-    for code in range(trim.CODES):
-        set_pins(session, "trim", TRIM_BITS, code, point.vddd)
-        operating_point(session, record, "op")
-        force, sense = session.value("force_v", "v(rep_f)"), session.value("sense_v", "v(rep_s)")
-        current = session.value("force_a", "-i(vforce)")
-        try:
-            record.ratios.append(trim.ratio(force, sense))
-        except trim.TrimError as error:
-            raise BenchError(f"trim code {code}: {error}") from None
-        record.rons.append(sense / current)
-        record.references.append((force - sense) / current)
-        record.trim_rails.append(session.value("rail", "v(rail)"))
-        if code == 0:
-            record.rsil = (rsil_ohms(session),)
+
+    def measure(code):
+        if code not in record.ratios:
+            set_pins(session, "trim", TRIM_BITS, code, point.vddd)
+            operating_point(session, record, "op")
+            force, sense = session.value("force_v", "v(rep_f)"), session.value("sense_v", "v(rep_s)")
+            current = session.value("force_a", "-i(vforce)")
+            try:
+                record.ratios[code] = trim.ratio(force, sense)
+            except trim.TrimError as error:
+                raise BenchError(f"trim code {code}: {error}") from None
+            record.rons[code] = sense / current
+            record.references[code] = (force - sense) / current
+            record.trim_rails[code] = session.value("rail", "v(rail)")
+            if not record.rsil:
+                record.rsil = (rsil_ohms(session),)
+        return record.ratios[code]
+
+    for code in range(trim.CODES) if full else ():
+        measure(code)
     try:
-        record.choice = trim.choose(record.ratios, TARGET_RATIO)
+        if forced is None:
+            record.choice, _ = trim.search(measure, TARGET_RATIO)
+        else:
+            record.choice = trim.Choice(forced, measure(forced), TARGET_RATIO)
     except trim.TrimError as error:
         raise BenchError(str(error)) from None
-    if forced is not None:
-        record.choice = trim.Choice(forced, record.ratios[forced], TARGET_RATIO)
     set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
     session.send("alter vforce dc = 0")
 
@@ -359,20 +369,24 @@ def start_point(session, point, record):
     """The chosen code at the point's supply and temperature, each node of the generator started near its solution.
 
     Newton starts from the trim's own guesses only at 27 C and 3.3 V. A sweep of VDDA at 27 C and then one of the
-    temperature carry the solution to the point, each step started from the last.
+    temperature carry the solution to the point, each step started from the last, and a move that the point does
+    not need is left out.
     """
     names = generator_nodes(point)
-    set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
-    session.send(f"option temp={TRIM_TEMP}", "alter vforce dc = 0")
-    start = continuation(session, record, names, "vvdda", TRIM_VDD, point.vdd, SUPPLY_STEP)
-    restart(session, start)
-    session.send(f"option temp={TRIM_TEMP}", f"alter vvdda dc = {point.vdd}")
-    set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
-    start = continuation(session, record, names, "temp", TRIM_TEMP, point.temp, TEMP_STEP)
-    restart(session, start)
+    cooling = point.temp < TRIM_TEMP
+    moves = [("vvdda", TRIM_VDD, point.vdd, SUPPLY_STEP),
+             ("temp", TRIM_TEMP, point.temp, COOLING_STEP if cooling else HEATING_STEP)]
+    moves = [move for move in moves if move[1] != move[2]] or moves[:1]
+    vdd = TRIM_VDD
+    session.send("alter vforce dc = 0")
+    for variable, begin, end, step in moves:
+        session.send(f"option temp={TRIM_TEMP}", f"alter vvdda dc = {vdd}")
+        set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
+        record.start = continuation(session, record, names, variable, begin, end, step)
+        restart(session, record.start)
+        vdd = point.vdd
     session.send(f"option temp={point.temp}", f"alter vvdda dc = {point.vdd}")
     set_pins(session, "trim", TRIM_BITS, record.choice.code, point.vddd)
-    record.start = start
     record.temp = point.temp
 
 
@@ -411,17 +425,18 @@ def measure_unpowered(point, record, state=None):
         session.abort()
 
 
-def simulate(point, states=None, unpowered=True, code=None, rail=None):
+def simulate(point, states=None, unpowered=True, code=None, rail=None, full_trim=False):
     """One ngspice run: the trim search, then the point's supply and temperature, then the states, every state of
     the point's width unless they are given.
 
-    A code sets the trim without the search's choice, and a rail puts the gates on a fixed supply.
+    A code sets the trim without the search's choice, a rail puts the gates on a fixed supply, and full_trim
+    measures every code of the trim.
     """
     record = Record(bits=point.bits)
     states = range(2 ** point.bits) if states is None else states
     session = open_run(point, rail=rail)
     try:
-        search_trim(session, point, record, code)
+        search_trim(session, point, record, code, full_trim)
         start_point(session, point, record)
         measure_states(session, point, record, states)
         record.cpu_seconds = session.close()

@@ -293,7 +293,7 @@ def main():
         jobs += [(name, CROSSING_TEMP, mode) for name, _, _ in CROSSINGS for mode in MODES]
         jobs += [(name, SPLIT_TEMP, mode) for name in SPLITS for mode in SPLIT_MODES]
         jobs.remove(("tt", 27.0, "trimmed"))
-        settings = {"fixed": {"rail": fixed}, "untrimmed": {"code": nominal}, "trimmed": {}}
+        settings = {"fixed": {"rail": fixed, "code": nominal}, "untrimmed": {"code": nominal}, "trimmed": {}}
         with ThreadPoolExecutor(WORKERS) as pool:
             results = [reference] + list(pool.map(lambda job: errors(*job, **settings[job[2]]), jobs))
             lines = dict(zip(CORNERS, pool.map(lambda corner: rail_lines(corner, range(trim.CODES) if corner == "tt" else None),

@@ -422,10 +422,12 @@ def document(label, values, atten_runs, extras):
         "## Trim",
         "",
         f"At 27 C and VDDA = 3.3 V, {atten.FORCE_VOLTS:g} V is forced into REP_F through {atten.FORCE_OHMS:g} ohm "
-        "and the voltages at REP_F and REP_S are read at each of the 16 codes on TRIM[3:0]. A reference of the "
-        "cells' own rppd unit lies between REP_F and the drain of the replica switch, and REP_S reads the drain, so "
-        "V(REP_S) / (V(REP_F) - V(REP_S)) is the replica's on-resistance over the reference whatever the current. "
-        f"The code whose ratio is nearest {atten.TARGET_RATIO:g} is kept. A code "
+        "and the voltages at REP_F and REP_S are read. A reference of the cells' own rppd unit lies between REP_F "
+        "and the drain of the replica switch, and REP_S reads the drain, so V(REP_S) / (V(REP_F) - V(REP_S)) is the "
+        "replica's on-resistance over the reference whatever the current. The ratio falls as the code on TRIM[3:0] "
+        "raises RAIL, so a successive approximation from TRIM3 down keeps each bit while the ratio stays at or above "
+        f"{atten.TARGET_RATIO:g}, and the nearer of that code and the one above it is kept, the code whose ratio is "
+        "nearest the target, after four or five readings. A code "
         "of 0 or 15 is a trim at its limit, where the die may lie beyond the span. Over the signoff run's points "
         f"the chosen codes were {', '.join(map(str, codes))}, {at_limit} of them at a limit.",
         "",

@@ -13,7 +13,7 @@ def main():
     folder = ROOT / "build" / "trim" / options.corner
     try:
         point = atten.point_from_kit(options.corner, folder)
-        record = atten.simulate(point, states=(), unpowered=False)
+        record = atten.simulate(point, states=(), unpowered=False, full_trim=True)
     except atten.BenchError as error:
         sys.stderr.write(f"trim: {error}\n")
         return 1

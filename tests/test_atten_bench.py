@@ -168,18 +168,19 @@ def test_fake_ngspice_without_damage_passes(tmp_path):
     # the control for the damaged outputs below: the fake itself reduces
     done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), ""))
     assert done.returncode == 0, done.stderr
-    assert values["trim_code"] == 0
+    # the fake's ratio, 1.5 at every code, stays above the target, so the search climbs to the top code
+    assert values["trim_code"] == 15
 
 
-# 16 trim codes, the supply and temperature steps at 27 C and 3.3 V and 32 states; the unpowered state apart
-@pytest.mark.parametrize("mode, count, unpowered", [("gmin", 16 + 2 + 32, 1), ("gmin_sp", 32, 1), ("gmin_op", 16 + 2, 0)])
+# codes 8, 12, 14 and 15 of the search, one operating point at 27 C and 3.3 V and 32 states; the unpowered state apart
+@pytest.mark.parametrize("mode, count, unpowered", [("gmin", 4 + 1 + 32, 1), ("gmin_sp", 32, 1), ("gmin_op", 4 + 1, 0)])
 def test_fallbacks_are_counted(tmp_path, mode, count, unpowered):
     done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), mode))
     assert done.returncode == 0, done.stderr
     assert values["op_fallbacks"] == count and values["unpowered_fallbacks"] == unpowered
 
 
-@pytest.mark.parametrize("mode, count", [("gmin", 16 + 2 + 64), ("gmin_sp", 64)])
+@pytest.mark.parametrize("mode, count", [("gmin", 4 + 1 + 64), ("gmin_sp", 64)])
 def test_six_bits_fallbacks_are_counted(tmp_path, mode, count):
     done, values = run_bench(tmp_path, with_fake_ngspice(tmp_path, stand_in(tmp_path), mode), ["--bits", "6"])
     assert done.returncode == 0, done.stderr

@@ -2,9 +2,8 @@ import math
 import numbers
 from dataclasses import dataclass
 
-import numpy as np
-
-CODES = 16
+BITS = 4
+CODES = 2 ** BITS
 
 
 class TrimError(Exception):
@@ -37,15 +36,36 @@ def ratio(force, sense):
     return sense / (force - sense)
 
 
-def choose(ratios, target):
-    """The code whose ratio of replica Ron to reference is nearest the target."""
-    values = np.asarray(ratios, dtype=float)
-    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise TrimError(f"expected {CODES} positive ratios, got {list(ratios)}")
+def search(measure, target):
+    """Successive approximation from the top bit, as a tester trims: the highest code whose ratio is still at or
+    above the target, then the nearer of it and the code above. measure gives a code's ratio, which must not rise with
+    the code; returns the choice and the ratios measured, by code."""
     if not target > 0:
         raise TrimError(f"target ratio {target} is not positive")
-    code = int(np.argmin(np.abs(values - target)))
-    return Choice(code, float(values[code]), float(target))
+    ratios = {}
+
+    def ratio_at(code):
+        if code not in ratios:
+            value = measure(code)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+                    or value <= 0:
+                raise TrimError(f"code {code} gave a ratio of {value!r}")
+            ratios[code] = float(value)
+        return ratios[code]
+
+    code = 0
+    for bit in reversed(range(BITS)):
+        if ratio_at(code | 1 << bit) >= target:
+            code |= 1 << bit
+    nearest = [code, *([code + 1] if code + 1 < CODES else [])]
+    for candidate in nearest:
+        ratio_at(candidate)
+    measured = sorted(ratios)
+    if any(ratios[high] > ratios[low] for low, high in zip(measured, measured[1:])):
+        raise TrimError("the ratio rises with the code: "
+                        + ", ".join(f"{index} {ratios[index]:.4g}" for index in measured))
+    code = min(nearest, key=lambda candidate: abs(ratios[candidate] - target))
+    return Choice(code, ratios[code], float(target)), ratios
 
 
 def bits(value, count):
@@ -53,9 +73,10 @@ def bits(value, count):
 
 
 def table(ratios, rails, choice):
-    """Lines of the search, one a code, for printing."""
+    """Lines of the search, one a measured code, for printing."""
     lines = ["code  rail (V)  Ron/Rref  against target"]
-    for code, (value, rail) in enumerate(zip(ratios, rails)):
+    for code in sorted(ratios):
         mark = "  chosen" if code == choice.code else ""
-        lines.append(f"{code:4d}  {rail:8.4f}  {value:8.4f}  {100 * (value / choice.target - 1):+7.2f} %{mark}")
+        lines.append(f"{code:4d}  {rails[code]:8.4f}  {ratios[code]:8.4f}  {100 * (ratios[code] / choice.target - 1):+7.2f} %"
+                     f"{mark}")
     return lines
