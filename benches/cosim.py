@@ -155,6 +155,15 @@ def without_att_sources(deck, bits=atten.ATT_BITS):
     return "\n".join(kept) + "\n"
 
 
+def carrier_windows(edge, stop):
+    """Full drive before LE, for the state that reset loaded, and the switching bench's bursts over the final span,
+    for the settled state."""
+    # the rows need only the two settled levels, so the bursts between them, which take most of the CPU, are left
+    # to the switching bench
+    final = [window for window in switching.carrier_windows([edge], stop) if window[0] >= stop - switching.FINAL_SPAN_S]
+    return [(edge - switching.AHEAD_S, edge), *final]
+
+
 def simulate(point):
     # the trim search runs in a process of its own, because an Icarus image runs once in an ngspice process
     record = atten.simulate(replace(point, folder=point.folder / "trim"), states=(), unpowered=False)
@@ -163,7 +172,7 @@ def simulate(point):
     _, latch = frame_times()
     edge = latch + LOGIC_EDGE_S / 2
     stop = edge + SEGMENT_S
-    windows = switching.carrier_windows([edge], stop)
+    windows = carrier_windows(edge, stop)
     deck = switching.with_lines(without_att_sources(atten.deck(point), point.bits),
                                 logic_lines(image, point.vddd, point.bits) + switching.carrier_lines(
                                     switching.gate_source(windows)))
@@ -210,7 +219,6 @@ def measure(path, windows, vddd, bits=atten.ATT_BITS):
                          f"{atten.RAIL_RANGE[1]} V")
     try:
         before = envelope.level(carrier, edge - switching.AHEAD_S + switching.GUARD_S, edge)
-        settle = envelope.settling(carrier, edge, switching.FINAL_SPAN_S)
         after = envelope.final(carrier, switching.FINAL_SPAN_S)
     except envelope.EnvelopeError as error:
         raise BenchError(str(error)) from None
@@ -220,7 +228,6 @@ def measure(path, windows, vddd, bits=atten.ATT_BITS):
         "att_code": code,
         "step_db": step,
         "step_error_db": step - expected_step_db(bits),
-        "settle_ns": settle * 1e9,
         "rail_dip_mv": (rail_before - float(rail[time > edge].min())) * 1e3,
         "rail_v": rail_before,
     }

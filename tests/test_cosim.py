@@ -20,6 +20,15 @@ def test_nominal_steps():
     assert cosim.expected_step_db(6) == -10.5
 
 
+def test_carrier_before_le_and_over_the_final_span_only():
+    edge, stop = 670e-9, 970e-9
+    before, *final = cosim.carrier_windows(edge, stop)
+    assert before == (pytest.approx(edge - 1.5e-9), edge)
+    # the switching bench's tail bursts, every 25 ns, that start inside the last 50 ns
+    assert [round(start * 1e9, 3) for start, _ in final] == [922.0, 947.0]
+    assert all(stop - 50e-9 <= start < end <= stop for start, end in final)
+
+
 @pytest.mark.parametrize("bits, state, step", [(5, 21, -5.0), (6, 42, -10.5)])
 def test_stand_in_loads_the_frame_and_steps_by_its_pads(tmp_path, bits, state, step):
     # the stand-in pads are exact, so the output steps by the nominal attenuation of the loaded state

@@ -69,6 +69,14 @@ the Icarus image in the d_cosim model, so the co-simulation stopped with "Unable
 under /work/recA, while CI's clone path has none. The model now names the image by its file name in the run's
 folder, and tests/test_cosim.py runs the bench from a folder with capitals.
 
+**Cooling to -45 C in one or a few steps fell back to gmin stepping.** To bring CI within its 30 minutes the carry
+from the trim to the point's temperature was tried with larger steps than 5 C (the attenuator bench on the headers
+and netlists of `signoff sim signoff/verta.toml atten --samples 2`). Heating from 27 to 85 C in one step converged
+at every corner, split and sample, but cooling in one step of 72 C fell back at 15 of the 17 points at -45 C and in
+two steps of 36 C at 15 of 21. On those 15, steps of 24 C fell back at every one and steps of 12 C at 7, while 8 C
+held at every one. Heating now takes one step and cooling steps of 6 C, and every operating point of 61 runs at -45
+C and 61 at 85 C (`--samples 10`) and of 17 runs of the 6-bit circuit at -45 C converged by Newton.
+
 ## After the first landing
 
 **The generator started late when hot.** On the 10 us ramp RAIL entered its range at a VDDA of 2.62 to 2.66 V at 85
