@@ -20,7 +20,7 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
-Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 2d9ce1f (`.ci/run` on a clean clone, empty HOME, 8 cores, 35 min). The margin is positive where the row is met.
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit c627831 (`.ci/run` on a clean clone, empty HOME, 8 cores, 26 min). The margin is positive where the row is met.
 
 | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The 6-bit circuit, the drawn generator cells and the replica are held by the pro
 | verta6 | split_return_loss | at least 10 dB | 12.93 dB | +2.93 dB | extracted core and generator cells |
 | verta6 | split_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
 | verta6 | cosim_state | at least 42 and at most 42 | 42 | +0 | extracted core and generator cells, RTL in Icarus |
-| verta6 | cosim_step | at least -0.3 and at most 0.3 dB | 0.2854 dB | +0.0146 dB | extracted core and generator cells, RTL in Icarus |
+| verta6 | cosim_step | at least -0.3 and at most 0.3 dB | 0.2855 dB | +0.0145 dB | extracted core and generator cells, RTL in Icarus |
 | verta6 | cosim_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells, RTL in Icarus |
 | verta6 | linearity_ref_compression | at most 1 dB | 0.4405 dB | +0.559 dB | extracted core and generator cells |
 | verta6 | linearity_end_state | at most 0.1 dB | 0.1019 dB | -0.00187 dB | extracted core and generator cells |

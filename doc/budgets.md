@@ -37,21 +37,30 @@ corner's phase error over its mismatch samples.
 
 ## Simulation time
 
-With the core, the generator's matched devices and the replica extracted, one attenuator run (trim search, 32
-states and the unpowered state in its own run) takes 27 to 54 s of ngspice CPU, 34 s at the median of the 132 runs
-of `signoff run signoff/verta.toml` in the CI run of commit 9537b74 (`ngspice_cpu_s`). The extracted switches are
-simulated finger by finger. The powered deck uses KLU, which gives Sparse's figures to nine digits at about a
-quarter less CPU, and the trim's latch guesses took the fallbacks of the fast dies out; one run took 36 to 65 s,
-50 s at the median, in the CI run of commit 6559194.
+With the core, the generator's matched devices and the replica extracted, one attenuator run (trim search, the
+carry to the point, 32 states and the unpowered state in its own run) takes 25 to 39 s of ngspice CPU, 32 s at the
+mean, over 61 runs at 85 C and 28 to 49 s, 39 s at the mean, over 61 at -45 C (`signoff sim signoff/verta.toml
+atten --samples 10 --at temp=85`, and the same at -45 C, commit 7329ffa). Before the trim search and the carry
+were cut, the 56 runs of `--samples 2` took 39 to 81 s, 52 s at the mean, and at each of those points the new
+code printed every figure the same. A fresh operating point from the trim's starting guesses takes about 126
+Newton iterations, 1.2 s, so the successive approximation's four readings take 5 s against 20 s for all 16
+codes. Each step of a temperature sweep costs about 1.1 s, most of it in the devices' temperature update, so
+heating takes one step and cooling steps of 6 C, and a point at 27 C or at 3.3 V skips the sweep that it does
+not need. Each `reset`, which the nodesets of the states need, costs about 3 s. The 32 states take about 0.4 s
+each, 18 Newton iterations from the point's own solution and the .sp analysis. The extracted switches are
+simulated finger by finger, and the powered deck uses KLU, which gives Sparse's figures to nine digits at about a
+quarter less CPU.
 
-One 6-bit run (trim search and 64 states, without the unpowered state) takes 40 to 62 s of ngspice CPU over the 29
-runs of the same CI run, and one run of the linearity bench 73 to 86 s (5 bits) and 101 to 116 s (6 bits). The whole circuit's configuration runs on
-all 8 cores and the others one after another on two jobs beside it: the spec check of signoff/verta.toml, with its
-six split corners, took 1393 s, that of signoff/verta6.toml 1308 s, and the whole of `.ci/run` 1585 s. With the same
-rows, `.ci/run` took 1889 s on commit 08da9ec and 2090 s on commit 2d9ce1f (verta 1870 s, verta6 1739 s), over the
-30 minutes that CI aims at. In the run of 2d9ce1f the attenuator runs, the locked rows' first, fill the first 1260 s, and
-the switching, co-simulation and linearity runs, whose rows come after them, start at 1320 to 1420 s; the three
-switching runs, about 540 s each, end the spec check at 1862 s.
+The switching bench's transient, about 16000 time points at 28 ms each, took 460 s of CPU at tt in the CI run
+of commit 7329ffa, and the bursts of carrier take three quarters of the points. The co-simulation drives its carrier only before LE and over the last
+50 ns, since its rows read only the settled levels, and takes about 130 s against 300 s, with each step within
+0.0003 dB of the earlier figure (`signoff sim signoff/verta.toml cosim --samples 0`).
+
+`.ci/run` on a clean clone of commit c627831 with an empty HOME took 1531 s on 8 cores, as it prints. The whole
+circuit's configuration runs on all eight and ends last, at 1530 s: its attenuator runs fill the time up to 967 s,
+the three switching transients then take 474 to 486 s each, and the planted faults 74 s. The 6-bit configuration,
+on two jobs beside it, ended at 1254 s, and the drawn blocks' configurations, one after another on two more,
+at 458 s. Before these cuts `.ci/run` took 2090 s on commit 2d9ce1f and 1656 s on commit 7329ffa.
 
 ## 16 dB bit
 
