@@ -342,3 +342,50 @@ with an empty HOME, a second mismatch draw and runs at corners that CI did not r
        the top of the span is set by the slow crossings' trim. The 6-bit stretch rows at fast, 85 C, which
        this would serve, stay open.
      - ``stretch_6bit`` in signoff/pending; ``rail_max_hbt_crossing``.
+
+The sixth landing (the process splits, linearity and the drawn replica) was reviewed from a CI run on a clean
+clone with an empty HOME and from the cells simulated on the kit's RF MIM model. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R32
+     - With each attenuator MIM simulated as the kit's cap_rfcmim of the same plate, the 6-bit core
+       misses 0.8 dB at slow, -45 C and reaches 1.31 dB and 5.43 deg at ff with the resistors at bcs and
+       the MIM at wcs; the 5-bit core reaches 0.667 dB there.
+     - high
+     - Not built. The MIMs of att_bt4, att_pi8 and att_pi16 lie in the RF model's range and are still
+       drawn and simulated as cap_cmim; the cells are not yet refitted.
+     - ``mim_inductance`` in signoff/pending.
+   * - R33
+     - The 6-bit split rows ran at 27 C alone and without mismatch, while fast_rbcs_cwcs misses 0.8 dB at
+       -45 C, and with mismatch at 27 C too.
+     - high
+     - The split rows of signoff/verta6.toml run at -45, 27 and 85 C, and both whole-circuit
+       configurations hold a row at 0.8 dB with mismatch at their two worst splits
+       (``split_atten_error_mismatch``, four samples at 5 bits and two at 6). The 6-bit misses stand in
+       signoff/pending under their own rows until the cells are refitted (R32).
+     - ``split_atten_error`` and ``split_atten_error_mismatch`` of both configurations;
+       ``verta6:spec:split_atten_error`` and ``verta6:spec:split_atten_error_mismatch`` in signoff/pending.
+   * - R34
+     - ``.ci/run`` took 2126 s on a clean clone, over the 30 minutes that CI aims at.
+     - medium
+     - The trim search reads four codes by successive approximation in place of all 16, the carry to a
+       point heats in one step and skips the moves that the point does not need, the co-simulation drives
+       its carrier only where its rows read it, and the drawn blocks' configurations run on a lane of their
+       own. ``.ci/run`` prints its time. Where the time goes is in doc/budgets.md (Simulation time).
+     - The time that ``.ci/run`` prints.
+   * - R35
+     - Thin margins: phase margin 57.07 deg against 55, the highest rail with fast MOS and slow HBT at
+       85 C 1.194 V against 1.2 V, and the 6-bit split row 0.790 dB against 0.8 dB.
+     - low
+     - None needed while they are met. The present landing changes no circuit, so none of them moved. A
+       refit of the cells or of the trim target must keep them, and a change that needs the rail higher
+       must find its headroom first.
+     - ``phase_margin``, ``rail_max_hbt_crossing`` and the split rows.
