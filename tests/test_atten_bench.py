@@ -128,6 +128,20 @@ def test_temperature_change_acts(tmp_path):
     assert done.returncode == 0, done.stderr
     assert values["rsil_ratio"] == pytest.approx(1 + 3100e-6 * 58 + 0.3e-6 * 58 ** 2, rel=1e-3)
     assert values["rsil_ratio"] == pytest.approx(values["rsil_ratio_kit"], rel=1e-3)
+    # heating in one step, and no supply sweep at 3.3 V
+    deck = (tmp_path / "run" / "deck.log").read_text()
+    assert "dc temp 27 85 58" in deck and "dc vvdda" not in deck
+
+
+def test_cold_point_at_its_own_supply(tmp_path):
+    # both moves of the carry, the supply at 27 C and then cooling in steps
+    environment = stand_in(tmp_path, temp=-45.0) | {"SIGNOFF_VDD": "3.0"}
+    done, values = run_bench(tmp_path, environment)
+    assert done.returncode == 0, done.stderr
+    assert values["rsil_ratio"] == pytest.approx(1 - 3100e-6 * 72 + 0.3e-6 * 72 ** 2, rel=1e-3)
+    assert values["op_fallbacks"] == 0
+    deck = (tmp_path / "run" / "deck.log").read_text()
+    assert "dc vvdda 3.3 3 -0.05" in deck and "dc temp 27 -45 -6" in deck
 
 
 def test_target_beyond_the_span_is_at_its_limit(tmp_path):
