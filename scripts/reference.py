@@ -49,8 +49,8 @@ def errors(job):
     key, name, parameters, rail = job
     record = atten.simulate(point(key, parameters), unpowered=False, code=8, rail=rail)
     sdd21 = np.stack([record.sdd[state][:, 1, 0] for state in range(metrics.STATES)])
-    return {"name": name, "rail": rail, "ron": record.rons[record.choice.code], "errors": metrics.state_errors(sdd21).tolist(),
-            "rms_db": metrics.rms_error(sdd21)[0]}
+    return {"name": name, "rail": rail, "ron": record.rons[record.choice.code],
+            "errors": metrics.state_errors(sdd21).tolist(), "rms_db": metrics.rms_error(sdd21)[0]}
 
 
 def reference_ohms(res):

@@ -77,6 +77,6 @@ def table(ratios, rails, choice):
     lines = ["code  rail (V)  Ron/Rref  against target"]
     for code in sorted(ratios):
         mark = "  chosen" if code == choice.code else ""
-        lines.append(f"{code:4d}  {rails[code]:8.4f}  {ratios[code]:8.4f}  {100 * (ratios[code] / choice.target - 1):+7.2f} %"
-                     f"{mark}")
+        off = 100 * (ratios[code] / choice.target - 1)
+        lines.append(f"{code:4d}  {rails[code]:8.4f}  {ratios[code]:8.4f}  {off:+7.2f} %{mark}")
     return lines
