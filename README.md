@@ -20,7 +20,7 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
-Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit c627831 (`.ci/run` on a clean clone, empty HOME, 8 cores, 26 min). The margin is positive where the row is met.
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 1e82c2d (`.ci/run` on a clean clone, empty HOME, 8 cores, 25 min). The margin is positive where the row is met.
 
 | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|
@@ -53,9 +53,9 @@ The 6-bit circuit, the drawn generator cells and the replica are held by the pro
 | verta6 | return_loss | at least 10 dB | 13.57 dB | +3.57 dB | extracted core and generator cells |
 | verta6 | ref_insertion_loss | at most 10 dB | 8.319 dB | +1.68 dB | extracted core and generator cells |
 | verta6 | op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
-| verta6 | split_atten_error | at most 0.8 dB | 0.7901 dB | +0.00995 dB | extracted core and generator cells |
-| verta6 | split_phase_error | at most 5 deg | 4.45 deg | +0.55 deg | extracted core and generator cells |
-| verta6 | split_return_loss | at least 10 dB | 12.93 dB | +2.93 dB | extracted core and generator cells |
+| verta6 | split_atten_error | at most 0.8 dB | 0.8704 dB | -0.0704 dB | extracted core and generator cells |
+| verta6 | split_phase_error | at most 5 deg | 4.551 deg | +0.449 deg | extracted core and generator cells |
+| verta6 | split_return_loss | at least 10 dB | 12.67 dB | +2.67 dB | extracted core and generator cells |
 | verta6 | split_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
 | verta6 | cosim_state | at least 42 and at most 42 | 42 | +0 | extracted core and generator cells, RTL in Icarus |
 | verta6 | cosim_step | at least -0.3 and at most 0.3 dB | 0.2855 dB | +0.0145 dB | extracted core and generator cells, RTL in Icarus |
@@ -63,6 +63,7 @@ The 6-bit circuit, the drawn generator cells and the replica are held by the pro
 | verta6 | linearity_ref_compression | at most 1 dB | 0.4405 dB | +0.559 dB | extracted core and generator cells |
 | verta6 | linearity_end_state | at most 0.1 dB | 0.1019 dB | -0.00187 dB | extracted core and generator cells |
 | verta6 | linearity_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
+| verta6 | split_atten_error_mismatch | at most 0.8 dB | 0.8052 dB | -0.00523 dB | extracted core and generator cells |
 | gen_npn | npn_ptat_error | at least -4.5 and at most 4.5 % | -3.821 % | +0.679 % | extracted cell |
 | gen_pair | pair_offset_sigma | at most 0.5 mV | 0.3303 mV | +0.17 mV | extracted cell |
 | gen_mirror | mirror_ratio_error | at most 2 % | 1.202 % | +0.798 % | extracted cell |

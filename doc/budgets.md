@@ -56,11 +56,12 @@ of commit 7329ffa, and the bursts of carrier take three quarters of the points. 
 50 ns, since its rows read only the settled levels, and takes about 130 s against 300 s, with each step within
 0.0003 dB of the earlier figure (`signoff sim signoff/verta.toml cosim --samples 0`).
 
-`.ci/run` on a clean clone of commit c627831 with an empty HOME took 1531 s on 8 cores, as it prints. The whole
-circuit's configuration runs on all eight and ends last, at 1530 s: its attenuator runs fill the time up to 967 s,
-the three switching transients then take 474 to 486 s each, and the planted faults 74 s. The 6-bit configuration,
-on two jobs beside it, ended at 1254 s, and the drawn blocks' configurations, one after another on two more,
-at 458 s. Before these cuts `.ci/run` took 2090 s on commit 2d9ce1f and 1656 s on commit 7329ffa.
+`.ci/run` on a clean clone of commit 1e82c2d with an empty HOME took 1507 s on 8 cores, as it prints. The whole
+circuit's configuration runs on all eight and ends last, at 1506 s: its attenuator runs fill the time up to 959 s,
+the three switching transients then take 469 to 483 s each, and the planted faults end at 1482 s. The 6-bit
+configuration, on two jobs beside it and with its split rows at three temperatures, ended at 1491 s, and the drawn
+blocks' configurations, one after another on two more, at 440 s. Before these cuts `.ci/run` took 2090 s on
+commit 2d9ce1f, and 1656 s on commit 7329ffa and 1531 s on commit c627831 on the way.
 
 ## 16 dB bit
 
