@@ -370,9 +370,11 @@ clone with an empty HOME and from the cells simulated on the kit's RF MIM model.
      - The split rows of signoff/verta6.toml run at -45, 27 and 85 C, and both whole-circuit
        configurations hold a row at 0.8 dB with mismatch at their two worst splits
        (``split_atten_error_mismatch``, four samples at 5 bits and two at 6). The 6-bit misses stand in
-       signoff/pending under their own rows until the cells are refitted (R32).
+       signoff/pending under their own rows until the cells are refitted (R32). The 100-sample record
+       at the two worst splits gives up to 0.900 dB and 5.09 deg at tt_rbcs_cwcs, 27 C.
      - ``split_atten_error`` and ``split_atten_error_mismatch`` of both configurations;
-       ``verta6:spec:split_atten_error`` and ``verta6:spec:split_atten_error_mismatch`` in signoff/pending.
+       ``verta6:spec:split_atten_error`` and ``verta6:spec:split_atten_error_mismatch`` in signoff/pending;
+       doc/mismatch6.md.
    * - R34
      - ``.ci/run`` took 2126 s on a clean clone, over the 30 minutes that CI aims at.
      - medium
