@@ -40,9 +40,10 @@ TRIM_BITS = trim.BITS
 TRIM_GUESSES = (("xtop.xgen.va", 0.654), ("xtop.xgen.vb", 0.663), ("xtop.xgen.xcore.c2", 0.598),
                 ("xtop.xgen.gp", 2.12), ("xtop.xgen.vg", 1.7), ("rail", 0.9))
 # The op-amp's mirror nodes sit one thick-oxide NMOS gate voltage above VSS, which moves by about 40 mV with the MOS
-# corner; from the typical guess Newton missed at fast dies with mismatch, so each MOS corner has its own.
-MIRROR_NODES = ("xtop.xgen.xamp.x1", "xtop.xgen.xamp.x2")
-MIRROR_GUESSES = {"tt": (0.664, 0.733), "ss": (0.702, 0.770), "ff": (0.624, 0.694)}
+# corner; from the typical guess Newton missed at fast dies with mismatch, so each MOS corner has its own. Its tail
+# node, a PMOS gate voltage above the inputs, needs one too: left free, Newton missed on some typical dies.
+MIRROR_NODES = ("xtop.xgen.xamp.x1", "xtop.xgen.xamp.x2", "xtop.xgen.xamp.t")
+MIRROR_GUESSES = {"tt": (0.664, 0.733, 1.302), "ss": (0.702, 0.770, 1.345), "ff": (0.624, 0.694, 1.260)}
 HV_CORNER = re.compile(r"^\.lib \S*cornerMOShv\.lib mos_([a-z]+)", re.M)
 # The level shifters' latch outputs both start at VDDA, so that the pull-down that each trim pin turns on settles its
 # latch. From 0 V Newton fell back to gmin stepping at the eight codes with TRIM1 low on one fast die.

@@ -20,9 +20,10 @@ xr3n midn shn VSS rppd w=2u l=2.455u
 xm2 shp gs shn VSS sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 7.5 fF across each shunt resistor
-xc1p midp shp cap_cmim w=2.185u l=2.185u
-xc1n midn shn cap_cmim w=2.185u l=2.185u
+* phase compensation, 9.8 fF across each shunt resistor
+* cap_cmim, its plate under the RF model's 7 um
+xc1p midp shp cap_cmim w=2.56u l=2.56u
+xc1n midn shn cap_cmim w=2.56u l=2.56u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

@@ -14,16 +14,19 @@ xr2p midp OUTP VSS rsil w=5.38u l=0.5u
 xr1n INN midn VSS rsil w=5.38u l=0.5u
 xr2n midn OUTN VSS rsil w=5.38u l=0.5u
 
-* shunt arm, 34 ohm a side with 350 ohm of switch across the halves
-* most of this arm is the switch, whose Ron the rail holds flat
-xr3p midp shp VSS rppd w=10u l=1.045u
-xr3n midn shn VSS rppd w=10u l=1.045u
-xm2 shp gs shn VSS sg13_lv_nmos w=2.9u l=0.13u ng=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u
+* shunt arm, 2 units in series (106 ohm) a side with 175 ohm of switch across the halves
+* the switch is kept under half of the arm because its Ron rises with drive while its gate floats
+xr3p1 midp shp1 VSS rppd w=3.75u l=0.5u
+xr3p2 shp1 shp VSS rppd w=3.75u l=0.5u
+xr3n1 midn shn1 VSS rppd w=3.75u l=0.5u
+xr3n2 shn1 shn VSS rppd w=3.75u l=0.5u
+xm2 shp gs shn VSS sg13_lv_nmos w=5.8u l=0.13u ng=3 as=1.392p ad=1.392p ps=9.173u pd=9.173u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 27 fF across each shunt resistor
-xc1p midp shp cap_cmim w=4.175u l=4.175u
-xc1n midn shn cap_cmim w=4.175u l=4.175u
+* phase compensation, 23 fF across each shunt resistor
+* cap_cmim, its plate under the RF model's 7 um
+xc1p midp shp cap_cmim w=3.89u l=3.89u
+xc1n midn shn cap_cmim w=3.89u l=3.89u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

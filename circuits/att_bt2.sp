@@ -49,9 +49,10 @@ xr3n3 shn2 shn VSS rppd w=5u l=0.5u
 xm2 shp gs shn VSS sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u
 xrgs GSH gs VSS rppd w=0.5u l=19u
 
-* phase compensation, 40 fF across each shunt resistor
-xc1p midp shp cap_cmim w=5.16u l=5.16u
-xc1n midn shn cap_cmim w=5.16u l=5.16u
+* phase compensation, 37 fF across each shunt resistor
+* cap_cmim, its plate under the RF model's 7 um
+xc1p midp shp cap_cmim w=4.97u l=4.97u
+xc1n midn shn cap_cmim w=4.97u l=4.97u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

@@ -31,11 +31,13 @@ xr3n1 OUTN bn VSS rppd w=7.8u l=0.5u
 xm3 bp gsb bn VSS sg13_lv_nmos w=43.7u l=0.13u ng=22 as=8.899p ad=8.303p ps=56.63u pd=52.06u
 xrgb GSH gsb VSS rppd w=0.5u l=19u
 
-* phase compensation, 235 fF across each shunt resistor
-xc1p INP ap cap_cmim w=12.55u l=12.55u
-xc1n INN an cap_cmim w=12.55u l=12.55u
-xc2p OUTP bp cap_cmim w=12.55u l=12.55u
-xc2n OUTN bn cap_cmim w=12.55u l=12.55u
+* phase compensation, 258 fF across each shunt resistor
+* the kit's RF MIM, its plate in the RF model's 7 to 75 um; the widest feed the plate takes (w - 1.2 um),
+* for the least feed inductance and resistance
+xc1p INP ap VSS cap_rfcmim w=13.11u l=13.11u wfeed=11.91u
+xc1n INN an VSS cap_rfcmim w=13.11u l=13.11u wfeed=11.91u
+xc2p OUTP bp VSS cap_rfcmim w=13.11u l=13.11u wfeed=11.91u
+xc2n OUTN bn VSS cap_rfcmim w=13.11u l=13.11u wfeed=11.91u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

@@ -33,11 +33,13 @@ xr3n3 bn2 bn VSS rppd w=14u l=0.5u
 xm3 bp gsb bn VSS sg13_lv_nmos w=54.9u l=0.13u ng=27 as=10.74p ad=10.74p ps=67.49u pd=67.49u
 xrgb GSH gsb VSS rppd w=0.5u l=19u
 
-* phase compensation, 112 fF across each shunt resistor
-xc1p INP ap cap_cmim w=8.66u l=8.66u
-xc1n INN an cap_cmim w=8.66u l=8.66u
-xc2p OUTP bp cap_cmim w=8.66u l=8.66u
-xc2n OUTN bn cap_cmim w=8.66u l=8.66u
+* phase compensation, 130 fF across each shunt resistor
+* the kit's RF MIM, its plate in the RF model's 7 to 75 um; the widest feed the plate takes (w - 1.2 um),
+* for the least feed inductance and resistance
+xc1p INP ap VSS cap_rfcmim w=9.31u l=9.31u wfeed=8.11u
+xc1n INN an VSS cap_rfcmim w=9.31u l=9.31u wfeed=8.11u
+xc2p OUTP bp VSS cap_rfcmim w=9.31u l=9.31u wfeed=8.11u
+xc2n OUTN bn VSS cap_rfcmim w=9.31u l=9.31u wfeed=8.11u
 
 * dc hold, 10 kohm
 xrhp INP VSS VSS rppd w=0.5u l=19u

@@ -5,20 +5,20 @@ xcore a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n a4p a4n b4
 + ATT0 ATT1 ATT2 ATT3 ATT4 ATT5 RAIL VSS atten_core6
 
 * series inductors, an artificial 50 ohm line with the shunt capacitance of the cells
-xl0p RFIN_P a0p ind_q15 l=148p
-xl0n RFIN_N a0n ind_q15 l=148p
-xl1p b0p a1p ind_q15 l=234p
-xl1n b0n a1n ind_q15 l=234p
-xl2p b1p a2p ind_q15 l=166p
-xl2n b1n a2n ind_q15 l=166p
-xl3p b2p a3p ind_q15 l=138p
-xl3n b2n a3n ind_q15 l=138p
-xl4p b3p a4p ind_q15 l=179p
-xl4n b3n a4n ind_q15 l=179p
-xl5p b4p a5p ind_q15 l=271p
-xl5n b4n a5n ind_q15 l=271p
-xl6p b5p RFOUT_P ind_q15 l=25p
-xl6n b5n RFOUT_N ind_q15 l=25p
+xl0p RFIN_P a0p ind_q15 l=60p
+xl0n RFIN_N a0n ind_q15 l=60p
+xl1p b0p a1p ind_q15 l=184p
+xl1n b0n a1n ind_q15 l=184p
+xl2p b1p a2p ind_q15 l=87p
+xl2n b1n a2n ind_q15 l=87p
+xl3p b2p a3p ind_q15 l=100p
+xl3n b2n a3n ind_q15 l=100p
+xl4p b3p a4p ind_q15 l=154p
+xl4n b3n a4n ind_q15 l=154p
+xl5p b4p a5p ind_q15 l=191p
+xl5n b4n a5n ind_q15 l=191p
+xl6p b5p RFOUT_P ind_q15 l=58p
+xl6n b5n RFOUT_N ind_q15 l=58p
 
 xgen TRIM0 TRIM1 TRIM2 TRIM3 RAIL VDDA VDDD VSS rail_gen
 xrep REP_F REP_S RAIL VSS replica

@@ -242,7 +242,7 @@ def mim_top_drop(drawing, pad):
     return drawing.stack(island, 2, 5)
 
 
-MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "cap_rfcmim"}
 
 
 def schematic(name, text=None):
@@ -255,12 +255,14 @@ def schematic(name, text=None):
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
         model = next(word for word in words if word in MODELS)
-        found[words[0].lower()] = (model, {key: float(values[key].rstrip("u")) for key in ("w", "l", "ng") if key in values})
+        found[words[0].lower()] = (model, {key: float(values[key].rstrip("u")) for key in ("w", "l", "ng", "wfeed")
+                                           if key in values})
     return found
 
 
 def sizes(name):
-    """Series switch (w, fingers), the units of the arms with their counts, the switch across the halves, the MIM side."""
+    """Series switch (w, fingers), the units of the arms with their counts, the switch across the halves, and the P
+    half's MIMs (model, w, l, wfeed) in drawing order."""
     found = schematic(name)
 
     def switch(instance):
@@ -271,12 +273,29 @@ def sizes(name):
         model, values = found[names[0]]
         return model, values["w"], values["l"], len(names)
 
-    if name in PI:
-        arm, shunt = units("xr1p"), units("xr2p")
-    else:
-        arm, shunt = units("xr1p"), units("xr3p")
-    return dict(series=switch("xm1p"), arm=arm, shunt=shunt, across=switch("xm2"), cap=found["xc1p"][1]["w"])
+    def cap(instance):
+        model, values = found[instance]
+        if model == "cap_rfcmim" and "wfeed" not in values:
+            raise SystemExit(f"layout: {instance} of {name} is a cap_rfcmim with no wfeed")
+        return model, values["w"], values["l"], values.get("wfeed")
 
+    if name in PI:
+        arm, shunt, caps = units("xr1p"), units("xr2p"), [cap("xc1p"), cap("xc2p")]
+    else:
+        arm, shunt, caps = units("xr1p"), units("xr3p"), [cap("xc1p")]
+    return dict(series=switch("xm1p"), arm=arm, shunt=shunt, across=switch("xm2"), caps=caps)
+
+
+# MIMs: the kit's PCell for each model, and the resistor row's line above a MIM's outline
+MIM = (36, 0)
+MIM_PCELLS = {"cap_cmim": "cmim", "cap_rfcmim": "rfcmim"}
+MIM_ROW = {"cap_cmim": 1.8, "cap_rfcmim": 0.95}
+# rfcmim: its guard ring beside the switch across the halves and above the gate resistors on the centre line, the
+# ring's tie to the VSS spine just above that switch, and the pins of its feeds
+RING_CLEARANCE = 0.5
+RING_FLOOR = 1.0
+RING_TIE = (-0.3, 0.7)
+PLUS_PIN, MINUS_PIN = (126, 2), (67, 2)
 
 # cells: gate and hold resistors, resistor unit spacing, margin inside each half
 GATE_RESISTOR = ("rppd", 0.5, 19)
@@ -296,8 +315,16 @@ def resistor_name(kind, width, length):
     return f"{kind}_{width:g}x{length:g}".replace(".", "p")
 
 
-def cap_name(side):
-    return f"cmim_{side:g}".replace(".", "p")
+def cap_name(cap):
+    model, width, length, feed = cap
+    name = f"{MIM_PCELLS[model]}_{width:g}x{length:g}" + (f"_{feed:g}" if model == "cap_rfcmim" else "")
+    return name.replace(".", "p")
+
+
+def cap_request(cap):
+    model, width, length, feed = cap
+    values = {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"wfeed": f"{feed:g}u"} if model == "cap_rfcmim" else {})
+    return MIM_PCELLS[model], values
 
 
 def requests():
@@ -308,7 +335,7 @@ def requests():
         for width, fingers in (spec["series"], spec["across"]):
             wanted[nmos_name(width, fingers)] = ("nmos", {"w": f"{width:g}u", "l": "0.13u", "ng": fingers})
         resistors |= {spec["arm"][:3], spec["shunt"][:3]}
-        wanted[cap_name(spec["cap"])] = ("cmim", {"w": f"{spec['cap']:g}u", "l": f"{spec['cap']:g}u"})
+        wanted |= {cap_name(cap): cap_request(cap) for cap in spec["caps"]}
     replica_spec = replica_sizes()
     wanted[nmos_name(*replica_spec["switch"])] = ("nmos", {"w": f"{replica_spec['switch'][0]:g}u", "l": "0.13u",
                                                           "ng": replica_spec["switch"][1]})
@@ -359,16 +386,84 @@ def drop(drawing, end, y0):
     return strap(drawing, [end], Box(end.cx - 0.4, y0 - 0.1, end.cx + 0.4, end.y1 + 0.05))
 
 
-def mim(drawing, kit, side, bottom, top_strap, y0):
-    """The MIM beside a shunt drop: bottom plate on the drop, top plate up to a Metal2 strap above the row."""
-    cap_x, cap_y = bottom.cx + 2.5, y0 + 1.1
-    drawing.place(kit[cap_name(side)], cap_x, cap_y)
+def extent(cell):
+    """A device cell's outline over its shapes, its texts left out."""
+    corners = [polygon.bounding_box() for polygon in cell.polygons]
+    return Box(min(low[0] for low, _ in corners), min(low[1] for low, _ in corners),
+               max(high[0] for _, high in corners), max(high[1] for _, high in corners))
+
+
+def mim_outline(kit, cap, drop_x, y0, across):
+    """Where a MIM's cell lies right of a shunt drop at drop_x: a cmim above y0, an rfcmim's guard ring down beside the
+    switch across the halves (across: its outline about the drop) and clear of the ring's tie."""
+    cell = kit[cap_name(cap)]
+    own = extent(cell)
+    if cap[0] == "cap_cmim":
+        left, bottom = drop_x + 2.5 + own.x0, y0 + 0.5
+    else:
+        # the ring's Metal1 is cut where the Metal5 feed crosses it, so the tie stays below the feed
+        feed = shapes(cell, MINUS_PIN)[0].y0 - own.y0
+        left = drop_x + max(0.4, across.x1) + RING_CLEARANCE
+        bottom = max(RING_FLOOR, y0 + RING_TIE[1] + 0.3 - feed)
+    return Box(left, bottom, left + own.width, bottom + own.height)
+
+
+def mim_row(kit, spec, y0):
+    """The resistor row's line above the half's MIMs."""
+    return max(mim_outline(kit, cap, 0, y0, spec["across_outline"]).y1 + MIM_ROW[cap[0]] for cap in spec["caps"])
+
+
+def mim(drawing, kit, cap, bottom, top_strap, y0, across):
+    """The MIM beside a shunt drop: bottom plate on the drop, top plate up to a Metal2 strap above the row.
+
+    Returns the MIM's outline.
+    """
+    cell, where = kit[cap_name(cap)], mim_outline(kit, cap, bottom.cx, y0, across)
+    own = extent(cell)
+    if cap[0] == "cap_rfcmim":
+        rf_mim(drawing, cell, where, bottom, top_strap)
+        return where
+    cap_x, cap_y = where.x0 - own.x0, where.y0 - own.y0
+    plate = drawing.place(cell, cap_x, cap_y).at(shapes(cell, MIM)[0])
     tab = drawing.stack(Box(bottom.cx - 0.4, cap_y - 0.6, bottom.cx + 0.6, cap_y + 0.4), 2, 5)
     drawing.metal(5, Box(tab.x0, tab.y0, cap_x, tab.y1))
     top_x = cap_x + 0.82
     drawing.metal(6, Box(top_x - 0.82, cap_y, top_x + 0.82, top_strap.y1))
-    drawing.metal(6, Box(cap_x, cap_y, cap_x + side, cap_y + side))
+    drawing.metal(6, plate)
     mim_top_drop(drawing, Box(top_x - 0.82, top_strap.y1 - 1.64, top_x + 0.82, top_strap.y1))
+    return where
+
+
+def rf_mim(drawing, cell, where, bottom, top_strap):
+    """The kit's RF MIM, flipped so that its Metal5 feed (MINUS) faces the drop and its TopMetal1 feed (PLUS) the far
+    side."""
+    own = extent(cell)
+    placed = drawing.place(cell, where.x0 + own.x1, where.y0 - own.y0, flipped=True)
+    plus, minus = placed.at(shapes(cell, PLUS_PIN)[0]), placed.at(shapes(cell, MINUS_PIN)[0])
+
+    # bottom plate: Metal5 from the drop
+    tab = drawing.stack(Box(bottom.x0, minus.y0, bottom.x1, minus.y1), 2, 5)
+    drawing.metal(5, Box(tab.x0, minus.y0, minus.x1, minus.y1))
+
+    # top plate: up from the feed, along to the strap where the strap ends short of it
+    land = min(max(plus.cx, top_strap.x0 + 0.82), top_strap.x1 - 0.82)
+    pad = Box(land - 0.82, top_strap.y1 - 1.64, land + 0.82, top_strap.y1)
+    drawing.metal(6, Box(plus.x0, plus.y0, plus.x1, pad.y1))
+    drawing.metal(6, Box(min(pad.x0, plus.x0), pad.y0, max(pad.x1, plus.x1), pad.y1))
+    mim_top_drop(drawing, pad)
+
+
+def tie_rings(drawing, rings, y0):
+    """The guard rings to the VSS spine by one Metal1 strap just above the switches across the halves, broken inside
+    each ring that it passes."""
+    if not rings:
+        return
+    low, high = y0 + RING_TIE[0], y0 + RING_TIE[1]
+    drawing.stack(Box(-1.5, low, -0.5, high), 1, 3)
+    x = -1.5
+    for ring in sorted(rings, key=lambda box: box.x0):
+        drawing.metal(1, Box(x, low, ring.x0 + 1.0, high))
+        x = ring.x1 - 1.0
 
 
 def upper(half, kit, name, spec, row_top, row_end, strap_in, strap_out):
@@ -428,7 +523,7 @@ def bridged_t_half(kit, name, spec, y0):
     half = Drawing(f"{name}_half")
     arm = resistor_name(*spec["arm"][:3])
     shunt = resistor_name(*spec["shunt"][:3])
-    y_row = y0 + spec["cap"] + 3.5
+    y_row = mim_row(kit, spec, y0)
     groups, row_end = row(half, kit, [(arm, "in", spec["arm"][3]), (shunt, "shunt", spec["shunt"][3]),
                                       (arm, "out", spec["arm"][3])], EDGE, y_row)
     ins, outs, shunts = groups["in"], groups["out"], groups["shunt"]
@@ -447,8 +542,10 @@ def bridged_t_half(kit, name, spec, y0):
     low_y = ins[0][0].y0
     strap_in = strap(half, [low for low, _ in ins], Box(ins[0][0].x0, low_y - 0.5, ins[-1][0].x1, low_y + 0.35))
     strap_out = strap(half, [low for low, _ in outs], Box(outs[0][0].x0, low_y - 0.5, outs[-1][0].x1, low_y + 0.35))
-    mim(half, kit, spec["cap"], drop(half, shunt_end, y0), bridge, y0)
-    ports = upper(half, kit, name, spec, bridge.y1, row_end, strap_in, strap_out)
+    cap = spec["caps"][0]
+    outline = mim(half, kit, cap, drop(half, shunt_end, y0), bridge, y0, spec["across_outline"])
+    tie_rings(half, [outline] if cap[0] == "cap_rfcmim" else [], y0)
+    ports = upper(half, kit, name, spec, bridge.y1, max(row_end, outline.x1), strap_in, strap_out)
     for low, _ in groups[None]:
         half.vias(1, low)
     return half, ports | dict(across=[shunt_end.cx])
@@ -459,11 +556,14 @@ def pi_half(kit, name, spec, y0):
     half = Drawing(f"{name}_half")
     arm = resistor_name(*spec["arm"][:3])
     shunt = resistor_name(*spec["shunt"][:3])
-    y_row = y0 + spec["cap"] + 3.5
+    caps, across = spec["caps"], spec["across_outline"]
+    y_row = mim_row(kit, spec, y0)
 
-    # a short row spreads its units so that the first switch across the halves and its gate resistor clear the last
+    # a short row spreads its units so that the first switch across the halves, its gate resistor and its MIM clear
+    # the last switch
     units = spec["shunt"][3] + spec["arm"][3]
-    gap = max(UNIT_GAP, spec["reach"] / units - Resistor(kit, arm).width)
+    spread = max(spec["reach"], mim_outline(kit, caps[0], 0, y0, across).x1 - across.x0 + RING_CLEARANCE)
+    gap = max(UNIT_GAP, spread / units - Resistor(kit, arm).width)
     groups, row_end = row(half, kit, [(shunt, "first", spec["shunt"][3]), (arm, "series", spec["arm"][3]),
                                       (shunt, "last", spec["shunt"][3])], EDGE, y_row, gap)
     first_shunt, first_in = series_chain(half, groups["first"])
@@ -475,11 +575,13 @@ def pi_half(kit, name, spec, y0):
     top_y1 = max(high.y1 for units in groups.values() for _, high in units) + 0.6
     strap_in = strap(half, [first_in, series_in], Box(groups["first"][0][1].x0, top_y0, series_in.x1, top_y1))
     strap_out = strap(half, [series_out, last_out], Box(series_out.x0, top_y0, last_out.x1, top_y1))
-    for shunt_end, rf in ((first_shunt, strap_in), (last_shunt, strap_out)):
-        mim(half, kit, spec["cap"], drop(half, shunt_end, y0), rf, y0)
+    outlines = [mim(half, kit, cap, drop(half, shunt_end, y0), rf, y0, across)
+                for cap, shunt_end, rf in zip(caps, (first_shunt, last_shunt), (strap_in, strap_out))]
+    tie_rings(half, [outline for cap, outline in zip(caps, outlines) if cap[0] == "cap_rfcmim"], y0)
     # the cell reaches past the last switch across the halves and its gate resistor, which then stays clear of the spines
     reach = spec["reach"] - spec["across_width"] / 2
-    ports = upper(half, kit, name, spec, top_y1, max(row_end, last_shunt.cx + reach), strap_in, strap_out)
+    row_end = max(row_end, last_shunt.cx + reach, outlines[-1].x1)
+    ports = upper(half, kit, name, spec, top_y1, row_end, strap_in, strap_out)
     for _, high in groups[None]:
         half.vias(1, high)
     return half, ports | dict(across=[first_shunt.cx, last_shunt.cx])
@@ -493,7 +595,9 @@ def differential(kit, name, build, spec):
     y0 = max(finger / 2 + across.below, across.above - finger / 2) + 0.6
     gate = Resistor(kit, resistor_name(*GATE_RESISTOR))
     reach = across.width + gate.length + ACROSS_CLEARANCE
-    half, ports = build(kit, name, dict(spec, across_width=across.width, reach=reach), y0)
+    bound = across.cell.bounding_box()
+    beside = Box(*bound[0], *bound[1]).moved(-across.width / 2 - across.left, -finger / 2)
+    half, ports = build(kit, name, dict(spec, across_width=across.width, across_outline=beside, reach=reach), y0)
     cell.place(half.cell)
     cell.place(half.cell, mirror=True)
 
@@ -523,7 +627,8 @@ def differential(kit, name, build, spec):
     cell.label("GSH", 1, controls[0].cx, controls[0].cy)
     cell.label("VSS", 3, ports["spine_ground"].cx, ports["spine_ground"].cy)
     cell.pins = dict(INP=ports["spine_in"], INN=ports["spine_in"].mirrored(), OUTP=ports["spine_out"],
-                     OUTN=ports["spine_out"].mirrored(), GSER=ports["spine_gate"], GSH=controls[0], VSS=ports["spine_ground"])
+                     OUTN=ports["spine_out"].mirrored(), GSER=ports["spine_gate"], GSH=controls[-1],
+                     VSS=ports["spine_ground"])
     return cell
 
 
@@ -755,7 +860,9 @@ def atten_core(cells, driver, order=ORDER, name="atten_core"):
         core.metal(1, Box(gsh.x0, gsh.y0, column + 0.3, gsh.y1))
         core.metal(1, Box(column, min(gsh.y0, level - 0.13), column + 0.3, max(gsh.y1, level + 0.13)))
         core.metal(1, Box(column, level - 0.13, strip.x1, level + 0.13))
+        # the Metal2 run stops short of the driver's ATT column, which Metal2 spaces wider than Metal1
         gser = drive["GSER"]
+        gser = Box(gser.x0, gser.y0, gser.x1 - 0.1, gser.y1)
         core.vias(1, gser)
         core.metal(2, Box(pins["GSER"].x0, gser.y0, gser.x1, gser.y1))
         core.vias(2, Box(pins["GSER"].x0, gser.y0 - 0.1, pins["GSER"].x1, gser.y1 + 0.1))

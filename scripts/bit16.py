@@ -40,7 +40,7 @@ def design():
 def bare(text):
     """The extracted att_pi16 without its MIMs, as att_pi16_bare."""
     start, end = text.index(".subckt att_pi16 "), text.index(".ends att_pi16")
-    lines = [line for line in text[start:end].splitlines() if "cap_cmim" not in line]
+    lines = [line for line in text[start:end].splitlines() if not re.search(r" cap_(rf)?cmim ", line)]
     return "\n".join(lines).replace("att_pi16", "att_pi16_bare") + "\n.ends att_pi16_bare\n"
 
 

@@ -26,9 +26,9 @@ REPLICA_CURRENT = 1e-3
 # ratio-setting resistors of each cell, as drawn in circuits/: (kind, w, l in um, units in series, in parallel)
 CELLS = {
     "att_bt05": {"series arm": ("rsil", 5, 0.5, 1, 1), "shunt arm": ("rppd", 2, 2.455, 1, 1), "instances": 6},
-    "att_bt1": {"series arm": ("rsil", 5.38, 0.5, 1, 1), "shunt arm": ("rppd", 10, 1.045, 1, 1), "instances": 6},
+    "att_bt1": {"series arm": ("rsil", 5.38, 0.5, 1, 1), "shunt arm": ("rppd", 3.75, 0.5, 2, 1), "instances": 8},
     "att_bt2": {"series arm": ("rppd", 5, 0.5, 1, 7), "shunt arm": ("rppd", 5, 0.5, 3, 1), "instances": 34},
-    "att_bt4": {"series arm": ("rppd", 7, 0.5, 1, 3), "shunt arm": ("rppd", 7, 0.5, 2, 1), "instances": 16},
+    "att_bt4": {"series arm": ("rppd", 7, 0.5, 1, 3), "shunt arm": ("rppd", 6.73, 0.5, 2, 1), "instances": 16},
     "att_pi8": {"series arm": ("rppd", 14, 0.5, 2, 1), "shunt arm": ("rppd", 14, 0.5, 3, 1), "instances": 16},
     "att_pi16": {"series arm": ("rppd", 7.8, 0.5, 4, 1), "shunt arm": ("rppd", 7.8, 0.5, 1, 1), "instances": 12},
 }

@@ -278,3 +278,30 @@ def test_bench_outside_signoff_fails():
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert "SIGNOFF_HEADER" in done.stderr and not done.stdout
+
+
+RF_MIM = """.subckt att_mim INP INN OUTP OUTN GSER GSH VSS
+r1p INP OUTP 10
+r1n INN OUTN 10
+xc1p INP OUTP VSS cap_rfcmim w=8.86u l=8.86u wfeed=7.66u
+xc1n INN OUTN cap_cmim w=2u l=2u
+xm1 INP gs INN VSS sg13_lv_nmos w=2u l=0.13u
+xrg gs GSH VSS rppd w=0.5u l=19u b=0
+.ends att_mim
+"""
+
+
+def test_rf_mim_keeps_its_feed_and_drops_its_substrate_pin():
+    cell = section("att_mim", RF_MIM).cell
+    assert sorted(cell.mims) == [("cap_cmim w=2u l=2u", "inn", "outn"),
+                                 ("cap_rfcmim w=8.86u l=8.86u wfeed=7.66u", "inp", "outp")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("OUTP VSS cap_rfcmim", "OUTP INN cap_rfcmim", "two nodes and ground"),
+    ("OUTP VSS cap_rfcmim", "OUTP cap_rfcmim", "two nodes and ground"),
+    (" wfeed=7.66u", "", "no wfeed="),
+])
+def test_garbled_rf_mim_fails(old, new, message):
+    with pytest.raises(model.ModelError, match=message):
+        section("att_mim", RF_MIM.replace(old, new))

@@ -16,7 +16,8 @@ Q_FREQUENCY = 28.5e9
 
 SWITCH = "sg13_lv_nmos"
 RESISTORS = ("rppd", "rsil")
-CAPACITOR = "cap_cmim"
+# the kit's MIM, and its RF MIM with the substrate pin last
+CAPACITORS = ("cap_cmim", "cap_rfcmim")
 INDUCTOR = "ind_q15"
 DRIVER = "att_drv"
 # cell ports in order: the two halves in and out, the series and shunt gate feeds, ground
@@ -102,8 +103,10 @@ def geometry(model, options, line):
     width, length = option(options, "w", line) * 1e6, option(options, "l", line) * 1e6
     if width <= 0 or length <= 0:
         raise ModelError(f"a size is not positive in {line!r}")
-    if model == CAPACITOR:
+    if model == "cap_cmim":
         return f"{model} w={width:.6g}u l={length:.6g}u"
+    if model == "cap_rfcmim":
+        return f"{model} w={width:.6g}u l={length:.6g}u wfeed={option(options, 'wfeed', line) * 1e6:.6g}u"
     return f"{model} w={width:.6g}u l={length:.6g}u b={option(options, 'b', line, 0.0):g}"
 
 
@@ -167,8 +170,12 @@ def cell(name, ports, body):
                 if len(nodes) != 3 or nodes[2] not in ground:
                     raise ModelError(f"{name}: a kit resistor needs two nodes and ground in {line!r}")
                 result.resistors.append((label, geometry(model, options, line), nodes[0], nodes[1]))
-            elif model == CAPACITOR:
-                if len(nodes) != 2:
+            elif model in CAPACITORS:
+                if model == "cap_rfcmim":
+                    if len(nodes) != 3 or nodes[2] not in ground:
+                        raise ModelError(f"{name}: an RF MIM needs two nodes and ground in {line!r}")
+                    nodes = nodes[:2]
+                elif len(nodes) != 2:
                     raise ModelError(f"{name}: a MIM needs 2 nodes in {line!r}")
                 result.mims.append((geometry(model, options, line), nodes[0], nodes[1]))
             else:

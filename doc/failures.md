@@ -77,6 +77,15 @@ two steps of 36 C at 15 of 21. On those 15, steps of 24 C fell back at every one
 held at every one. Heating now takes one step and cooling steps of 6 C, and every operating point of 61 runs at -45
 C and 61 at 85 C (`--samples 10`) and of 17 runs of the 6-bit circuit at -45 C converged by Newton.
 
+**Every trim operating point of some typical dies fell back to gmin stepping.** The mismatch samples of a
+configuration are drawn in netlist order, so a change of the cells gives each sample number another die. With
+the refitted 1 and 4 dB cells, sample 9 at tt needed gmin stepping at all five operating points of its trim
+(op_fallbacks 5), and over seeds 1 to 30 at tt the trim fell back on 3 dies with those cells and on 4 with the
+cells before them. Nodesets of the gmin solution on groups of nodes showed that the op-amp's tail node alone
+decides it: at 1.303 V Newton converged, and from the other nodes alone it did not. The bench now starts that
+node from a guess for each thick-oxide MOS corner (1.302, 1.345 and 1.260 V), and no trim of seeds 1 to 30 at
+tt, slow or fast falls back.
+
 ## After the first landing
 
 **The generator started late when hot.** On the 10 us ramp RAIL entered its range at a VDDA of 2.62 to 2.66 V at 85
@@ -153,6 +162,14 @@ were retuned on the extracted core (`doc/layout.md`).
 resistor row was left floating, so its node had no dc path and ngspice reported a singular matrix. One
 attenuator run took 65 to 118 s of CPU, and one at the slow corner, 85 C, passed its 9 minute limit. Each dummy
 is now tied to the RF net whose strap runs over it, and a run at tt takes about 30 s.
+
+**The assembled cores failed their match and the kit's DRC, and nothing checked them.** signoff/atten_core.toml
+listed the leaf cells alone, so atten_core and atten_core6, drawn for the floorplan and the picture, were never
+matched. Matched with the project's schematics, each shorted the GSH net of its Pi cells to their shunt nodes,
+because the core ran GSH on Metal1 along the centre line from the Pi cell's first switch across the halves past
+its second, and each driver's Metal2 run to GSER came 0.13 um from its ATT column, under the 0.21 um of M2.b.
+A cell's GSH pin is now its last shunt gate resistor, nearest the driver, the GSER run stops short of the ATT
+column, and both cores are cells of signoff/atten_core.toml, which matches them and runs the DRC deck on them.
 
 ## Model
 
@@ -378,6 +395,36 @@ row that CI meets today), and the 6-bit core at fast, 85 C from 0.555 dB with mi
 without it, near its 0.8 dB row. The change moved the error from the splits to rows that are met, so the cells
 and the rppd reference stay as they were, and the split stretch rows stay open.
 
+## RF MIM
+
+The kit's RF MIM (cap_rfcmim) adds the plate, feed and skin inductance, a series resistance and a substrate network
+to the capacitor, so that a large plate acts several per cent larger at 32 GHz than cap_cmim says. Every figure
+below comes from verta/cascade.py on the extracted cells, each cell's Sdd simulated in both states at the rail
+that the trim sets at each point, without mismatch, over the 27 points of the three corners and six splits at -45,
+27 and 85 C; the cascade gives the cells of commit eb67e38 0.552 dB at 5 bits and 0.872 dB at 6 bits at their worst
+point, within 0.003 dB of the attenuator bench. Each route was weighed this way before it was drawn.
+
+| Route | 5-bit worst RMS error (dB) | 6-bit worst RMS error (dB) | 6-bit worst RMS phase (deg) |
+|---|---|---|---|
+| the MIMs of att_bt4, att_pi8 and att_pi16 as cap_rfcmim, feed 2 um | 0.693 | 1.436 | 5.66 |
+| the same, feed as wide as the plate takes (w - 1.2 um) | 0.601 | 1.116 | 4.85 |
+| the six cells' MIMs refitted, series inductors as they were | 0.539 | 0.886 | 4.82 |
+| the MIMs and both cores' series inductors fitted together, before drawing | 0.474 | 0.714 | 3.97 |
+| the same on the drawn cells, whose guard rings move the wiring, refitted | 0.436 | 0.715 | 4.12 |
+| the 1 and 4 dB cells' shunt arms refitted (Linearity), all MIMs and inductors refitted on the drawn cells (kept) | 0.435 | 0.716 | 4.04 |
+
+A wider feed lowers the feed's inductance and resistance, which add to the plate's, so every RF MIM takes the
+widest feed its plate allows. The fit minimises a soft maximum of the RMS errors against 0.5 dB and 3 deg, the
+return loss against 12 dB and the 6-bit reference loss at slow, 85 C beyond 9 dB, over both widths at once,
+because the cells are shared; the MIM sides of the grid it interpolates were simulated on each cell, then the
+chosen sides drawn, extracted and simulated again. The kept design's worst points are fast, 85 C (MIM low, 0.716 dB
+at 6 bits) and fast_rbcs_cwcs, -45 C (MIM high, 0.702 dB), so the MIM's plus and minus 10 % now set the floor from
+both sides. With each cell's MIM held at its typical value in turn at fast_rbcs_cwcs, -45 C, on the RF MIM before
+the refit, the 6-bit error goes from 1.115 dB to 0.876 dB for att_pi16, 1.030 for att_pi8, 1.057 for att_bt4 and
+no more than 0.02 dB for each of the others: the 16 dB cell carries most of what is left. Not built: a 16 dB
+cell with a narrower series switch and so smaller MIMs, which costs reference loss (9.17 dB of the 10 dB at slow,
+85 C today), and a second trim that reads a MIM time constant at 27 C.
+
 ## Linearity
 
 **State 31 loses more than 0.1 dB of attenuation at +5 dBm (linearity_end_state_stretch, pending).** The linearity
@@ -426,6 +473,17 @@ rail of each point, without mismatch, all on the circuits of commit 3e1e4ac:
 
 The fix left is the third attempt carried through: the 4 dB cell, and for the stretch rows the 1 dB cell, refitted
 with less of the shunt arm in the switch, drawn and extracted, with the series inductors of both cores refitted.
+
+**Carried through (kept).** The 1 dB cell's shunt arm is now two rppd units of w=3.75u l=0.5u a side (106 ohm) with
+a 5.8 um switch (175 ohm, 45 % of the arm against 84 %), and the 4 dB cell's two units of w=6.73u l=0.5u a side
+(59 ohm) with a 34.8 um switch (29 ohm, 20 % against 34 %). Whole l=0.5u units keep the end resistance's share of
+the replica's reference. The arms were not held at their old resistance: the wider switches' junctions cost the
+4 dB cell 0.07 to 0.09 dB of step, so each unit's width and MIM were fitted together on the extracted cell to its
+old step and phase (within 0.006 dB; the 4 dB cell's phase now tilts by 0.65 deg across the band, which one MIM
+cannot take out), and all MIMs and inductors were refitted after (RF MIM). Each cell alone loses 0.03 dB (1 dB)
+and 0.30 dB (4 dB) more in its reference state at 32 GHz. `signoff sim signoff/verta6.toml linearity6 --corner
+slow` gives state 63 0.042 dB at 0 dBm, against 0.1019 dB before; the +5 dBm and +15 dBm stretch rows stay open
+(0.142 and 1.314 dB there).
 
 **The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
 dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at

@@ -1,7 +1,7 @@
 # Core layout
 
 The attenuator core is drawn by `make layout`, which runs `layout/draw.py`. The script takes every device from
-the kit's PCells (nmos, pmos, rppd, rsil, cmim, ptap1 and ntap1, made static by one batch KLayout run in
+the kit's PCells (nmos, pmos, rppd, rsil, cmim, rfcmim, ptap1 and ntap1, made static by one batch KLayout run in
 `layout/devices.py`) and draws the wiring, vias and labels with gdstk. It reads each cell's device sizes from its
 schematic in `circuits/`, so the layout follows any change there. The GDS files go to `build/layout/`, one for
 each leaf cell and one each for `atten_core` and `atten_core6`, and are never committed. `make layout-picture`
@@ -19,7 +19,11 @@ in the order 0.5, 4, 8, 16, 2 and 1 dB, the 16 dB cell (att_pi16) driven from AT
 Each cell is drawn as its P half, which is placed again mirrored about the centre line for the N half. The
 switches across the halves (the shunt switches) sit on the centre line with their gate resistors beside them.
 From the centre line outwards each half holds the phase-compensation MIM, one row of resistor units, the series
-switch and, furthest from the RF path, the dc hold and gate resistors.
+switch and, furthest from the RF path, the dc hold and gate resistors. A MIM whose schematic names cap_rfcmim is the
+kit's rfcmim, placed flipped so that its Metal5 feed (MINUS) faces the shunt drop and its TopMetal1 feed (PLUS)
+runs up to the RF strap, with its guard ring beside the switch across the halves and down to 1 um above the centre
+line; one Metal1 strap just above those switches ties every ring of the half to the VSS spine, stopping inside each
+ring so that it never runs under a plate.
 
 | Item | How it is drawn |
 |---|---|
@@ -28,7 +32,7 @@ switch and, furthest from the RF path, the dc hold and gate resistors.
 | Matching | P and N halves mirrored about one line; all switch fingers vertical in both halves |
 | Substrate ties | a ptap1 row under every switch and beside each hold resistor, joined to a VSS spine on Metal3 |
 | RF ports | Metal2 spines at the left and right edges of each half |
-| GSER, GSH | a Metal3 spine at the right edge joins both halves' gate resistors; GSH is on the shunt gate resistor |
+| GSER, GSH | a Metal3 spine at the right edge joins both halves' gate resistors; GSH is on the last shunt gate resistor, nearest the driver |
 | Driver (att_drv) | two lv inverters side by side, nmos over a VSS rail with a ptap1, pmos in one NWell under a RAIL rail with an ntap1 |
 
 A Pi cell with a short row, such as att_pi16 with four series units and one shunt unit a side, spreads the
@@ -40,20 +44,24 @@ by polygon).
 ## Checks
 
 `signoff run signoff/atten_core.toml` runs the kit's KLayout DRC deck and a Magic and netgen match on each
-drawn leaf cell, and extracts capacitance only. The planted fault `fault_layout` drops the via between the
+drawn leaf cell and on both assembled cores, and extracts capacitance only. Magic extracts each rfcmim as
+cap_rfcmim; its match takes the feed width from the schematic and sees the guard ring on VSS through the substrate,
+so tests/test_rf_mim_layout.py checks the feed as drawn and the ring's tie in metal. The planted fault `fault_layout` drops the via between the
 hold resistor and the RF input spine, and the match fails on every attenuator cell.
 
 Extracted wiring capacitance at the RF ports, from `signoff extract signoff/atten_core.toml`:
 
 | Cell | Area (um²) | INP (fF) | OUTP (fF) | INP to OUTP (fF) |
 |---|---|---|---|---|
-| att_bt05 | 2669 | 29.7 | 30.5 | 16.0 |
-| att_bt1 | 2492 | 20.7 | 21.7 | 9.8 |
-| att_bt2 | 6748 | 47.6 | 54.5 | 21.3 |
-| att_bt4 | 5461 | 49.3 | 50.7 | 25.3 |
-| att_pi8 | 9833 | 44.1 | 57.1 | 15.8 |
-| att_pi16 | 6711 | 24.7 | 34.4 | 8.1 |
+| att_bt05 | 2914 | 34.6 | 35.7 | 19.4 |
+| att_bt1 | 2530 | 21.2 | 22.3 | 10.0 |
+| att_bt2 | 6702 | 47.6 | 54.5 | 21.3 |
+| att_bt4 | 5945 | 49.3 | 51.8 | 25.3 |
+| att_pi8 | 11215 | 45.3 | 58.3 | 15.8 |
+| att_pi16 | 7610 | 27.5 | 38.1 | 8.1 |
 | att_drv | 14 | | | |
+| atten_core | 42434 | | | |
+| atten_core6 | 55911 | | | |
 
 The capacitance across each series switch is mostly the fingers' own Metal1, about 0.11 fF per um of width.
 
