@@ -65,7 +65,7 @@ touchstone: extract
 crossings: $(PACKAGES)
 	$(PYTHON) scripts/crossings.py
 
-mismatch: $(PACKAGES)
+mismatch: extract
 	$(PYTHON) scripts/mismatch.py --samples "$(SAMPLES)" --bits "$(BITS)"
 
 # Magic's netlist of the npn array with the npn13G2 self-heating off, which its extraction turns back on. An array
