@@ -114,16 +114,21 @@ def write(results, references):
     ]
     for res in RES_CORNERS:
         rows.append(f"| {res} | {references[res]:.2f} | {100 * (references[res] / references['typ'] - 1):+.1f} |")
+    # the reference at the high corner against the Ron change that the rppd sheet's high corner asks
+    moved = 100 * (references["wcs"] / references["typ"] - 1)
+    sheet = next(name for key, name, _ in MOVES if key == "rppd")
+    asked = 100 * best_ron(np.array(results[sheet]["errors"]) - base, per_ron)[0]
+    compared = "further than" if moved > asked else "less far than"
     rows += [
         "",
         "Of the two resistor materials the errors move most with rppd, so the reference is rppd. rsil serves only "
         "the short series arms of the 0.5 and 1 dB cells, which are mostly contact resistance, and a mix would add "
         "a second material to the replica for little. The reference is drawn from the cells' own unit, so that its "
-        "ends are the same share of it as of every rppd arm and it moves with the arms' corner. It moves Ron further "
-        "than the rppd sheet alone asks, because the 50 ohm ports do not move. The MIM capacitance asks for a "
-        "larger change of the same sign when the passives move together, as at every corner of "
-        "signoff/verta.toml, but no dc measurement reads it, and the kit's statistical model draws it apart from "
-        "the poly sheets.",
+        "ends are the same share of it as of every rppd arm and it moves with the arms' corner. At the high corner "
+        f"it moves Ron by {moved:+.1f} %, {compared} the {asked:+.1f} % that the rppd sheet alone asks. The MIM "
+        "capacitance asks for a larger change of the same sign when the passives move together, as at every "
+        "corner of signoff/verta.toml, but no dc measurement reads it, and the kit's statistical model draws it "
+        "apart from the poly sheets.",
     ]
     RECORD.write_text("\n".join(rows) + "\n")
 
