@@ -216,13 +216,11 @@ extracted cells.
        plate inductance and 13 pH with its feed and skin terms, which makes the MIM act 3 to 17 % larger
        at 32 GHz, beyond the wcs points that the cell was fitted at.
      - high
-     - Open. A series inductor ahead of every MIM of the extracted cells, scaled by plate length from the
-       kit's cap_rfcmim, moved the 6-bit core at slow, -45 C from 0.409 dB and 2.28 deg to 0.559 dB
-       and 2.98 deg with the plate term alone (4.9 pH on att_pi16) and to 0.853 dB and 4.28 deg with
-       13 pH, and at fast, 85 C from 0.558 to 0.526 and 0.474 dB; the 5-bit core at slow, -45 C moved
-       from 0.249 to 0.291 dB. The cells' phase compensation is to be refitted with the MIMs' plate
-       inductance modelled. These runs edited the extracted netlists by hand and are not kept as a script.
-     - ``mim_inductance`` in signoff/pending.
+     - Closed by R32: every attenuator MIM of 7 um and more is drawn, extracted and simulated as the kit's
+       cap_rfcmim, and the cells and series inductors are refitted on it. Before that, a series inductor ahead
+       of every MIM of the extracted cells, scaled by plate length from the kit's cap_rfcmim, had moved the
+       6-bit core at slow, -45 C from 0.409 dB and 2.28 deg to 0.853 dB and 4.28 deg with 13 pH.
+     - R32.
    * - S2
      - The 6-bit rows run at the nine points that its inductors and att_pi16 were fitted at, with two
        mismatch samples a point, and the configuration has no locked limits, no crossings, no model row
@@ -360,21 +358,29 @@ clone with an empty HOME and from the cells simulated on the kit's RF MIM model.
        misses 0.8 dB at slow, -45 C and reaches 1.31 dB and 5.43 deg at ff with the resistors at bcs and
        the MIM at wcs; the 5-bit core reaches 0.667 dB there.
      - high
-     - Not built. The MIMs of att_bt4, att_pi8 and att_pi16 lie in the RF model's range and are still
-       drawn and simulated as cap_cmim; the cells are not yet refitted.
-     - ``mim_inductance`` in signoff/pending.
+     - The MIMs of att_bt4, att_pi8 and att_pi16 (8.06, 9.31 and 13.11 um) are the kit's rfcmim, with the
+       widest feed each plate takes, drawn with their guard rings tied to VSS, extracted by Magic as
+       cap_rfcmim and simulated so in every row; the smaller ones of the 0.5, 1 and 2 dB cells stay cap_cmim,
+       under the RF model's 7 um. Every MIM and both cores' series inductors were refitted together over the
+       three corners and six splits at -45, 27 and 85 C (doc/failures.md, RF MIM). signoff's match copies
+       the feed width from the schematic and does not see the ring's tie or the substrate pin, so a test of
+       the drawn cells stands in. The Python model takes each RF MIM as the capacitance and resistance that
+       it shows at 28.5 GHz, and meets the bench within 0.043 dB (fast, CI run of commit 5fa492b) against
+       0.006 dB on cap_cmim (CI run of commit 1e82c2d).
+     - Every attenuator row of both widths on the extracted cells; ``rf_mim_match`` in signoff/pending;
+       tests/test_rf_mim_layout.py.
    * - R33
      - The 6-bit split rows ran at 27 C alone and without mismatch, while fast_rbcs_cwcs misses 0.8 dB at
        -45 C, and with mismatch at 27 C too.
      - high
      - The split rows of signoff/verta6.toml run at -45, 27 and 85 C, and both whole-circuit
        configurations hold a row at 0.8 dB with mismatch at their two worst splits
-       (``split_atten_error_mismatch``, four samples at 5 bits and two at 6). The 6-bit misses stand in
-       signoff/pending under their own rows until the cells are refitted (R32). The 100-sample record
-       at the two worst splits gives up to 0.900 dB and 5.09 deg at tt_rbcs_cwcs, 27 C.
-     - ``split_atten_error`` and ``split_atten_error_mismatch`` of both configurations;
-       ``verta6:spec:split_atten_error`` and ``verta6:spec:split_atten_error_mismatch`` in signoff/pending;
-       doc/mismatch6.md.
+       (``split_atten_error_mismatch``, four samples at 5 bits and two at 6). After the refit of R32 the
+       6-bit splits give at most 0.701 dB without mismatch (fast_rbcs_cwcs, -45 C) and 0.656 dB with it, and
+       the 5-bit splits meet the 0.5 dB and 3 deg stretch rows with mismatch. The MIM's plus and minus 10 %
+       now bound the 6-bit core from both sides: fast, 85 C (MIM low) gives 0.752 dB with mismatch (all in
+       the CI run of commit 5fa492b).
+     - ``split_atten_error`` and ``split_atten_error_mismatch`` of both configurations; doc/mismatch6.md.
    * - R34
      - ``.ci/run`` took 2126 s on a clean clone, over the 30 minutes that CI aims at.
      - medium
@@ -387,7 +393,13 @@ clone with an empty HOME and from the cells simulated on the kit's RF MIM model.
      - Thin margins: phase margin 57.07 deg against 55, the highest rail with fast MOS and slow HBT at
        85 C 1.194 V against 1.2 V, and the 6-bit split row 0.790 dB against 0.8 dB.
      - low
-     - None needed while they are met. The present landing changes no circuit, so none of them moved. A
-       refit of the cells or of the trim target must keep them, and a change that needs the rail higher
-       must find its headroom first.
-     - ``phase_margin``, ``rail_max_hbt_crossing`` and the split rows.
+     - The refit changed no generator circuit and no trim target, so the phase margin and the rail rows did
+       not move; the 6-bit split row now has 0.099 dB of margin. The refit does not leave a smaller need for
+       a rail curvature term (R31). With the gates moved off the trimmed rail in the cascade of the extracted
+       cells, the 6-bit core at fast, 85 C gives 0.716, 0.579 and 0.462 dB at 0, +20 and +40 mV, so its 0.5
+       dB stretch row asks about 35 mV there (24 mV before), while fast_rbcs_cwcs at -45 C asks the rail lower
+       (0.461 dB at -20 mV, 0.926 dB at +20 mV). A term that lifts both ends of the line cannot serve both,
+       and 35 mV at 85 C would take the highest rail with fast MOS and slow HBT past 1.2 V. The 5-bit
+       co-simulated step from state 31 to the serially loaded state 21 at slow is now the thinnest row (-0.2995
+       dB against plus or minus 0.3 dB, in the CI run of commit 5fa492b).
+     - ``phase_margin``, ``rail_max_hbt_crossing``, the split rows and ``cosim_step``.

@@ -20,50 +20,50 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
-Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 1e82c2d (`.ci/run` on a clean clone, empty HOME, 8 cores, 25 min). The margin is positive where the row is met.
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 5fa492b (`.ci/run` on a clean clone, empty HOME, 8 cores, 29 min). The margin is positive where the row is met.
 
 | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|
-| rms_atten_error | at most 0.8 dB | 0.3994 dB | +0.401 dB | extracted core and generator cells |
-| rms_phase_error | at most 5 deg | 2.679 deg | +2.32 deg | extracted core and generator cells |
-| return_loss | at least 10 dB | 13.24 dB | +3.24 dB | extracted core and generator cells |
-| ref_insertion_loss | at most 10 dB | 5.626 dB | +4.37 dB | extracted core and generator cells |
-| function_typical | at most 0.8 dB | 0.2163 dB | +0.584 dB | extracted core and generator cells |
-| function_corners | at most 0.8 dB | 0.5504 dB | +0.25 dB | extracted core and generator cells |
+| rms_atten_error | at most 0.8 dB | 0.4766 dB | +0.323 dB | extracted core and generator cells |
+| rms_phase_error | at most 5 deg | 2.469 deg | +2.53 deg | extracted core and generator cells |
+| return_loss | at least 10 dB | 14.57 dB | +4.57 dB | extracted core and generator cells |
+| ref_insertion_loss | at most 10 dB | 5.774 dB | +4.23 dB | extracted core and generator cells |
+| function_typical | at most 0.8 dB | 0.2256 dB | +0.574 dB | extracted core and generator cells |
+| function_corners | at most 0.8 dB | 0.4341 dB | +0.366 dB | extracted core and generator cells |
 | phase_margin | at least 55 deg | 57.07 deg | +2.07 deg | generator, its cells extracted |
 | startup_settling | at most 1 % | 1.643e-07 % | +1 % | generator, its cells extracted |
 | startup_peak | at most 1.25 V | 1.158 V | +0.0915 V | generator, its cells extracted |
 | rail_max | at most 1.2 V | 1.153 V | +0.0473 V | generator, its cells extracted |
 | collector_max | at most 1.5 V | 0.7566 V | +0.743 V | generator, its cells extracted |
 | supply_current | at most 400 uA | 239.8 uA | +160 uA | generator, its cells extracted |
-| model_agreement | at most 0.15 dB | 0.005903 dB | +0.144 dB | model, and the extracted core and generator cells |
+| model_agreement | at most 0.15 dB | 0.04286 dB | +0.107 dB | model, and the extracted core and generator cells |
 | logic_bench | at most 0 | 0 | +0 | RTL in Icarus |
 | logic_unknowns | at most 0 | 0 | +0 | RTL in Icarus |
 | logic_setup_slack | at least 0 ns | 5.174 ns | +5.17 ns | routed block |
 | logic_hold_slack | at least 0 ns | 0.1695 ns | +0.17 ns | routed block |
 | logic_route_violations | at most 0 | 0 | +0 | routed block |
-| core_rms_atten_error | at most 0.8 dB | 0.358 dB | +0.442 dB | extracted core, schematic generator |
+| core_rms_atten_error | at most 0.8 dB | 0.4199 dB | +0.38 dB | extracted core, schematic generator |
 
 The 6-bit circuit, the drawn generator cells and the replica are held by the project's own rows, at the limits of the specification's rows where one applies, from the same run.
 
 | Configuration | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|---|
-| verta6 | rms_atten_error | at most 0.8 dB | 0.5552 dB | +0.245 dB | extracted core and generator cells |
-| verta6 | rms_phase_error | at most 5 deg | 3.062 deg | +1.94 deg | extracted core and generator cells |
-| verta6 | return_loss | at least 10 dB | 13.57 dB | +3.57 dB | extracted core and generator cells |
-| verta6 | ref_insertion_loss | at most 10 dB | 8.319 dB | +1.68 dB | extracted core and generator cells |
+| verta6 | rms_atten_error | at most 0.8 dB | 0.7524 dB | +0.0476 dB | extracted core and generator cells |
+| verta6 | rms_phase_error | at most 5 deg | 2.863 deg | +2.14 deg | extracted core and generator cells |
+| verta6 | return_loss | at least 10 dB | 12.32 dB | +2.32 dB | extracted core and generator cells |
+| verta6 | ref_insertion_loss | at most 10 dB | 9.002 dB | +0.998 dB | extracted core and generator cells |
 | verta6 | op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
-| verta6 | split_atten_error | at most 0.8 dB | 0.8704 dB | -0.0704 dB | extracted core and generator cells |
-| verta6 | split_phase_error | at most 5 deg | 4.551 deg | +0.449 deg | extracted core and generator cells |
-| verta6 | split_return_loss | at least 10 dB | 12.67 dB | +2.67 dB | extracted core and generator cells |
+| verta6 | split_atten_error | at most 0.8 dB | 0.7009 dB | +0.0991 dB | extracted core and generator cells |
+| verta6 | split_phase_error | at most 5 deg | 4.042 deg | +0.958 deg | extracted core and generator cells |
+| verta6 | split_return_loss | at least 10 dB | 12.15 dB | +2.15 dB | extracted core and generator cells |
 | verta6 | split_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
 | verta6 | cosim_state | at least 42 and at most 42 | 42 | +0 | extracted core and generator cells, RTL in Icarus |
-| verta6 | cosim_step | at least -0.3 and at most 0.3 dB | 0.2855 dB | +0.0145 dB | extracted core and generator cells, RTL in Icarus |
+| verta6 | cosim_step | at least -0.3 and at most 0.3 dB | 0.1644 dB | +0.136 dB | extracted core and generator cells, RTL in Icarus |
 | verta6 | cosim_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells, RTL in Icarus |
-| verta6 | linearity_ref_compression | at most 1 dB | 0.4405 dB | +0.559 dB | extracted core and generator cells |
-| verta6 | linearity_end_state | at most 0.1 dB | 0.1019 dB | -0.00187 dB | extracted core and generator cells |
+| verta6 | linearity_ref_compression | at most 1 dB | 0.3196 dB | +0.68 dB | extracted core and generator cells |
+| verta6 | linearity_end_state | at most 0.1 dB | 0.042 dB | +0.058 dB | extracted core and generator cells |
 | verta6 | linearity_op_fallbacks | at most 0 | 0 | +0 | extracted core and generator cells |
-| verta6 | split_atten_error_mismatch | at most 0.8 dB | 0.8052 dB | -0.00523 dB | extracted core and generator cells |
+| verta6 | split_atten_error_mismatch | at most 0.8 dB | 0.6557 dB | +0.144 dB | extracted core and generator cells |
 | gen_npn | npn_ptat_error | at least -4.5 and at most 4.5 % | -3.821 % | +0.679 % | extracted cell |
 | gen_pair | pair_offset_sigma | at most 0.5 mV | 0.3303 mV | +0.17 mV | extracted cell |
 | gen_mirror | mirror_ratio_error | at most 2 % | 1.202 % | +0.798 % | extracted cell |
@@ -90,7 +90,9 @@ The 0.5, 1, 2 and 4 dB cells are bridged-T cells and the 8 dB cell is a Pi cell,
 with low temperature and process variations for Ka-band phased-array applications" (Lei et al., Section 2).
 Every circuit is hand-written SPICE in `circuits/`, one subcircuit a file. The attenuator core is drawn with
 gdstk from the kit's device cells (`make layout`, described in `doc/layout.md`), and every attenuator row
-simulates its extraction, capacitance only. The rail generator's matched devices, the npn13G2 array, the
+simulates its extraction, capacitance only. Each phase-compensation MIM of 7 um a side or more (in the 4, 8 and
+16 dB cells) is the kit's RF MIM, whose model carries the plate, feed and skin inductance and the substrate, and
+the leaf cells and both assembled cores pass the kit's DRC and the match. The rail generator's matched devices, the npn13G2 array, the
 op-amp's input pair and the DAC's mirror, are drawn and extracted too, and so is the replica; the rest of the
 generator and the inductors stay schematic.
 The control logic verta_ctrl (`rtl/verta_ctrl.sv`) is synthesisable SystemVerilog on the kit's 1.2 V cells. It

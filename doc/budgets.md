@@ -56,12 +56,14 @@ of commit 7329ffa, and the bursts of carrier take three quarters of the points. 
 50 ns, since its rows read only the settled levels, and takes about 130 s against 300 s, with each step within
 0.0003 dB of the earlier figure (`signoff sim signoff/verta.toml cosim --samples 0`).
 
-`.ci/run` on a clean clone of commit 1e82c2d with an empty HOME took 1507 s on 8 cores, as it prints. The whole
-circuit's configuration runs on all eight and ends last, at 1506 s: its attenuator runs fill the time up to 959 s,
-the three switching transients then take 469 to 483 s each, and the planted faults end at 1482 s. The 6-bit
-configuration, on two jobs beside it and with its split rows at three temperatures, ended at 1491 s, and the drawn
-blocks' configurations, one after another on two more, at 440 s. Before these cuts `.ci/run` took 2090 s on
-commit 2d9ce1f, and 1656 s on commit 7329ffa and 1531 s on commit c627831 on the way.
+`.ci/run` on a clean clone of commit 5fa492b with an empty HOME took 1733 s on 8 cores, as it prints. The whole
+circuit's configuration runs on all eight and ends last, at about 1730 s: its specification rows take 1579 s and
+its three planted faults 97 s. The 6-bit configuration, on two jobs beside it, ended at about 1655 s, its rows
+taking 1598 s, and the drawn blocks' configurations, one after another on two more, at about 495 s, the
+assembled cores' DRC and match among them. The clean clone of commit 1e82c2d, before the cells moved to the RF
+MIM and the assembled cores were checked, took 1507 s, with 1482 s for the whole circuit's rows and faults. The RF
+MIMs, six in the 5-bit core and ten in the 6-bit one, add five inner nodes and three inductors each; what they
+cost a run was not timed apart. Before the cuts of that landing `.ci/run` took 2090 s on commit 2d9ce1f, and 1656 s on commit 7329ffa and 1531 s on commit c627831 on the way.
 
 ## 16 dB bit
 

@@ -86,6 +86,10 @@ decides it: at 1.303 V Newton converged, and from the other nodes alone it did n
 node from a guess for each thick-oxide MOS corner (1.302, 1.345 and 1.260 V), and no trim of seeds 1 to 30 at
 tt, slow or fast falls back.
 
+**`make mismatch BITS=6` failed in a fresh clone.** The target depended on the Python packages alone, and with no
+drawn core the first `signoff sim` wrote no figures; earlier records ran it after a target that drew the core. It
+now depends on `make extract`.
+
 ## After the first landing
 
 **The generator started late when hot.** On the 10 us ramp RAIL entered its range at a VDDA of 2.62 to 2.66 V at 85
@@ -423,7 +427,10 @@ both sides. With each cell's MIM held at its typical value in turn at fast_rbcs_
 the refit, the 6-bit error goes from 1.115 dB to 0.876 dB for att_pi16, 1.030 for att_pi8, 1.057 for att_bt4 and
 no more than 0.02 dB for each of the others: the 16 dB cell carries most of what is left. Not built: a 16 dB
 cell with a narrower series switch and so smaller MIMs, which costs reference loss (9.17 dB of the 10 dB at slow,
-85 C today), and a second trim that reads a MIM time constant at 27 C.
+85 C today), and a second trim that reads a MIM time constant at 27 C. What the kept design gives up: the 6-bit
+core's error at fast, 85 C rose from 0.558 to 0.716 dB without mismatch, and its co-simulated step from state 63 to
+42 there from +0.340 to +0.467 dB against ±0.3 dB (`make cosim BITS=6`, commit 5fa492b), a row that CI runs at tt
+alone (+0.164 dB) and that was already missed at fast.
 
 ## Linearity
 
@@ -484,6 +491,15 @@ cannot take out), and all MIMs and inductors were refitted after (RF MIM). Each 
 and 0.30 dB (4 dB) more in its reference state at 32 GHz. `signoff sim signoff/verta6.toml linearity6 --corner
 slow` gives state 63 0.042 dB at 0 dBm, against 0.1019 dB before; the +5 dBm and +15 dBm stretch rows stay open
 (0.142 and 1.314 dB there).
+
+**The 6-bit linearity bench stopped at tt and fast after the refit.** In the CI run of commit 53294d9 the
+reference state moved by 0.0069 dB (tt) and 0.0083 dB (fast) between the two windows of its +15 dBm step,
+against 0.005 dB, so the bench gave no value. The fundamental there falls steadily by about 0.0065 dB every three
+periods from 0.1 to 0.8 ns after the ramp, and a wait of 0.6 ns in place of 0.3 ns moved the figure only to
+0.0067 dB: the off shunt gates, behind 10 kohm, charge over some 10 ns, more so with the 4 dB cell's wider shunt
+switch. That step serves only the stretch row, 0.5 to 0.7 dB past its limit, so the bench holds it to the 0.02 dB
+that the sweep allows beyond the 1 dB point, and `signoff sim signoff/verta6.toml linearity6` then runs at tt and
+fast (1.489 and 1.722 dB at +15 dBm).
 
 **The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
 dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at

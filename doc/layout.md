@@ -49,7 +49,8 @@ cap_rfcmim; its match takes the feed width from the schematic and sees the guard
 so tests/test_rf_mim_layout.py checks the feed as drawn and the ring's tie in metal. The planted fault `fault_layout` drops the via between the
 hold resistor and the RF input spine, and the match fails on every attenuator cell.
 
-Extracted wiring capacitance at the RF ports, from `signoff extract signoff/atten_core.toml`:
+Extracted wiring capacitance at the RF ports and each cell's area, from the extraction and match of
+`signoff run signoff/atten_core.toml` in the CI run of commit 5fa492b:
 
 | Cell | Area (um²) | INP (fF) | OUTP (fF) | INP to OUTP (fF) |
 |---|---|---|---|---|
