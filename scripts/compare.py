@@ -177,7 +177,8 @@ def write(results, lines, gates, fixed, nominal):
                      "rail.")
     rows += [sentence, ""]
     if misses:
-        rows += ["These misses are listed and open. At the slow and fast corners the errors follow mostly the MIM "
+        rows += ["No row of the specification compares the supplies, so these points are recorded here alone. At "
+                 "the slow and fast corners the errors follow mostly the MIM "
                  "capacitance of the cells' phase-compensation capacitors, which each corner moves together with "
                  "its transistors, wcs at slow and bcs at fast. A higher MIM capacitance asks for a higher Ron, and "
                  "the slow transistors on a fixed supply happen to give about that much (`doc/reference.md`). The "
