@@ -379,8 +379,11 @@ clone with an empty HOME and from the cells simulated on the kit's RF MIM model.
        6-bit splits give at most 0.701 dB without mismatch (fast_rbcs_cwcs, -45 C) and 0.656 dB with it, and
        the 5-bit splits meet the 0.5 dB and 3 deg stretch rows with mismatch. The MIM's plus and minus 10 %
        now bound the 6-bit core from both sides: fast, 85 C (MIM low) gives 0.752 dB with mismatch (all in
-       the CI run of commit 5fa492b).
-     - ``split_atten_error`` and ``split_atten_error_mismatch`` of both configurations; doc/mismatch6.md.
+       the CI run of commit 5fa492b). The 100-sample record gives 0.828 dB at worst there, past the 0.8 dB of
+       the specification at a point whose CI row holds two samples, and 0.730 dB with 4.45 deg at worst at
+       tt_rbcs_cwcs (0.900 dB and 5.09 deg before); the fast miss is listed open (mismatch_6bit_fast).
+     - ``split_atten_error`` and ``split_atten_error_mismatch`` of both configurations; doc/mismatch6.md;
+       ``mismatch_6bit_fast`` in signoff/pending.
    * - R34
      - ``.ci/run`` took 2126 s on a clean clone, over the 30 minutes that CI aims at.
      - medium

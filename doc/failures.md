@@ -84,7 +84,8 @@ the refitted 1 and 4 dB cells, sample 9 at tt needed gmin stepping at all five o
 cells before them. Nodesets of the gmin solution on groups of nodes showed that the op-amp's tail node alone
 decides it: at 1.303 V Newton converged, and from the other nodes alone it did not. The bench now starts that
 node from a guess for each thick-oxide MOS corner (1.302, 1.345 and 1.260 V), and no trim of seeds 1 to 30 at
-tt, slow or fast falls back.
+tt, slow or fast falls back. One die of the 400 of `make mismatch BITS=6` on commit 669ce0d still does
+(tt_rbcs_cwcs, 27 C, sample 28, all five trim operating points); it is listed open (trim_start_dies).
 
 **`make mismatch BITS=6` failed in a fresh clone.** The target depended on the Python packages alone, and with no
 drawn core the first `signoff sim` wrote no figures; earlier records ran it after a target that drew the core. It
@@ -500,6 +501,9 @@ periods from 0.1 to 0.8 ns after the ramp, and a wait of 0.6 ns in place of 0.3 
 switch. That step serves only the stretch row, 0.5 to 0.7 dB past its limit, so the bench holds it to the 0.02 dB
 that the sweep allows beyond the 1 dB point, and `signoff sim signoff/verta6.toml linearity6` then runs at tt and
 fast (1.489 and 1.722 dB at +15 dBm).
+The sweeps of `make linearity` and `make linearity BITS=6` on commit 5fa492b stopped the same way at their top
+steps, at 1 of 11 corners (20 dBm) and 7 of 9 (18 dBm), by 0.0203 to 0.0228 dB against 0.02 dB; they are
+listed open (linearity_sweeps).
 
 **The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
 dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at

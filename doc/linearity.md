@@ -16,34 +16,32 @@ ohm makes V^2/(400 ohm) available, and the available input power is that of the 
 two sides'. The gain is the differential output amplitude over V, which is the transducer gain into the 100 ohm
 differential load and equals |Sdd21| at small signal.
 
-The transient steps the available power from -10 to +20 dBm in 2 dB steps, and to +14 dBm in state 31, which above
-that creeps by tenths of a dB over several ns after each step. Each step ramps in 0.1 ns along a smoothstep, waits
-0.1 ns, 0.15 ns above -5 dBm, 0.3 ns above +5 dBm, 0.8 ns above +10 dBm, and then takes two windows of 3 carrier
-periods: the fundamental of the later one, from a DFT on a cubic-spline resampling (`verta/linearity.py`), is the
-step's output, and the run fails if the earlier one differs from it by more than 0.005 dB, or 0.02 dB above +14
-dBm. The first step is the small-signal reference; it lies within 0.048 dB of |Sdd21| from the sweep at every
-corner. The transient uses trapezoidal integration at reltol 3e-4 and KLU, as the switching bench does; at tt the
-changes at +10 dBm moved by less than 0.015 dB at reltol 1e-4.
+The transient steps the available power from -10 to +20 dBm in 2 dB steps, and to +14 dBm in state 31, since state
+31 above that creeps by tenths of a dB over several ns after each step. Each step ramps in 0.1 ns along a
+smoothstep, waits 0.1 ns, 0.15 ns above -5 dBm, 0.3 ns above +5 dBm, 0.8 ns above +10 dBm, and then takes two
+windows of 3 carrier periods: the fundamental of the later one, from a DFT on a cubic-spline resampling
+(`verta/linearity.py`), is the step's output, and the run fails if the earlier one differs from it by more than
+0.005 dB, or 0.02 dB above +14 dBm. The first step is the small-signal reference; it lies within 0.019 dB of
+|Sdd21| from the sweep at every corner. The transient uses trapezoidal integration at reltol 3e-4 and KLU, as the
+switching bench does; at tt the changes at +10 dBm moved by less than 0.015 dB at reltol 1e-4.
 
 ## Results
 
 | Corner | VDDA (V) | VDDD (V) | Temperature (C) | Reference gain (dB) | State 31 (dB) | Input P1dB (dBm) | State 31 within 0.1 dB to (dBm) | Rail shift (mV) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.20 | 27 | -5.18 | 15.59 | +14.5 | +3.5 | 19.1 | 277 |
-| slow | 3.0 | 1.08 | -45 | -5.21 | 15.53 | +15.5 | +1.6 | 12.7 | 273 |
-| fast | 3.6 | 1.32 | 85 | -5.25 | 15.36 | +13.3 | +4.5 | 28.1 | 279 |
-| fast_hbt_slow | 3.6 | 1.32 | 85 | -5.24 | 15.39 | +13.3 | +4.5 | 28.2 | 296 |
-| slow_passives_fast | 3.6 | 1.32 | 27 | -5.22 | 15.46 | +14.9 | +2.6 | 21.2 | 342 |
-| tt_rbcs_cwcs | 3.3 | 1.20 | 27 | -5.05 | 16.02 | +14.4 | +3.2 | 18.9 | 323 |
-| tt_rwcs_cbcs | 3.3 | 1.20 | 27 | -5.33 | 15.17 | +14.6 | +3.8 | 19.4 | 322 |
-| slow_rbcs_cwcs | 3.0 | 1.08 | 27 | -5.12 | 15.95 | +14.8 | +1.8 | 17.7 | 306 |
-| slow_rwcs_cbcs | 3.0 | 1.08 | 27 | -5.41 | 15.09 | +14.9 | +2.4 | 18.1 | 294 |
-| fast_rbcs_cwcs | 3.6 | 1.32 | 27 | -4.98 | 16.12 | +13.9 | +4.3 | 20.9 | 298 |
-| fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -5.23 | 15.29 | +14.1 | +4.7 | 21.5 | 462 |
+| tt | 3.3 | 1.20 | 27 | -5.51 | 15.68 | +14.2 | +6.6 | 20.7 | 525 |
+| slow | 3.0 | 1.08 | -45 | -5.58 | 15.84 | +15.0 | +5.6 | 13.6 | 526 |
+| fast | 3.6 | 1.32 | 85 | -5.59 | 15.25 | +13.3 | +6.5 | 30.5 | 570 |
+| fast_hbt_slow | 3.6 | 1.32 | 85 | -5.57 | 15.27 | +13.3 | +6.6 | 30.6 | 578 |
+| slow_passives_fast | 3.6 | 1.32 | 27 | -5.48 | 15.37 | +14.6 | +6.5 | 22.7 | 530 |
+| tt_rbcs_cwcs | 3.3 | 1.20 | 27 | -5.35 | 15.95 | +14.2 | +6.6 | 20.4 | 553 |
+| tt_rwcs_cbcs | 3.3 | 1.20 | 27 | failed: state 0, 20 dBm: the output moves by 0.0211 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| slow_rbcs_cwcs | 3.0 | 1.08 | 27 | -5.39 | 15.91 | +14.5 | +6.1 | 18.7 | 508 |
+| slow_rwcs_cbcs | 3.0 | 1.08 | 27 | -5.74 | 15.35 | +14.5 | +6.0 | 19.2 | 496 |
+| fast_rbcs_cwcs | 3.6 | 1.32 | 27 | -5.31 | 16.01 | +13.8 | +6.9 | 22.8 | 512 |
+| fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -5.63 | 15.46 | +13.9 | +7.1 | 23.6 | 448 |
 
-The lowest input P1dB is +13.3 dBm, at fast_hbt_slow. The lowest input at which state 31 leaves 0.1 dB is +1.6 dBm,
-at slow. fast_rwcs_cbcs ran with `klu method=trap reltol=1e-4`, since its transient with the bench's `klu
-method=trap reltol=3e-4` stopped on a time step too small.
+The lowest input P1dB is +13.3 dBm, at fast. The lowest input at which state 31 leaves 0.1 dB is +5.6 dBm, at slow.
 
 ![Output power against available input power](linearity.png)
 
@@ -56,16 +54,16 @@ tones and 15 dB apart, near the solver's floor, so the two levels start at 0 dBm
 
 | State | Each tone (dBm) | Larger product below the smaller tone (dB) | IIP3, each tone (dBm) |
 |---|---|---|---|
-| 0 | 0 | 51.8 | +25.9 |
-| 0 | +4 | 39.3 | +23.7 |
-| 31 | 0 | 47.9 | +23.9 |
-| 31 | +4 | 44.4 | +26.2 |
+| 0 | 0 | 52.1 | +26.1 |
+| 0 | +4 | 41.4 | +24.7 |
+| 31 | 0 | 49.8 | +24.9 |
+| 31 | +4 | 57.7 | +32.8 |
 
 ## Run
 
-Made by `python3 scripts/linearity.py` (`make linearity`) outside signoff, on commit b7972ce and commit 316850f
-(fast_rwcs_cbcs on commit 316850f), at the corners of signoff/verta.toml. Every figure comes from the transistors:
-the attenuator cells and the generator's npn13G2 array, input pair and mirror from their extraction (`make
-extract`), and the rest of the generator, the replica and the inductors from their schematics, with the kit's
-corner models and no mismatch. `signoff sim signoff/verta.toml linearity --corner CORNER` runs the bench of the
-rows, which steps through -10, 0, +5, +10, +15 dBm, state 31 to +5 dBm.
+Made by `python3 scripts/linearity.py` (`make linearity`) outside signoff, on commit 5fa492b, at the corners of
+signoff/verta.toml. Every figure comes from the transistors: the attenuator cells, the generator's npn13G2 array,
+input pair and mirror, and the replica from their extraction (`make extract`), and the rest of the generator and
+the inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim signoff/verta.toml
+linearity --corner CORNER` runs the bench of the rows, which steps through -10, 0, +5, +10, +15 dBm, state 31 to +5
+dBm.

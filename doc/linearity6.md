@@ -21,7 +21,7 @@ The transient steps the available power from -10 to +18 dBm in 2 dB steps, and t
 smoothstep, waits 0.1 ns, 0.15 ns above -5 dBm, 0.3 ns above +5 dBm, 0.8 ns above +10 dBm, and then takes two
 windows of 3 carrier periods: the fundamental of the later one, from a DFT on a cubic-spline resampling
 (`verta/linearity.py`), is the step's output, and the run fails if the earlier one differs from it by more than
-0.005 dB, or 0.02 dB above +14 dBm. The first step is the small-signal reference; it lies within 0.058 dB of
+0.005 dB, or 0.02 dB above +14 dBm. The first step is the small-signal reference; it lies within 0.033 dB of
 |Sdd21| from the sweep at every corner. The transient uses trapezoidal integration at reltol 3e-4 and KLU, as the
 switching bench does; at tt the changes at +10 dBm moved by less than 0.015 dB at reltol 1e-4.
 
@@ -29,19 +29,18 @@ switching bench does; at tt the changes at +10 dBm moved by less than 0.015 dB a
 
 | Corner | VDDA (V) | VDDD (V) | Temperature (C) | Reference gain (dB) | State 63 (dB) | Input P1dB (dBm) | State 63 within 0.1 dB to (dBm) | Rail shift (mV) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.20 | 27 | -7.66 | 31.64 | +13.2 | +1.5 | 11.9 | 406 |
-| slow | 3.0 | 1.08 | -45 | -7.83 | 31.72 | +14.0 | +0.1 | 7.3 | 425 |
-| fast | 3.6 | 1.32 | 85 | -7.70 | 30.98 | +12.4 | +3.5 | 18.0 | 644 |
-| tt_rbcs_cwcs | 3.3 | 1.20 | 27 | -7.43 | 32.29 | +13.1 | +1.1 | 11.8 | 424 |
-| tt_rwcs_cbcs | 3.3 | 1.20 | 27 | -7.90 | 30.97 | +13.3 | +2.7 | 11.8 | 619 |
-| slow_rbcs_cwcs | 3.0 | 1.08 | 27 | -7.53 | 32.17 | +13.1 | +0.0 | 11.4 | 412 |
-| slow_rwcs_cbcs | 3.0 | 1.08 | 27 | -8.03 | 30.84 | +13.0 | +0.9 | 11.5 | 381 |
-| fast_rbcs_cwcs | 3.6 | 1.32 | 27 | -7.32 | 32.46 | +13.0 | +2.1 | 12.7 | 361 |
-| fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -7.76 | 31.21 | +13.1 | +3.0 | 13.0 | 389 |
+| tt | 3.3 | 1.20 | 27 | failed: state 0, 18 dBm: the output moves by 0.0227 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| slow | 3.0 | 1.08 | -45 | failed: state 0, 18 dBm: the output moves by 0.0203 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| fast | 3.6 | 1.32 | 85 | failed: state 0, 18 dBm: the output moves by 0.0207 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| tt_rbcs_cwcs | 3.3 | 1.20 | 27 | failed: state 0, 18 dBm: the output moves by 0.0226 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| tt_rwcs_cbcs | 3.3 | 1.20 | 27 | failed: state 0, 18 dBm: the output moves by 0.0228 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| slow_rbcs_cwcs | 3.0 | 1.08 | 27 | failed: state 0, 18 dBm: the output moves by 0.0223 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| slow_rwcs_cbcs | 3.0 | 1.08 | 27 | failed: state 0, 18 dBm: the output moves by 0.0216 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
+| fast_rbcs_cwcs | 3.6 | 1.32 | 27 | -8.15 | 32.24 | +13.7 | +5.8 | 12.0 | 544 |
+| fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -8.67 | 31.31 | +13.8 | +6.1 | 12.1 | 536 |
 
-The lowest input P1dB is +12.4 dBm, at fast. The lowest input at which state 63 leaves 0.1 dB is +0.0 dBm, at
-slow_rbcs_cwcs. fast and tt_rwcs_cbcs ran again with `klu method=trap reltol=1e-4` in place of the bench's `klu
-method=trap reltol=3e-4` (`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.
+The lowest input P1dB is +13.7 dBm, at fast_rbcs_cwcs. The lowest input at which state 63 leaves 0.1 dB is +5.8
+dBm, at fast_rbcs_cwcs.
 
 ![Output power against available input power](linearity6.png)
 
@@ -54,14 +53,14 @@ tones and 15 dB apart, near the solver's floor, so the two levels start at 0 dBm
 
 | State | Each tone (dBm) | Larger product below the smaller tone (dB) | IIP3, each tone (dBm) |
 |---|---|---|---|
-| 0 | 0 | 47.9 | +24.0 |
-| 0 | +4 | 37.6 | +22.8 |
-| 63 | 0 | 38.8 | +19.4 |
-| 63 | +4 | 43.6 | +25.8 |
+| 0 | 0 | 49.6 | +24.8 |
+| 0 | +4 | 39.9 | +24.0 |
+| 63 | 0 | 42.5 | +21.3 |
+| 63 | +4 | 52.1 | +30.1 |
 
 ## Run
 
-Made by `python3 scripts/linearity.py --bits 6` (`make linearity BITS=6`) outside signoff, on commit 4980dd9, at
+Made by `python3 scripts/linearity.py --bits 6` (`make linearity BITS=6`) outside signoff, on commit 5fa492b, at
 the corners of signoff/verta6.toml. Every figure comes from the transistors: the attenuator cells, the generator's
 npn13G2 array, input pair and mirror, and the replica from their extraction (`make extract`), and the rest of the
 generator and the inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim
