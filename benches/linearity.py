@@ -30,8 +30,9 @@ WAITS_S = ((-math.inf, 0.1e-9), (-5, 0.15e-9), (5, 0.3e-9))
 WINDOW_PERIODS = 3
 # The 6-bit reference state, past its 1 dB point at +15 dBm, creeps by 0.007 to 0.008 dB a window as its off shunt
 # gates charge over some 10 ns (0.0069 dB after 0.3 ns, 0.0067 dB after 0.6 ns at tt), so that step, which serves
-# only the stretch row, is held to the sweep's 0.02 dB for a step beyond the 1 dB point.
-SETTLE_DB = ((-math.inf, 0.005), (10, 0.02))
+# only the stretch row, is held to the 0.02 dB that the sweep allows past +14 dBm. The sweep's steps up to +14 dBm
+# keep 0.005 dB.
+SETTLE_DB = ((-math.inf, 0.005), (14, 0.02))
 
 # the switching bench's solver settings; tstep, which ngspice takes as the largest step, is an eighth of a period
 TRAN_OPTIONS = switching.TRAN_OPTIONS

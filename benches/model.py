@@ -102,7 +102,7 @@ def block_deck(point, sections, rail):
     for kind, names in (("resistor", resistors), ("mim", mims)):
         for index, name in enumerate(names):
             probe = f"{kind}{index}"
-            bulk = " 0" if kind == "resistor" or name.startswith("cap_rfcmim") else ""
+            bulk = " 0" if kind == "resistor" or name.split()[0] == model.RF_CAPACITOR else ""
             lines += ["", f"* {name}", f"x{probe} {probe}_d {probe}_s{bulk} {name}",
                       f"v{probe}_d {probe}_d 0 dc 0 ac 1", f"v{probe}_s {probe}_s 0 dc 0 ac 0"]
             probes[probe] = ("d", "s")

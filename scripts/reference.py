@@ -99,9 +99,11 @@ def write(results, references):
         "|---|---|---|---|---|",
         f"| typical | {results['typical']['rms_db']:.3f} | | | |",
     ]
-    for _, name, _ in MOVES:
+    changes = {}
+    for key, name, _ in MOVES:
         shift = np.array(results[name]["errors"]) - base
         change, left = best_ron(shift, per_ron)
+        changes[key] = change
         rows.append(f"| {name} | {results[name]['rms_db']:.3f} | {np.sqrt(np.mean(shift ** 2)):.3f} | "
                     f"{100 * change:+.1f} | {left:.3f} |")
     rows += [
@@ -116,8 +118,7 @@ def write(results, references):
         rows.append(f"| {res} | {references[res]:.2f} | {100 * (references[res] / references['typ'] - 1):+.1f} |")
     # the reference at the high corner against the Ron change that the rppd sheet's high corner asks
     moved = 100 * (references["wcs"] / references["typ"] - 1)
-    sheet = next(name for key, name, _ in MOVES if key == "rppd")
-    asked = 100 * best_ron(np.array(results[sheet]["errors"]) - base, per_ron)[0]
+    asked = 100 * changes["rppd"]
     compared = "further than" if moved > asked else "less far than"
     rows += [
         "",

@@ -17,7 +17,8 @@ Q_FREQUENCY = 28.5e9
 SWITCH = "sg13_lv_nmos"
 RESISTORS = ("rppd", "rsil")
 # the kit's MIM, and its RF MIM with the substrate pin last
-CAPACITORS = ("cap_cmim", "cap_rfcmim")
+RF_CAPACITOR = "cap_rfcmim"
+CAPACITORS = ("cap_cmim", RF_CAPACITOR)
 INDUCTOR = "ind_q15"
 DRIVER = "att_drv"
 # cell ports in order: the two halves in and out, the series and shunt gate feeds, ground
@@ -105,7 +106,7 @@ def geometry(model, options, line):
         raise ModelError(f"a size is not positive in {line!r}")
     if model == "cap_cmim":
         return f"{model} w={width:.6g}u l={length:.6g}u"
-    if model == "cap_rfcmim":
+    if model == RF_CAPACITOR:
         return f"{model} w={width:.6g}u l={length:.6g}u wfeed={option(options, 'wfeed', line) * 1e6:.6g}u"
     return f"{model} w={width:.6g}u l={length:.6g}u b={option(options, 'b', line, 0.0):g}"
 
@@ -171,7 +172,7 @@ def cell(name, ports, body):
                     raise ModelError(f"{name}: a kit resistor needs two nodes and ground in {line!r}")
                 result.resistors.append((label, geometry(model, options, line), nodes[0], nodes[1]))
             elif model in CAPACITORS:
-                if model == "cap_rfcmim":
+                if model == RF_CAPACITOR:
                     if len(nodes) != 3 or nodes[2] not in ground:
                         raise ModelError(f"{name}: an RF MIM needs two nodes and ground in {line!r}")
                     nodes = nodes[:2]
