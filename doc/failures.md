@@ -86,6 +86,9 @@ decides it: at 1.303 V Newton converged, and from the other nodes alone it did n
 node from a guess for each thick-oxide MOS corner (1.302, 1.345 and 1.260 V), and no trim of seeds 1 to 30 at
 tt, slow or fast falls back. One die of the 400 of `make mismatch BITS=6` on commit 669ce0d still does
 (tt_rbcs_cwcs, 27 C, sample 28, all five trim operating points); it is listed open (trim_start_dies).
+The unpowered state, which needed gmin stepping on one slow, 85 C die in the CI run of commit 9537b74, needed it
+in none of the 173 attenuator runs of the CI run of commit 5fa492b; the cells' netlists changed, so the
+samples are other dies, and its start is unchanged.
 
 **`make mismatch BITS=6` failed in a fresh clone.** The target depended on the Python packages alone, and with no
 drawn core the first `signoff sim` wrote no figures; earlier records ran it after a target that drew the core. It
