@@ -18,9 +18,10 @@ OUTPUTS = {
     5: (ROOT / "build" / "linearity", ROOT / "doc" / "linearity.md", ROOT / "doc" / "linearity.png"),
     6: (ROOT / "build" / "linearity6", ROOT / "doc" / "linearity6.md", ROOT / "doc" / "linearity6.png"),
 }
-# The 6-bit reference state, about 5 dB past its 1 dB point at +20 dBm, still moves by 0.02 to 0.033 dB a window
-# there after 0.8 ns, so its sweep ends at +18 dBm.
-SWEEP_DBM = {5: tuple(range(-10, 21, 2)), 6: tuple(range(-10, 19, 2))}
+# The reference state, some 4 dB past its 1 dB point, still moves by 0.02 dB a window after 0.8 ns while its off
+# shunt gates charge over some 10 ns, so each sweep ends one or two steps past the highest 1 dB point seen (+15.0
+# dBm at 5 bits, below +15 dBm at 6).
+SWEEP_DBM = {5: tuple(range(-10, 19, 2)), 6: tuple(range(-10, 17, 2))}
 # Above +14 dBm state 31 creeps by tenths of a dB over several ns after each step, where the reference state has
 # long passed its 1 dB point, so the end state stops there. Above +10 dBm each step waits longer than the rows'
 # bench does.
