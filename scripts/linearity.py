@@ -40,6 +40,8 @@ TWO_TONE_WINDOW_S = 5e-9
 TWO_TONE_DBM = (0, 4)
 TWO_TONE_CORNER = "tt"
 WIDTH = 115
+# the bench's own solver settings, which --tran replaces in the runs that it names
+BENCH_TRAN = bench.TRAN_OPTIONS
 
 
 @dataclass
@@ -208,10 +210,10 @@ def worst_text(sweeps, end, top):
         lines.append(f"The lowest {name} is {value:+.1f} dBm, at {reached[index][0]}{where}.")
     others = {}
     for found in done:
-        if found.tran != bench.TRAN_OPTIONS:
+        if found.tran != BENCH_TRAN:
             others.setdefault(found.tran, []).append(found.corner)
     for tran, names in others.items():
-        lines.append(f"{' and '.join(names)} ran again with `{tran}` in place of the bench's `{bench.TRAN_OPTIONS}` "
+        lines.append(f"{' and '.join(names)} ran again with `{tran}` in place of the bench's `{BENCH_TRAN}` "
                      "(`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.")
     return " ".join(lines)
 
