@@ -48,6 +48,10 @@ HV_CORNER = re.compile(r"^\.lib \S*cornerMOShv\.lib mos_([a-z]+)", re.M)
 # The level shifters' latch outputs both start at VDDA, so that the pull-down that each trim pin turns on settles its
 # latch. From 0 V Newton fell back to gmin stepping at the eight codes with TRIM1 low on one fast die.
 LATCH_GUESSES = tuple((f"xtop.xgen.xdac.{side}{bit}", TRIM_VDD) for bit in range(TRIM_BITS) for side in "hs")
+# Every switch is off at that start, so each code unit's drain starts at VDDA too, where an off unit's own channel
+# holds it. From 0 V Newton took up to 150 iterations at a trim code, and on one typical die with mismatch ended in NaN
+# at every code that the search tried; from VDDA it takes 20 to 35.
+DRAIN_GUESSES = tuple((f"xtop.xgen.xdac.d{bit}", TRIM_VDD) for bit in range(TRIM_BITS))
 # the generator, whose nodes start every operating point away from the trim
 # The replica's nodes are left out: its reference nodes join only kit resistors, and KLU, which the transient
 # benches use, finds no matrix element there for a nodeset.
@@ -183,7 +187,8 @@ def trim_guesses(header):
     found = HV_CORNER.findall(Path(header).read_text())
     if len(set(found)) > 1 or (found and found[0] not in MIRROR_GUESSES):
         raise BenchError(f"the header's thick-oxide MOS corner {', '.join(sorted(set(found)))} has no starting guesses")
-    return TRIM_GUESSES + LATCH_GUESSES + tuple(zip(MIRROR_NODES, MIRROR_GUESSES[found[0] if found else "tt"]))
+    mirror = MIRROR_GUESSES[found[0] if found else "tt"]
+    return TRIM_GUESSES + LATCH_GUESSES + DRAIN_GUESSES + tuple(zip(MIRROR_NODES, mirror))
 
 
 def nodeset_lines(names, guesses):

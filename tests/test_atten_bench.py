@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches import atten
-from verta import kit
+from verta import kit, nodes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -259,6 +259,24 @@ def test_every_latch_output_starts_at_the_trim_supply(tmp_path):
     guesses = dict(atten.trim_guesses(header))
     latches = [f"xtop.xgen.xdac.{side}{bit}" for bit in range(atten.TRIM_BITS) for side in "hs"]
     assert [guesses[node] for node in latches] == [atten.TRIM_VDD] * 2 * atten.TRIM_BITS
+
+
+def test_every_code_unit_drain_starts_at_the_trim_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    guesses = dict(atten.trim_guesses(header))
+    drains = [f"xtop.xgen.xdac.d{bit}" for bit in range(atten.TRIM_BITS)]
+    assert [guesses[node] for node in drains] == [atten.TRIM_VDD] * atten.TRIM_BITS
+
+
+def test_every_guessed_node_is_in_the_generator(tmp_path):
+    # ngspice passes over a nodeset on a node that does not exist, so a renamed node would lose its guess unseen
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    cells = ("gen_mirror", "gen_lvlshift", "gen_follower", "gen_startup", "gen_npn", "gen_pair")
+    texts = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in (*atten.GENERATOR_PARENTS, *cells)]
+    names = {atten.RAIL_NODE, *nodes.internal_nodes(nodes.subcircuits(*texts), "rail_gen", "xtop.xgen")}
+    assert {node for node, _ in atten.trim_guesses(header)} <= names
 
 
 @pytest.mark.parametrize("lines", [["mos_sf"], ["mos_ss", "mos_ff"], ["mos_ff", "mos_ss"]])

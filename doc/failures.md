@@ -84,8 +84,14 @@ the refitted 1 and 4 dB cells, sample 9 at tt needed gmin stepping at all five o
 cells before them. Nodesets of the gmin solution on groups of nodes showed that the op-amp's tail node alone
 decides it: at 1.303 V Newton converged, and from the other nodes alone it did not. The bench now starts that
 node from a guess for each thick-oxide MOS corner (1.302, 1.345 and 1.260 V), and no trim of seeds 1 to 30 at
-tt, slow or fast falls back. One die of the 400 of `make mismatch BITS=6` on commit 669ce0d still does
-(tt_rbcs_cwcs, 27 C, sample 28, all five trim operating points); it is listed open (trim_start_dies).
+tt, slow or fast falls back. One die of the 400 of `make mismatch BITS=6` on commit 669ce0d still did
+(tt_rbcs_cwcs, 27 C, sample 28, all five trim operating points). Its op-amp and core nodes lay within a few mV of
+their guesses; the four code units' drains, unguessed, started at 0 V while the latch guesses hold every unit off,
+so Newton had to move them by up to 3.3 V, took 56 to 154 iterations on the dies that converged and ended in NaN
+on that one. The drains now start at VDDA, where an off unit's own channel holds them: that die needs no fallback
+with its figures unchanged (0.548 dB, 3.765 deg, code 9, 39 s of CPU against 145 s), samples 0 to 28 at
+tt_rbcs_cwcs and 0 to 2 at tt, slow and fast at -45, 27 and 85 C give the same figures as before, and the trim
+search alone falls back on none of 167 dies over seven corners (`signoff sim signoff/verta6.toml atten6`).
 The unpowered state, which needed gmin stepping on one slow, 85 C die in the CI run of commit 9537b74, needed it
 in none of the 173 attenuator runs of the CI run of commit 5fa492b; the cells' netlists changed, so the
 samples are other dies, and its start is unchanged.
