@@ -511,8 +511,11 @@ switch. That step serves only the stretch row, 0.5 to 0.7 dB past its limit, so 
 that the sweep allows beyond the 1 dB point, and `signoff sim signoff/verta6.toml linearity6` then runs at tt and
 fast (1.489 and 1.722 dB at +15 dBm).
 The sweeps of `make linearity` and `make linearity BITS=6` on commit 5fa492b stopped the same way at their top
-steps, at 1 of 11 corners (20 dBm) and 7 of 9 (18 dBm), by 0.0203 to 0.0228 dB against 0.02 dB; they are
-listed open (linearity_sweeps).
+steps, at 1 of 11 corners (20 dBm) and 7 of 9 (18 dBm), by 0.0203 to 0.0228 dB against 0.02 dB. Waiting longer
+there would not serve, as the gates charge over some 10 ns, so the sweeps now end one or two steps past the
+highest 1 dB point seen, at +18 dBm (5 bits) and +16 dBm (6 bits). On commit 5d6646b every 5-bit corner ran; at
+6 bits tt_rbcs_cwcs moved by 0.0052 dB at +14 dBm, just past its 1 dB point, against the 0.005 dB that the sweep
+holds up to that step, and at reltol 1e-4, as below, it settled and gave its figures (+13.7 dBm, in 699 s of CPU). Both records now give every corner's figures.
 
 **The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
 dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at

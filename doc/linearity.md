@@ -16,7 +16,7 @@ ohm makes V^2/(400 ohm) available, and the available input power is that of the 
 two sides'. The gain is the differential output amplitude over V, which is the transducer gain into the 100 ohm
 differential load and equals |Sdd21| at small signal.
 
-The transient steps the available power from -10 to +20 dBm in 2 dB steps, and to +14 dBm in state 31, since state
+The transient steps the available power from -10 to +18 dBm in 2 dB steps, and to +14 dBm in state 31, since state
 31 above that creeps by tenths of a dB over several ns after each step. Each step ramps in 0.1 ns along a
 smoothstep, waits 0.1 ns, 0.15 ns above -5 dBm, 0.3 ns above +5 dBm, 0.8 ns above +10 dBm, and then takes two
 windows of 3 carrier periods: the fundamental of the later one, from a DFT on a cubic-spline resampling
@@ -29,17 +29,17 @@ switching bench does; at tt the changes at +10 dBm moved by less than 0.015 dB a
 
 | Corner | VDDA (V) | VDDD (V) | Temperature (C) | Reference gain (dB) | State 31 (dB) | Input P1dB (dBm) | State 31 within 0.1 dB to (dBm) | Rail shift (mV) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.20 | 27 | -5.51 | 15.68 | +14.2 | +6.6 | 20.7 | 525 |
-| slow | 3.0 | 1.08 | -45 | -5.58 | 15.84 | +15.0 | +5.6 | 13.6 | 526 |
-| fast | 3.6 | 1.32 | 85 | -5.59 | 15.25 | +13.3 | +6.5 | 30.5 | 570 |
-| fast_hbt_slow | 3.6 | 1.32 | 85 | -5.57 | 15.27 | +13.3 | +6.6 | 30.6 | 578 |
-| slow_passives_fast | 3.6 | 1.32 | 27 | -5.48 | 15.37 | +14.6 | +6.5 | 22.7 | 530 |
-| tt_rbcs_cwcs | 3.3 | 1.20 | 27 | -5.35 | 15.95 | +14.2 | +6.6 | 20.4 | 553 |
-| tt_rwcs_cbcs | 3.3 | 1.20 | 27 | failed: state 0, 20 dBm: the output moves by 0.0211 dB between two windows of one step, more than 0.02 dB, so it has not settled | | | | | |
-| slow_rbcs_cwcs | 3.0 | 1.08 | 27 | -5.39 | 15.91 | +14.5 | +6.1 | 18.7 | 508 |
-| slow_rwcs_cbcs | 3.0 | 1.08 | 27 | -5.74 | 15.35 | +14.5 | +6.0 | 19.2 | 496 |
-| fast_rbcs_cwcs | 3.6 | 1.32 | 27 | -5.31 | 16.01 | +13.8 | +6.9 | 22.8 | 512 |
-| fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -5.63 | 15.46 | +13.9 | +7.1 | 23.6 | 448 |
+| tt | 3.3 | 1.20 | 27 | -5.51 | 15.68 | +14.2 | +6.6 | 10.9 | 359 |
+| slow | 3.0 | 1.08 | -45 | -5.58 | 15.84 | +15.0 | +5.6 | 6.3 | 362 |
+| fast | 3.6 | 1.32 | 85 | -5.59 | 15.25 | +13.3 | +6.5 | 17.4 | 417 |
+| fast_hbt_slow | 3.6 | 1.32 | 85 | -5.57 | 15.27 | +13.3 | +6.6 | 17.5 | 439 |
+| slow_passives_fast | 3.6 | 1.32 | 27 | -5.48 | 15.37 | +14.6 | +6.5 | 11.8 | 425 |
+| tt_rbcs_cwcs | 3.3 | 1.20 | 27 | -5.35 | 15.95 | +14.2 | +6.6 | 10.9 | 401 |
+| tt_rwcs_cbcs | 3.3 | 1.20 | 27 | -5.69 | 15.39 | +14.2 | +6.7 | 11.0 | 461 |
+| slow_rbcs_cwcs | 3.0 | 1.08 | 27 | -5.39 | 15.91 | +14.5 | +6.1 | 9.7 | 465 |
+| slow_rwcs_cbcs | 3.0 | 1.08 | 27 | -5.74 | 15.35 | +14.5 | +6.0 | 9.8 | 400 |
+| fast_rbcs_cwcs | 3.6 | 1.32 | 27 | -5.31 | 16.01 | +13.8 | +6.9 | 12.4 | 403 |
+| fast_rwcs_cbcs | 3.6 | 1.32 | 27 | -5.63 | 15.46 | +13.9 | +7.1 | 12.7 | 391 |
 
 The lowest input P1dB is +13.3 dBm, at fast. The lowest input at which state 31 leaves 0.1 dB is +5.6 dBm, at slow.
 
@@ -61,7 +61,7 @@ tones and 15 dB apart, near the solver's floor, so the two levels start at 0 dBm
 
 ## Run
 
-Made by `python3 scripts/linearity.py` (`make linearity`) outside signoff, on commit 5fa492b, at the corners of
+Made by `python3 scripts/linearity.py` (`make linearity`) outside signoff, on commit 5d6646b, at the corners of
 signoff/verta.toml. Every figure comes from the transistors: the attenuator cells, the generator's npn13G2 array,
 input pair and mirror, and the replica from their extraction (`make extract`), and the rest of the generator and
 the inductors from their schematics, with the kit's corner models and no mismatch. `signoff sim signoff/verta.toml

@@ -31,9 +31,9 @@ between the two.
 
 | Corner | VDDA (V) | VDDD (V) | Temperature (C) | 31 to 0 (ns) | 0 to 31 (ns) | Rail dip (mV) | Step 31 to 0 (dB) | Back at 31 (dB) | Trim code | Rail before (V) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.20 | 27 | 79.4 | 39.1 | 127 | -15.615 | -0.008 | 8 | 0.950 | 400 |
-| slow | 3.0 | 1.08 | -45 | 88.9 | 48.9 | 109 | -15.564 | -0.007 | 11 | 0.951 | 406 |
-| fast | 3.6 | 1.32 | 85 | 65.6 | 31.1 | 148 | -15.382 | -0.006 | 5 | 0.953 | 432 |
+| tt | 3.3 | 1.20 | 27 | 97.3 | 21.1 | 127 | -15.679 | -0.005 | 8 | 0.950 | 445 |
+| slow | 3.0 | 1.08 | -45 | 106.7 | 32.3 | 109 | -15.856 | -0.005 | 11 | 0.951 | 450 |
+| fast | 3.6 | 1.32 | 85 | 82.2 | 14.2 | 148 | -15.255 | -0.005 | 5 | 0.953 | 476 |
 
 The switching time of a corner is the longer of its two steps. The rail dip is the larger of the two steps', from
 the rail before the edge to its lowest point. The step column is the settled attenuation of state 0 less that of
@@ -43,7 +43,7 @@ state 31, and the back-at-31 column compares state 31 at the end of the run with
 
 ## Run
 
-Made by `python3 scripts/switching.py` (`make switching`) outside signoff, on commit b68b4de. The attenuator cells,
+Made by `python3 scripts/switching.py` (`make switching`) outside signoff, on commit 5d6646b. The attenuator cells,
 the generator's npn13G2 array, input pair and mirror, and the replica come from their extraction (`make extract`),
 and the rest of the generator and the inductors from their schematics, with the kit's corner models and no
 mismatch. `signoff sim signoff/verta.toml switching --corner CORNER` runs the same bench under signoff.

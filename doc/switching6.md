@@ -25,9 +25,9 @@ end state or below the quieter one, over both carry steps.
 
 | Corner | VDDA (V) | VDDD (V) | Temperature (C) | 63 to 0 (ns) | 0 to 63 (ns) | 32 to 31 (ns) | 31 to 32 (ns) | Rail dip (mV) | Carry excursion (dB) | Step 63 to 0 (dB) | Step 32 to 31 (dB) | Back at 63 (dB) | Trim code | Rail before (V) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.20 | 27 | 128.4 | 99.7 | 30.8 | 57.5 | 136 | 8.25 | -31.660 | -0.527 | -0.017 | 8 | 0.950 | 1419 |
-| slow | 3.0 | 1.08 | -45 | 137.1 | 105.3 | 35.3 | 67.6 | 116 | 9.40 | -31.746 | -0.689 | -0.016 | 11 | 0.951 | 1409 |
-| fast | 3.6 | 1.32 | 85 | 112.3 | 88.0 | 25.9 | 48.9 | 158 | 6.23 | -31.013 | -0.380 | -0.014 | 5 | 0.953 | 1452 |
+| tt | 3.3 | 1.20 | 27 | 144.7 | 88.8 | 4.0 | 19.9 | 136 | 9.56 | -31.654 | -0.332 | -0.015 | 8 | 0.950 | 1686 |
+| slow | 3.0 | 1.08 | -45 | 152.1 | 99.1 | 7.9 | 24.1 | 116 | 10.21 | -32.088 | -0.341 | -0.014 | 11 | 0.951 | 1700 |
+| fast | 3.6 | 1.32 | 85 | 127.5 | 77.3 | 4.8 | 12.7 | 158 | 8.23 | -30.661 | -0.299 | -0.012 | 5 | 0.953 | 1785 |
 
 The switching time of a corner is the longest of its four steps, and the rail dip the largest of the four steps',
 from the rail before the edge to its lowest point. A step column is the settled attenuation of the later state less
@@ -38,7 +38,7 @@ before its first edge.
 
 ## Run
 
-Made by `python3 scripts/switching.py --bits 6` (`make switching BITS=6`) outside signoff, on commit 3e1e4ac. The
+Made by `python3 scripts/switching.py --bits 6` (`make switching BITS=6`) outside signoff, on commit 5d6646b. The
 attenuator cells, the generator's npn13G2 array, input pair and mirror, and the replica come from their extraction
 (`make extract`), and the rest of the generator and the inductors from their schematics, with the kit's corner
 models and no mismatch.
