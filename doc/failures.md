@@ -91,7 +91,7 @@ so Newton had to move them by up to 3.3 V, took 56 to 154 iterations on the dies
 on that one. The drains now start at VDDA, where an off unit's own channel holds them: that die needs no fallback
 with its figures unchanged (0.548 dB, 3.765 deg, code 9, 39 s of CPU against 145 s), samples 0 to 28 at
 tt_rbcs_cwcs and 0 to 2 at tt, slow and fast at -45, 27 and 85 C give the same figures as before, and the trim
-search alone falls back on none of 167 dies over seven corners (`signoff sim signoff/verta6.toml atten6`).
+search alone falls back on none of 167 dies over seven corners (`signoff sim signoff/verta6.toml atten6`). `make mismatch BITS=6` on commit 2722a15 gives op_fallbacks 0 on all 400 dies, with the same worst figures.
 The unpowered state, which needed gmin stepping on one slow, 85 C die in the CI run of commit 9537b74, needed it
 in none of the 173 attenuator runs of the CI run of commit 5fa492b; the cells' netlists changed, so the
 samples are other dies, and its start is unchanged.
