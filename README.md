@@ -20,7 +20,7 @@ so that their on-resistance stays flat, and one trim at 27 C sets the rail for t
 ## Results
 
 <!-- binding rows, written by make datasheet -->
-Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit 5fa492b (`.ci/run` on a clean clone, empty HOME, 8 cores, 29 min). The margin is positive where the row is met.
+Every binding row, worst over the corners, temperatures and mismatch samples that it names, from the CI run of commit cf06791 (`.ci/run` on a clean clone, empty HOME, 8 cores, 25 min). The margin is positive where the row is met.
 
 | Row | Limit | Worst | Margin | Simulated on |
 |---|---|---|---|---|

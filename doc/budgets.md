@@ -56,14 +56,19 @@ of commit 7329ffa, and the bursts of carrier take three quarters of the points. 
 50 ns, since its rows read only the settled levels, and takes about 130 s against 300 s, with each step within
 0.0003 dB of the earlier figure (`signoff sim signoff/verta.toml cosim --samples 0`).
 
-`.ci/run` on a clean clone of commit 5fa492b with an empty HOME took 1733 s on 8 cores, as it prints. The whole
-circuit's configuration runs on all eight and ends last, at about 1730 s: its specification rows take 1579 s and
-its three planted faults 97 s. The 6-bit configuration, on two jobs beside it, ended at about 1655 s, its rows
-taking 1598 s, and the drawn blocks' configurations, one after another on two more, at about 495 s, the
-assembled cores' DRC and match among them. The clean clone of commit 1e82c2d, before the cells moved to the RF
-MIM and the assembled cores were checked, took 1507 s, with 1482 s for the whole circuit's rows and faults. The RF
-MIMs, six in the 5-bit core and ten in the 6-bit one, add five inner nodes and three inductors each; what they
-cost a run was not timed apart. Before the cuts of that landing `.ci/run` took 2090 s on commit 2d9ce1f, and 1656 s on commit 7329ffa and 1531 s on commit c627831 on the way.
+`.ci/run` on a clean clone of commit cf06791 with an empty HOME took 1496 s on 8 cores, as it prints. The whole
+circuit's configuration runs on all eight, its specification rows taking 1370 s and its three planted faults 68 s;
+the 6-bit configuration, on two jobs beside it, takes 1376 s for its rows, and the drawn blocks' configurations,
+one after another on two more, about 620 s of checks, the assembled cores' DRC and match among them. On commit
+5fa492b the run took 1733 s, with 1579 s and 97 s for the whole circuit and 1598 s for the 6-bit rows. Between
+the two the benches differ in the trim's start, which now puts the code units' drains at VDDA (doc/failures.md,
+Benches) and cut the mean ngspice CPU of a 6-bit attenuator run from 48.8 to 43.9 s over 33 runs (`signoff sim
+signoff/verta6.toml atten6 --samples 2` at tt, slow and fast), and in the linearity bench's settling threshold,
+which the rows' steps do not reach. The clean clone of commit 1e82c2d, before the cells moved to the RF MIM and
+the assembled cores were checked, took 1507 s, with 1482 s for the whole circuit's rows and faults. The RF MIMs,
+six in the 5-bit core and ten in the 6-bit one, add five inner nodes and three inductors each; what they cost a
+run was not timed apart. Before the cuts of that landing `.ci/run` took 2090 s on commit 2d9ce1f, and 1656 s on
+commit 7329ffa and 1531 s on commit c627831 on the way.
 
 ## 16 dB bit
 
