@@ -130,7 +130,7 @@ def waveform(state):
     return f"linearity{state:02d}.data"
 
 
-def simulate(point, states, staircase, others=()):
+def simulate(point, states, staircase, others=(), tran=TRAN_OPTIONS):
     """One ngspice run: the trim, the point's start, then one transient a state through the staircase, for each
     state through the number of steps given; the amplitudes at the other frequencies are kept beside each step's
     fundamental."""
@@ -144,7 +144,7 @@ def simulate(point, states, staircase, others=()):
             atten.set_pins(session, "att", point.bits, state, point.vddd)
             sdd, _ = atten.sweep_state(session, point, record, state, f"state{state:02d}.data")
             result.sp_gains[state] = 20 * math.log10(abs(sdd[SP_INDEX, 1, 0]))
-        session.send(f"option {TRAN_OPTIONS}", "save v(rfout_p) v(rfout_n) v(rail)")
+        session.send(f"option {tran}", "save v(rfout_p) v(rfout_n) v(rail)")
         for state, count in states.items():
             atten.set_pins(session, "att", point.bits, state, point.vddd)
             atten.operating_point(session, record, f"tran {TRAN_STEP_S:.6g} {staircase.stop(count):.6g}")

@@ -495,7 +495,8 @@ def document(label, values, atten_runs, extras):
           f"| {figures['end_atten_change_0dbm_db']:.3f} dB | {figures['end_atten_change_5dbm_db']:.3f} dB |"
           for corner, figures in extras["linearity"].items()),
         "",
-        f"`make linearity` sweeps {SWEEP_DBM[atten.ATT_BITS][0]:+g} to {SWEEP_DBM[atten.ATT_BITS][-1]:+g} dBm at every corner of signoff/verta.toml without mismatch, with a "
+        f"`make linearity` sweeps {SWEEP_DBM[atten.ATT_BITS][0]:+g} to {SWEEP_DBM[atten.ATT_BITS][-1]:+g} dBm at "
+        "every corner of signoff/verta.toml without mismatch, with a "
         f"two-tone intercept at tt (doc/linearity.md). Over those corners the reference state's input 1 dB "
         f"compression point is at least {extras['p1db'][1]:+.1f} dBm (at {extras['p1db'][0]}), and state 31 holds "
         f"its attenuation within 0.1 dB up to {extras['hold'][1]:+.1f} dBm (at {extras['hold'][0]}).",

@@ -40,8 +40,6 @@ TWO_TONE_WINDOW_S = 5e-9
 TWO_TONE_DBM = (0, 4)
 TWO_TONE_CORNER = "tt"
 WIDTH = 115
-# the bench's own solver settings, which --tran replaces in the runs that it names
-BENCH_TRAN = bench.TRAN_OPTIONS
 
 
 @dataclass
@@ -130,15 +128,16 @@ def corners(bits):
     return [name for name in kit.corners(every=True) if name in names]
 
 
-def sweep(corner, bits):
+def sweep(corner, bits, tran=bench.TRAN_OPTIONS):
     folder = OUTPUTS[bits][0] / corner
     end = bench.END_STATES[bits]
-    found = Sweep(corner, tran=bench.TRAN_OPTIONS, revision=kit.revision())
+    found = Sweep(corner, tran=tran, revision=kit.revision())
     try:
         found.point = atten.point_from_kit(corner, folder, bits=bits)
         powers = SWEEP_DBM[bits]
         found.result = bench.simulate(found.point, {0: len(powers), end: powers.index(END_TO_DBM) + 1},
-                                      bench.Staircase(powers, waits=SWEEP_WAITS_S, tolerances=SWEEP_TOLERANCES_DB))
+                                      bench.Staircase(powers, waits=SWEEP_WAITS_S, tolerances=SWEEP_TOLERANCES_DB),
+                                      tran=tran)
     except (atten.BenchError, bench.BenchError, kit.KitError) as error:
         found.error = str(error)
         return found
@@ -210,10 +209,10 @@ def worst_text(sweeps, end, top):
         lines.append(f"The lowest {name} is {value:+.1f} dBm, at {reached[index][0]}{where}.")
     others = {}
     for found in done:
-        if found.tran != BENCH_TRAN:
+        if found.tran != bench.TRAN_OPTIONS:
             others.setdefault(found.tran, []).append(found.corner)
     for tran, names in others.items():
-        lines.append(f"{' and '.join(names)} ran again with `{tran}` in place of the bench's `{BENCH_TRAN}` "
+        lines.append(f"{' and '.join(names)} ran again with `{tran}` in place of the bench's `{bench.TRAN_OPTIONS}` "
                      "(`scripts/linearity.py --corners`), for the cause that doc/failures.md (Linearity) gives.")
     return " ".join(lines)
 
@@ -319,11 +318,10 @@ def main(argv=None):
         sweeps = [judge(found, options.bits) if found.result else found for found in sweeps]
     elif options.corners:
         # some corners again, into the last run's results, with other solver settings if given
-        if options.tran:
-            bench.TRAN_OPTIONS = options.tran
+        tran = options.tran or bench.TRAN_OPTIONS
         names = options.corners.split(",")
         with ThreadPoolExecutor(max(1, min(options.jobs, 2))) as pool:
-            again = dict(zip(names, pool.map(lambda corner: sweep(corner, options.bits), names)))
+            again = dict(zip(names, pool.map(lambda corner: sweep(corner, options.bits, tran), names)))
         sweeps = [again.get(found.corner) or (judge(found, options.bits) if found.result else found)
                   for found in sweeps]
         kept.write_bytes(pickle.dumps((sweeps, two)))

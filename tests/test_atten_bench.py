@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import atten
-from verta import kit, nodes
+from benches import atten, core
+from verta import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -273,10 +273,10 @@ def test_every_guessed_node_is_in_the_generator(tmp_path):
     # ngspice passes over a nodeset on a node that does not exist, so a renamed node would lose its guess unseen
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
-    cells = ("gen_mirror", "gen_lvlshift", "gen_follower", "gen_startup", "gen_npn", "gen_pair")
-    texts = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in (*atten.GENERATOR_PARENTS, *cells)]
-    names = {atten.RAIL_NODE, *nodes.internal_nodes(nodes.subcircuits(*texts), "rail_gen", "xtop.xgen")}
-    assert {node for node, _ in atten.trim_guesses(header)} <= names
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in core.SCHEMATIC_CELLS))
+    point = atten.Point(header, cells, tmp_path, 3.3, 1.2, 27.0, ROOT / "circuits")
+    assert {node for node, _ in atten.trim_guesses(header)} <= set(atten.generator_nodes(point))
 
 
 @pytest.mark.parametrize("lines", [["mos_sf"], ["mos_ss", "mos_ff"], ["mos_ff", "mos_ss"]])

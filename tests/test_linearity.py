@@ -215,13 +215,11 @@ def test_missing_top_fails(tmp_path):
     assert "verta_top.sp is missing" in done.stderr
 
 
-def test_record_names_the_corners_run_with_other_solver_settings(monkeypatch):
+def test_record_names_the_corners_run_with_other_solver_settings():
     from scripts import linearity as sweeps
     kept = [sweeps.Sweep("tt", p1db=13.8, end_limit=5.2), sweeps.Sweep("fast", p1db=13.1, end_limit=6.1)]
     kept[1].tran = "klu method=trap reltol=1e-4"
-    # --tran replaces the bench's settings for the runs that follow
-    monkeypatch.setattr(bench, "TRAN_OPTIONS", kept[1].tran)
     text = sweeps.worst_text(kept, 63, 16)
     assert "The lowest input P1dB is +13.1 dBm, at fast." in text
-    assert f"fast ran again with `{kept[1].tran}` in place of the bench's `{sweeps.BENCH_TRAN}`" in text
+    assert f"fast ran again with `{kept[1].tran}` in place of the bench's `{bench.TRAN_OPTIONS}`" in text
     assert "tt ran again" not in text and "tt and" not in text
