@@ -89,9 +89,11 @@ tt, slow or fast falls back. One die of the 400 of `make mismatch BITS=6` on com
 their guesses; the four code units' drains, unguessed, started at 0 V while the latch guesses hold every unit off,
 so Newton had to move them by up to 3.3 V, took 56 to 154 iterations on the dies that converged and ended in NaN
 on that one. The drains now start at VDDA, where an off unit's own channel holds them: that die needs no fallback
-with its figures unchanged (0.548 dB, 3.765 deg, code 9, 39 s of CPU against 145 s), samples 0 to 28 at
-tt_rbcs_cwcs and 0 to 2 at tt, slow and fast at -45, 27 and 85 C give the same figures as before, and the trim
-search alone falls back on none of 167 dies over seven corners (`signoff sim signoff/verta6.toml atten6`). `make mismatch BITS=6` on commit 2722a15 gives op_fallbacks 0 on all 400 dies, with the same worst figures.
+with its figures unchanged (0.548 dB, 3.765 deg, code 9, 39 s of CPU against 145 s), and samples 0 to 28 at
+tt_rbcs_cwcs and 0 to 2 at tt, slow and fast at -45, 27 and 85 C give the same figures as before (`signoff sim
+signoff/verta6.toml atten6`, extracted cells, the bench of commit 5d6646b with and without the change). The trim
+search alone, run apart from the bench, falls back on none of 167 dies over seven corners, and `make mismatch
+BITS=6` on commit 2722a15 gives op_fallbacks 0 on all 400 dies, with the same worst figures.
 The unpowered state, which needed gmin stepping on one slow, 85 C die in the CI run of commit 9537b74, needed it
 in none of the 173 attenuator runs of the CI run of commit 5fa492b; the cells' netlists changed, so the
 samples are other dies, and its start is unchanged.
@@ -515,7 +517,7 @@ steps, at 1 of 11 corners (20 dBm) and 7 of 9 (18 dBm), by 0.0203 to 0.0228 dB a
 there would not serve, as the gates charge over some 10 ns, so the sweeps now end one or two steps past the
 highest 1 dB point seen, at +18 dBm (5 bits) and +16 dBm (6 bits). On commit 5d6646b every 5-bit corner ran; at
 6 bits tt_rbcs_cwcs moved by 0.0052 dB at +14 dBm, just past its 1 dB point, against the 0.005 dB that the sweep
-holds up to that step, and at reltol 1e-4, as below, it settled and gave its figures (+13.7 dBm, in 699 s of CPU). Both records now give every corner's figures.
+holds up to that step, and at reltol 1e-4, as below, it settled and gave its figures (+13.7 dBm, in 699 s of CPU, with the extracted cells). Both records now give every corner's figures.
 
 **The reference state compresses by more than 1 dB at +15 dBm (linearity_ref_compression_stretch, pending).** 1.168
 dB at tt and 1.565 dB at fast, met at slow with 0.818 dB; the 6-bit circuit gives 1.738 dB at tt. The row at
