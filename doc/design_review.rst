@@ -406,3 +406,8 @@ clone with an empty HOME and from the cells simulated on the kit's RF MIM model.
        co-simulated step from state 31 to the serially loaded state 21 at slow is now the thinnest row (-0.2995
        dB against plus or minus 0.3 dB, in the CI run of commit 5fa492b).
      - ``phase_margin``, ``rail_max_hbt_crossing``, the split rows and ``cosim_step``.
+   * - R36
+     - A VDDA rise faster than 10 us, or a fast VDDA step, drives RAIL above 1.2 V.
+     - low
+     - No circuit change; the datasheet sets the slowest rise and a steady VDDA.
+     - Datasheet, Operating conditions and Power-up.

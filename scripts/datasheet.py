@@ -333,7 +333,7 @@ PINS = """| Pin | Direction | Level | Function |
 | MODE6 | in | VDDD | width strap of verta_ctrl, low with the 5-bit core and high with the 6-bit core |
 | SDO, ERR | out | VDDD | chain output and bad-frame flag |
 | TRIM[3:0] | in | VDDD | rail trim code |
-| RAIL | out | 0.7 to 1.2 V | gate rail, for observation only |
+| RAIL | out | 0.7 to 1.2 V with VDDA as in Power-up | gate rail, for observation only |
 | REP_F, REP_S | in, out | below 0.2 V | replica force and sense, used at trim |
 | VDDA | supply | 3.0 to 3.6 V | rail generator |
 | VDDD | supply | 1.08 to 1.32 V | control logic and switch driver inputs |
@@ -344,6 +344,8 @@ CONDITIONS = """| Condition | Range |
 | Frequency | 25 to 32 GHz |
 | Port impedance | 100 ohm differential (50 ohm a side) |
 | VDDA | 3.0 to 3.6 V |
+| VDDA rise from 0 V to its final value | at least 10 us, and no faster after a dip |
+| VDDA once up | held steady |
 | VDDD | 1.08 to 1.32 V |
 | Junction temperature | -45 to 85 C |"""
 
@@ -386,8 +388,11 @@ def document(label, values, atten_runs, extras):
         f"resistors, at least {low_unpowered:.2f} dB over the band at every corner of the 5-bit core, not the "
         f"15.5 dB of state 31, and at least {low_unpowered6:.2f} dB with the 6-bit core, not the 31.5 dB of state "
         f"63 (the attenuator benches with VDDA at 0 V). RAIL starts once VDDA passes {start[1]:.2f} V at worst "
-        f"({start[0]}) and settles within 1% 5 us after the end of a 10 us supply ramp. The transmit chain is "
-        "therefore enabled no sooner than 5 us after VDDA has reached 3.0 V.",
+        f"({start[0]}) and settles within 1% 5 us after the end of a 10 us supply ramp. VDDA must take at least "
+        "10 us to rise from 0 V to its final value, must rise no faster after a dip, and must be held steady once "
+        "up. A faster rise, or a fast step of VDDA even within 3.0 to 3.6 V, pulls RAIL up with it and above its "
+        "1.2 V limit until the follower's 3 uA sink has discharged the decoupling. The transmit chain is enabled "
+        "no sooner than 5 us after VDDA has reached 3.0 V.",
         "",
         "![Start-up and loop gain](datasheet_generator.png)",
         "",
