@@ -69,7 +69,7 @@ the assembled cores were checked, took 1507 s, with 1482 s for the whole circuit
 six in the 5-bit core and ten in the 6-bit one, add five inner nodes and three inductors each; what they cost a
 run was not timed apart. Before the cuts of that landing `.ci/run` took 2090 s on commit 2d9ce1f, and 1656 s on
 commit 7329ffa and 1531 s on commit c627831 on the way.
-The same run on commit 5f6793a took 3015 s on a host where each ngspice run took about twice the CPU, the
+The same run on commit 5f6793a took 3015 s on a host where ngspice runs took up to about twice their CPU, the
 switching transients 860 to 875 s each (doc/failures.md, Benches); scripts/datasheet.py wrote the same datasheet
 from it as from the run of cf06791.
 

@@ -100,9 +100,10 @@ samples are other dies, and its start is unchanged.
 
 **The switching bench timed out in CI on a slower host.** `.ci/run` on a clean clone of commit e974bd6 ended
 with switching_op_fallbacks unread: none of the three transients had finished when the bench's 15-minute limit
-ran out. On that host each ngspice run took about twice the CPU of the run of commit cf06791 (the co-simulation
-257 to 279 s against about 130 s, attenuator runs 38 to 72 s), and the whole run 3355 s. The transient's length
-is set by its time points, not by the host, so the limit guards only against a hang; it is now 30 minutes.
+ran out. On that host an ngspice run took up to about twice its usual CPU, the co-simulation 257 to 279 s and
+the first ten attenuator runs 38 to 72 s against about 130 s and 25 to 49 s in doc/budgets.md (Simulation
+time), and the whole run 3355 s. The transient's length is set by its time points, not by the host, so the
+limit guards only against a hang; it is now 30 minutes.
 
 **`make mismatch BITS=6` failed in a fresh clone.** The target depended on the Python packages alone, and with no
 drawn core the first `signoff sim` wrote no figures; earlier records ran it after a target that drew the core. It
